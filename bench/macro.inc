@@ -1,0 +1,37 @@
+* the whole macro: sequencer in d_cosim, kit buffers on its outputs, and the channel
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param cnt_bias=16 cnt_cm=12
+
+* sequencer clock and static counts
+VCLK clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+VCB4 cb4 0 {vdd*(floor(cnt_bias/16)-2*floor(cnt_bias/32))}
+VCB3 cb3 0 {vdd*(floor(cnt_bias/8)-2*floor(cnt_bias/16))}
+VCB2 cb2 0 {vdd*(floor(cnt_bias/4)-2*floor(cnt_bias/8))}
+VCB1 cb1 0 {vdd*(floor(cnt_bias/2)-2*floor(cnt_bias/4))}
+VCB0 cb0 0 {vdd*(cnt_bias-2*floor(cnt_bias/2))}
+VCC4 cc4 0 {vdd*(floor(cnt_cm/16)-2*floor(cnt_cm/32))}
+VCC3 cc3 0 {vdd*(floor(cnt_cm/8)-2*floor(cnt_cm/16))}
+VCC2 cc2 0 {vdd*(floor(cnt_cm/4)-2*floor(cnt_cm/8))}
+VCC1 cc1 0 {vdd*(floor(cnt_cm/2)-2*floor(cnt_cm/4))}
+VCC0 cc0 0 {vdd*(cnt_cm-2*floor(cnt_cm/2))}
+
+* sequencer, with real edges on its bridges
+.model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/glecor_seq"]
+aseqin [clk pd rstw cb4 cb3 cb2 cb1 cb0 cc4 cc3 cc2 cc1 cc0] [dclk dpd drstw db4 db3 db2 db1 db0 dc4 dc3 dc2 dc1 dc0] seq_in
+aseq [dclk dpd drstw db4 db3 db2 db1 db0 dc4 dc3 dc2 dc1 dc0] [den drsti dready] seq_logic
+aseqout [den drsti dready] [en_seq rsti_seq ready_seq] seq_out
+
+* output drivers of the sequencer
+xbufen en_seq 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbufrst rsti_seq 0 0 vdd vdd rsti sky130_fd_sc_hd__buf_2
+xbufready ready_seq 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 inp inn tpl iref en rsti ready outp outn glecor_channel
+
+* ADC sampling network
+RADCP outp adcp 100
+CADCP adcp 0 1p
+RADCN outn adcn 100
+CADCN adcn 0 1p

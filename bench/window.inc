@@ -1,0 +1,28 @@
+* one correlation window on the channel: echo, template, reset and ADC load
+.param amp=10m freq=1e9 phase=0 run_freq={freq} window_start=20n window_end=40n
+
+* echo amplitude, read back for the figures
+VAMP amp_ref 0 {amp}
+RAMP amp_ref 0 1meg
+
+* supplies, reference and control pins
+VDD vdd 0 {vdd}
+IREF vdd iref 20u
+VEN en 0 {vdd}
+VREADY ready 0 {vdd}
+VRSTI rsti 0 pwl(0 {vdd} {window_start} {vdd} {window_start+50p} 0)
+
+* template and echo, the echo through 50 ohm a side
+VTPL tpl 0 pulse(0 {vdd} 0 50p 50p {0.5/run_freq-50p} {1/run_freq})
+VINP inp_s 0 sin(0 {amp/2} {run_freq} 0 0 {phase})
+VINN inn_s 0 sin(0 {amp/2} {run_freq} 0 0 {phase+180})
+RINP inp_s inp 50
+RINN inn_s inn 50
+
+xdut vdd 0 inp inn tpl iref en rsti ready outp outn glecor_channel
+
+* ADC sampling network
+RADCP outp adcp 100
+CADCP adcp 0 1p
+RADCN outn adcn 100
+CADCN adcn 0 1p

@@ -1,0 +1,49 @@
+"""Composing runnable decks from the project's benches."""
+
+import re
+from pathlib import Path
+
+from glecor.spice import ROOT
+
+CHANNEL = ROOT / "cir/glecor_channel.spice"
+WINDOW = ROOT / "bench/window.inc"
+
+
+def resolved(path, root=ROOT):
+    """A bench's text with $ROOT filled in and its relative includes made absolute, so it runs from any folder."""
+    path = Path(path).resolve()
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), path.read_text())
+
+    def absolute(match):
+        target = Path(match[2])
+        return f"{match[1]}{target if target.is_absolute() else (path.parent / target).resolve()}"
+
+    return re.sub(r"(?im)^(\.include\s+)(\S+)", absolute, text)
+
+
+def channel_body():
+    """The channel's own subcircuit without its leaves, for decks that take the leaves from elsewhere."""
+    return "\n".join(line for line in CHANNEL.read_text().splitlines() if not line.lower().startswith(".include"))
+
+
+def window_deck(header, netlist, params, stop="40.1n", start="20n", end="40n"):
+    """One correlation window with the given parameters; prints window_v, the differential output gained."""
+    settings = "\n".join(f".param {name}={value}" for name, value in params.items())
+    return f"""* one correlation window
+.include {header}
+.include {netlist}
+{channel_body()}
+{WINDOW.read_text()}
+{settings}
+.tran 5p {stop}
+.control
+save v(outp) v(outn)
+run
+let vd = v(outp) - v(outn)
+meas tran window_start find vd at={start}
+meas tran window_finish find vd at={end}
+let window_v = window_finish - window_start
+echo "window_v = $&window_v"
+.endc
+.end
+"""

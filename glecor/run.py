@@ -1,0 +1,55 @@
+"""Run one bench deck at one corner outside the sign-off command, and print its figures.
+
+`python -m glecor.run corr --corner tt -p freq=1e9 -p amp=10m` runs bench/corr.sp with the kit's models
+for that corner, in build/run/corr_tt, and then the bench's post-processing where it has one.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from glecor import deck, post, spice
+
+POSTED = {"corr", "typ", "wake"}
+
+
+def compose(bench, corner, params, folder):
+    text = deck.resolved(spice.ROOT / "bench" / f"{bench}.sp")
+
+    # ngspice lowers the case of sim_args, so the sequencer's image is linked into the run folder
+    def link(match):
+        place = Path(folder) / "sequencer"
+        place.unlink(missing_ok=True)
+        place.symlink_to(Path(match[2]))
+        return f'{match[1]}./sequencer"'
+
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    text = re.sub(r'(sim_args\s*=\s*\[\s*")([^"]+)"', link, text)
+    settings = "\n".join(f".param {name}={value}" for name, value in params)
+    lines = text.split("\n")
+    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    return f"{lines[0]}\n{spice.models(corner)}{body}\n{settings}\n.end\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python -m glecor.run")
+    parser.add_argument("bench")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("-p", dest="params", action="append", default=[], metavar="NAME=VALUE")
+    args = parser.parse_args(argv)
+    params = [item.split("=", 1) for item in args.params]
+    if any(len(pair) != 2 for pair in params):
+        parser.error("parameters are NAME=VALUE")
+    folder = spice.ROOT / "build/run" / f"{args.bench}_{args.corner}"
+    log = spice.run(compose(args.bench, args.corner, params, folder), folder, "run", minutes=60)
+    values = spice.figures(log)
+    shown = {name: value for name, value in values.items() if not re.fullmatch(r"[se]\d+\w*|[qf]\d|s\d+_\w+|e\d+_\w+", name)}
+    if args.bench in POSTED:
+        shown |= post.figures(args.bench, log)
+    for name, value in shown.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

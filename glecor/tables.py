@@ -1,0 +1,118 @@
+"""Device tables for sizing: gm/ID, current density and fT of nfet_01v8 and pfet_01v8, and inverter delay.
+
+Run as `python -m glecor.tables [folder]`. The tables are taken at tt, 27 C, with VDS at half of 1.8 V.
+"""
+
+import csv
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from glecor import spice
+
+LENGTHS_UM = (0.15, 0.18, 0.25, 0.35, 0.5, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+WIDTH_UM = 5.0
+VDS = 0.9
+DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p"}
+COLUMNS = ("l_um", "vgs", "id_per_um", "gm_id", "ft_ghz", "gds_id", "vdsat")
+
+# inverter of 1 um NMOS and 2 um PMOS, driving this many copies of itself
+FANOUTS = (1, 2, 4, 8, 16)
+
+
+def sweep_deck(device, length):
+    kind = DEVICES[device]
+    model = f"sky130_fd_pr__{device}"
+    internal = f"@m.xm1.m{model}"
+    if kind == "n":
+        bias = f"vd d 0 {VDS}\nvg g 0 0\nvs s 0 0\nvb b 0 0\nxm1 d g s b {model} w={WIDTH_UM} l={length} nf=1 " \
+               f"ad={WIDTH_UM * 0.29:.4f} as={WIDTH_UM * 0.29:.4f} pd={2 * (WIDTH_UM + 0.29):.4f} ps={2 * (WIDTH_UM + 0.29):.4f}"
+    else:
+        bias = f"vs s 0 1.8\nvb b 0 1.8\nvd d 0 {1.8 - VDS}\nvg g 0 1.8\nxm1 d g s b {model} w={WIDTH_UM} l={length} nf=1 " \
+               f"ad={WIDTH_UM * 0.29:.4f} as={WIDTH_UM * 0.29:.4f} pd={2 * (WIDTH_UM + 0.29):.4f} ps={2 * (WIDTH_UM + 0.29):.4f}"
+    sweep = "dc vg 0 1.8 0.01" if kind == "n" else "dc vg 1.8 0 -0.01"
+    return f"""* {device} sweep, l = {length}
+{spice.models("tt")}{bias}
+.control
+save {internal}[id] {internal}[gm] {internal}[gds] {internal}[cgg] {internal}[vdsat]
+{sweep}
+wrdata sweep.txt {internal}[id] {internal}[gm] {internal}[gds] {internal}[cgg] {internal}[vdsat]
+.endc
+.end
+"""
+
+
+def read_columns(path, count):
+    """wrdata writes a sweep value before each vector; keep the sweep once and every vector."""
+    rows = np.loadtxt(path)
+    if rows.ndim != 2 or rows.shape[1] != 2 * count:
+        raise spice.SimulationError(f"{path}: expected {2 * count} columns, found {rows.shape}")
+    return rows[:, 0], rows[:, 1::2]
+
+
+def device_table(device, folder):
+    kind = DEVICES[device]
+    rows = []
+    for length in LENGTHS_UM:
+        work = Path(folder) / f"{device}_l{length}"
+        spice.run(sweep_deck(device, length), work, "sweep")
+        vg, columns = read_columns(work / "sweep.txt", 5)
+        drain, gm, gds, cgg, vdsat = columns.T
+        vgs = vg if kind == "n" else 1.8 - vg
+        for index in range(len(vgs)):
+            current = abs(drain[index])
+            if current < 1e-9 * WIDTH_UM:
+                continue
+            rows.append((length, round(float(vgs[index]), 4), current / WIDTH_UM, abs(gm[index]) / current,
+                         abs(gm[index]) / (2 * math.pi * abs(cgg[index])) / 1e9, abs(gds[index]) / current, abs(vdsat[index])))
+    return rows
+
+
+def inverter_deck(fanout):
+    inverter = ("xn{0} {2} {1} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+                "xp{0} {2} {1} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58\n")
+    loads = "".join(inverter.format(f"l{n}", "out", f"dead{n}") for n in range(fanout))
+    return f"""* inverter, fanout {fanout}
+{spice.models("tt")}vdd vdd 0 1.8
+vin in 0 pulse(0 1.8 100p 20p 20p 1n 2n)
+{inverter.format("shape", "in", "mid")}{inverter.format("dut", "mid", "out")}{loads}
+.control
+tran 1p 2.5n
+meas tran tphl trig v(mid) val=0.9 rise=1 targ v(out) val=0.9 fall=1
+meas tran tplh trig v(mid) val=0.9 fall=1 targ v(out) val=0.9 rise=1
+echo "tphl = $&tphl"
+echo "tplh = $&tplh"
+.endc
+.end
+"""
+
+
+def inverter_table(folder):
+    rows = []
+    for fanout in FANOUTS:
+        log = spice.run(inverter_deck(fanout), Path(folder) / f"inverter_fo{fanout}", "delay")
+        found = spice.figures(log, ("tphl", "tplh"))
+        rows.append((fanout, found["tphl"] * 1e12, found["tplh"] * 1e12))
+    return rows
+
+
+def write(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(header)
+        for row in rows:
+            out.writerow([f"{value:.6g}" if isinstance(value, float) else value for value in row])
+
+
+def main(folder="build/tables"):
+    folder = Path(folder)
+    for device in DEVICES:
+        write(folder / f"{device}.csv", COLUMNS, device_table(device, folder / "runs"))
+    write(folder / "inverter.csv", ("fanout", "tphl_ps", "tplh_ps"), inverter_table(folder / "runs"))
+    print(f"tables written to {folder}")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

@@ -1,0 +1,84 @@
+import math
+
+import numpy as np
+import pytest
+
+from glecor import size
+
+
+def synthetic(path, lengths=(0.15, 0.5)):
+    # density = 1e-6 * (30 - gm/ID) A/um at L 0.15, half that at L 0.5, peak gm/ID 25 at the lowest VGS
+    lines = ["l_um,vgs,id_per_um,gm_id,ft_ghz,gds_id,vdsat"]
+    for scale, length in zip((1.0, 0.5), lengths):
+        for step, gm_id in enumerate(np.linspace(25, 3, 45)):
+            lines.append(f"{length},{0.3 + 0.02 * step:.3f},{scale * 1e-6 * (30 - gm_id):.6g},{gm_id:.6g},1,0.1,0.1")
+    path.write_text("\n".join(lines) + "\n")
+    return size.load_table(path)
+
+
+def test_density_known_answer(tmp_path):
+    table = synthetic(tmp_path / "n.csv")
+    assert size.density(table, 15.0, 0.15) == pytest.approx(15e-6, rel=1e-3)
+    assert size.density(table, 15.0, 0.5) == pytest.approx(7.5e-6, rel=1e-3)
+    # halfway in log L lies halfway in log density
+    assert size.density(table, 15.0, math.sqrt(0.15 * 0.5)) == pytest.approx(math.sqrt(15e-6 * 7.5e-6), rel=1e-3)
+
+
+def test_width_from_target(tmp_path):
+    table = synthetic(tmp_path / "n.csv")
+    # 1.2 mA at 15 uA/um is 80 um, 8 fingers of 10 um
+    assert size.width(table, size.Target("nfet_01v8", 15, 0.15, 1.2e-3, 8)) == pytest.approx(80.0)
+    # a higher gm/ID asks for a wider device, not a narrower one
+    assert size.width(table, size.Target("nfet_01v8", 20, 0.15, 1.2e-3, 8)) > 80.0
+    assert size.width(table, size.Target("nfet_01v8", 15, 0.15, 1e-9, 1)) == size.MIN_FINGER_UM
+
+
+def test_out_of_table_refused(tmp_path):
+    table = synthetic(tmp_path / "n.csv")
+    with pytest.raises(size.SizeError):
+        size.density(table, 28.0, 0.15)
+    with pytest.raises(size.SizeError):
+        size.density(table, 15.0, 2.0)
+
+
+def test_garbled_or_missing_table(tmp_path):
+    with pytest.raises(size.SizeError):
+        size.load_table(tmp_path / "absent.csv")
+    bad = tmp_path / "bad.csv"
+    bad.write_text("l_um,vgs,id_per_um,gm_id\n0.15,0.5,abc,10\n")
+    with pytest.raises(size.SizeError):
+        size.load_table(bad)
+    wrong = tmp_path / "wrong.csv"
+    wrong.write_text("length,vg\n0.15,0.5\n")
+    with pytest.raises(size.SizeError):
+        size.load_table(wrong)
+
+
+def test_junctions_for_even_and_odd_fingers():
+    one = size.junctions(2.0, 1)
+    assert one == pytest.approx({"ad": 0.58, "as": 0.58, "pd": 4.58, "ps": 4.58})
+    four = size.junctions(8.0, 4)
+    # two inner drain strips and three source strips of 2 um
+    assert four["ad"] == pytest.approx(2 * 2 * 0.29) and four["as"] == pytest.approx(3 * 2 * 0.29)
+    assert four["pd"] == pytest.approx(2 * 2 * 2.29) and four["ps"] == pytest.approx(2 * 3 * 2.29)
+
+
+def test_sized_rewrites_only_its_devices(tmp_path, monkeypatch):
+    table = synthetic(tmp_path / "n.csv")
+    monkeypatch.setattr(size, "TARGETS", {("glecor_gm", "xm1"): size.Target("nfet_01v8", 15, 0.15, 1.2e-3, 8)})
+    text = ("XM1 xp inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=8 ad=0 as=0 pd=0 ps=0 $ pair\n"
+            "XM2 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0 as=0 pd=0 ps=0 $ hand-sized\n")
+    new = size.sized("glecor_gm", text, {"nfet_01v8": table})
+    first, second = new.split("\n")[:2]
+    assert " w=80 " in first and " nf=8 " in first and first.endswith("$ pair")
+    assert " w=2 " in second and " ad=0.58 " in second and " pd=4.58 " in second
+
+
+def test_sized_refuses_missing_device_and_kind(tmp_path, monkeypatch):
+    table = synthetic(tmp_path / "n.csv")
+    monkeypatch.setattr(size, "TARGETS", {("glecor_gm", "xm9"): size.Target("nfet_01v8", 15, 0.15, 1e-3, 2)})
+    with pytest.raises(size.SizeError):
+        size.sized("glecor_gm", "XM1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0 as=0 pd=0 ps=0\n", {"nfet_01v8": table})
+    monkeypatch.setattr(size, "TARGETS", {("glecor_gm", "xm1"): size.Target("nfet_01v8", 15, 0.15, 1e-3, 2)})
+    with pytest.raises(size.SizeError):
+        size.sized("glecor_gm", "XM1 a b c d sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0 as=0 pd=0 ps=0\n", {"nfet_01v8": table})
