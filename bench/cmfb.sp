@@ -47,6 +47,7 @@ let ugf_case = vector(2)
 let dc_case = vector(2)
 let k = 0
 while k < 2
+  * second pass: window open, 0.8 V differential output
   if k = 1
     alter VRST dc = 0
     alter VDM dc = 0.8

@@ -4,10 +4,22 @@
 
 .tran 5p 40.1n
 .control
-save v(outp) v(outn) v(amp_ref)
+save v(outp) v(outn) v(amp_ref) v(xdut.xp) v(xdut.xquad.sp) v(xdut.dp) v(xdut.op) v(xdut.on)
++ v(xdut.xgm.tp) v(xdut.xgm.sp) v(xdut.xinteg.sinkp)
 run
 let amp_v = v(amp_ref)[0]
 echo "amp_v = $&amp_v"
+
+* operating points just before the first window, for the review
+meas tran op_x find v(xdut.xp) at=19n
+meas tran op_s find v(xdut.xquad.sp) at=19n
+meas tran op_d find v(xdut.dp) at=19n
+let ocm = (v(xdut.op) + v(xdut.on)) / 2
+meas tran op_ocm find ocm at=19n
+meas tran op_tail_vds find v(xdut.xgm.tp) at=19n
+let tail_cascode = v(xdut.xgm.sp) - v(xdut.xgm.tp)
+meas tran op_tail_cascode_vds find tail_cascode at=19n
+meas tran op_sink_vds find v(xdut.xinteg.sinkp) at=19n
 let vd = v(outp) - v(outn)
 meas tran s0_hi find vd at=20n
 meas tran e0_hi find vd at=40n

@@ -18,7 +18,7 @@ VCC0 cc0 0 {vdd*(cnt_cm-2*floor(cnt_cm/2))}
 * sequencer, with real edges on its bridges
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/glecor_seq"]
+.model seq_logic d_cosim delay=100p simulation="ivlng" sim_args=["$ROOT/build/seq/glecor_seq"]
 aseqin [clk pd rstw cb4 cb3 cb2 cb1 cb0 cc4 cc3 cc2 cc1 cc0] [dclk dpd drstw db4 db3 db2 db1 db0 dc4 dc3 dc2 dc1 dc0] seq_in
 aseq [dclk dpd drstw db4 db3 db2 db1 db0 dc4 dc3 dc2 dc1 dc0] [den drsti dready] seq_logic
 aseqout [den drsti dready] [en_seq rsti_seq ready_seq] seq_out

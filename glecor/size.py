@@ -1,7 +1,8 @@
 """Device sizes in cir/ from gm/ID targets and the device tables.
 
-`python -m glecor.size` sets w and nf of every device in TARGETS from its gm/ID, L and drain current,
-and ad, as, pd and ps of every MOSFET in the leaves from its w and nf. `--check` changes nothing and
+`python -m glecor.size` sets w, l and nf of every device in TARGETS from its gm/ID, L and drain current
+(a mirror copy takes its master's finger), and ad, as, pd and ps of every MOSFET in the leaves from its
+w and nf. `--check` changes nothing and
 fails if a leaf differs from what the tables give. Run `make tables` first.
 """
 
@@ -32,7 +33,79 @@ class Target:
     fingers: int
 
 
-TARGETS = {}
+@dataclass(frozen=True)
+class Follow:
+    """A mirror copy: the master's device, L and finger width, with fingers of its own."""
+    master: str
+    fingers: int
+
+
+N, P, NLVT, PLVT, NATIVE = "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt"
+
+# gm/ID is read at the tables' bias (VDS 0.9 V, source on its rail), so a cascode or switch whose
+# source sits off the rail works a little above or below its figure here.
+
+
+def _pair(first, second, target):
+    return {first: target, second: target}
+
+
+TARGETS = {
+    "glecor_gm": {
+        **_pair("xm1", "xm2", Target(N, 17, 0.2, 1.2e-3, 24)),
+        "xmr": Follow("xm1", 2),
+        **_pair("xm5", "xm6", Target(N, 12, 0.3, 1.2e-3, 60)),
+        "xmt0": Follow("xm5", 1),
+        "xmt1": Follow("xm5", 1),
+        **_pair("xm3", "xm4", Target(NLVT, 17.5, 0.3, 1.2e-3, 60)),
+        "xmc0": Follow("xm3", 1),
+        "xmc1": Follow("xm3", 1),
+        **_pair("xm7", "xm8", Target(PLVT, 6, 0.5, 1.0e-3, 50)),
+        **_pair("xm9", "xm10", Follow("xm7", 10)),
+        **{f"xmp{unit}": Follow("xm7", 1) for unit in range(6)},
+    },
+    "glecor_quad": {
+        **_pair("xm1", "xm2", Target(PLVT, 6, 0.5, 200e-6, 10)),
+        "xm0": Follow("xm1", 1),
+        **{f"xm{switch}": Target(P, 11.5, 0.15, 200e-6, 8) for switch in range(3, 7)},
+    },
+    "glecor_integ": {
+        **_pair("xm16", "xm17", Target(N, 11, 2, 330e-6, 16)),
+        "xm4": Follow("xm16", 3),
+        **_pair("xm18", "xm19", Target(N, 14, 0.3, 390e-6, 6)),
+        **_pair("xm20", "xm21", Target(N, 13, 0.25, 190e-6, 2)),
+        **_pair("xm22", "xm23", Target(PLVT, 8.5, 1.5, 190e-6, 24)),
+        "xm6": Follow("xm22", 4),
+        **_pair("xm24", "xm25", Target(PLVT, 11.5, 0.5, 190e-6, 20)),
+        "xm1": Target(N, 9.5, 1, 20e-6, 1),
+        "xm5": Target(N, 9.5, 1, 33e-6, 2),
+        **{name: Target(N, 9.5, 1, 10e-6, 1) for name in ("xm13", "xm33", "xm34", "xm35")},
+        "xm2": Target(PLVT, 7.5, 1, 20e-6, 1),
+        "xm3": Target(PLVT, 7.5, 1, 64e-6, 4),
+        **{name: Target(PLVT, 7.5, 1, 10e-6, 1) for name in ("xm7", "xm10")},
+        "xm37": Target(PLVT, 7.5, 1, 40e-6, 2),
+        **{name: Target(NATIVE, 9.5, 0.9, 10e-6, 1) for name in ("xm30", "xm31", "xm32")},
+        **_pair("xm38", "xm39", Target(PLVT, 10.5, 0.5, 20e-6, 1)),
+        **_pair("xm40", "xm41", Target(N, 8, 2, 20e-6, 1)),
+        **_pair("xm42", "xm43", Follow("xm41", 3)),
+    },
+    "glecor_obuf": {
+        "xm1": Target(N, 11.5, 1, 20e-6, 1),
+        **_pair("xm2", "xm3", Follow("xm1", 5)),
+        **_pair("xm4", "xm5", Target(NATIVE, 13, 0.9, 100e-6, 4)),
+    },
+    "glecor_bias": {
+        "xmnr1": Target(N, 14.5, 1, 20e-6, 2),
+        **{name: Follow("xmnr1", 2) for name in ("xmni1", "xmnp1", "xmnq1", "xmnip1")},
+        "xmnr2": Target(N, 14.5, 0.5, 20e-6, 1),
+        **{name: Follow("xmnr2", 1) for name in ("xmni2", "xmnq2", "xmnip2")},
+        "xmpr1": Target(PLVT, 7.5, 1, 20e-6, 2),
+        **{name: Follow("xmpr1", 2) for name in ("xmpn1", "xmpg1", "xmpin1", "xmpo1")},
+        "xmpr2": Target(PLVT, 9.5, 1, 20e-6, 4),
+        **{name: Follow("xmpr2", 4) for name in ("xmpg2", "xmpin2", "xmpo2")},
+    },
+}
+DEVICES = (N, P, NLVT, PLVT, NATIVE)
 
 
 class SizeError(ValueError):
@@ -130,23 +203,43 @@ def _get(line, key):
     return float(match[1])
 
 
-def sized(cell, text, tables):
+def resolve(targets, tables):
+    """{instance: (device, L, w, fingers)} for a cell's targets, copies after their masters."""
+    sizes = {}
+    for instance, target in targets.items():
+        if isinstance(target, Target):
+            if target.device not in tables:
+                raise SizeError(f"{instance}: no table for {target.device}")
+            sizes[instance] = (target.device, target.length, width(tables[target.device], target), target.fingers)
+    for instance, target in targets.items():
+        if isinstance(target, Follow):
+            master = targets.get(target.master)
+            if not isinstance(master, Target) or target.fingers < 1:
+                raise SizeError(f"{instance} follows {target.master}, which has no gm/ID target of its own")
+            device, length, w, fingers = sizes[target.master]
+            sizes[instance] = (device, length, round(w / fingers * target.fingers, 4), target.fingers)
+    return sizes
+
+
+def sized(cell, text, tables, targets=None):
     """The leaf's text with the sizes that the targets and tables give."""
+    sizes = resolve(TARGETS.get(cell, {}) if targets is None else targets, tables)
     lines, seen = [], set()
     for line in text.split("\n"):
         match = MOSFET.match(line)
         if match:
-            target = TARGETS.get((cell, match[1].lower()))
-            if target:
-                if target.device != match[2].lower():
-                    raise SizeError(f"{cell} {match[1]} is a {match[2]}, not a {target.device}")
-                seen.add(match[1].lower())
-                line = _set(_set(_set(line, "w", width(tables[target.device], target)), "l", target.length), "nf", target.fingers)
+            instance = match[1].lower()
+            if instance in sizes:
+                device, length, w, fingers = sizes[instance]
+                if device != match[2].lower():
+                    raise SizeError(f"{cell} {match[1]} is a {match[2]}, not a {device}")
+                seen.add(instance)
+                line = _set(_set(_set(line, "w", w), "l", length), "nf", fingers)
             w, fingers = _get(line, "w"), int(_get(line, "nf"))
             for key, value in junctions(w, fingers).items():
                 line = _set(line, key, round(value, 4))
         lines.append(line)
-    missing = sorted(instance for (owner, instance) in TARGETS if owner == cell and instance not in seen)
+    missing = sorted(set(sizes) - seen)
     if missing:
         raise SizeError(f"{cell} has no device {', '.join(missing)}")
     return "\n".join(lines)
@@ -154,7 +247,7 @@ def sized(cell, text, tables):
 
 def main(argv):
     check = "--check" in argv
-    tables = {device: load_table(TABLES / f"{device}.csv") for device in ("nfet_01v8", "pfet_01v8")}
+    tables = {device: load_table(TABLES / f"{device}.csv") for device in DEVICES}
     changed = []
     for cell in LEAVES:
         path = ROOT / "cir" / f"{cell}.spice"
@@ -164,10 +257,12 @@ def main(argv):
             changed.append(path.name)
             if not check:
                 path.write_text(new)
-    for (cell, instance), target in sorted(TARGETS.items()):
-        w = width(tables[target.device], target)
-        print(f"{cell} {instance}: gm/ID {target.gm_id:g}, L {target.length:g} um, {target.current * 1e6:g} uA, "
-              f"nf {target.fingers} -> w {w:g} um")
+    for cell, targets in TARGETS.items():
+        for instance, (device, length, w, fingers) in resolve(targets, tables).items():
+            target = targets[instance]
+            intent = (f"gm/ID {target.gm_id:g}, {target.current * 1e6:g} uA" if isinstance(target, Target)
+                      else f"copy of {target.master}")
+            print(f"{cell} {instance}: {device}, {intent}, L {length:g} um, nf {fingers} -> w {w:g} um")
     if check and changed:
         sys.exit(f"the sizes in {', '.join(changed)} differ from what the tables give: run python -m glecor.size")
     print(("checked" if check else "sized") + f" {len(LEAVES)} leaves, {len(changed)} {'differ' if check else 'changed'}")

@@ -1,4 +1,4 @@
-"""Device tables for sizing: gm/ID, current density and fT of nfet_01v8 and pfet_01v8, and inverter delay.
+"""Device tables for sizing: gm/ID, current density and fT of the kit's 1.8 V and native FETs, and inverter delay.
 
 Run as `python -m glecor.tables [folder]`. The tables are taken at tt, 27 C, with VDS at half of 1.8 V.
 """
@@ -12,10 +12,18 @@ import numpy as np
 
 from glecor import spice
 
-LENGTHS_UM = (0.15, 0.18, 0.25, 0.35, 0.5, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+CORE_LENGTHS_UM = (0.15, 0.18, 0.25, 0.35, 0.5, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 WIDTH_UM = 5.0
 VDS = 0.9
-DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p"}
+
+# kind and lengths; the native device's model bins stop at 0.9 um for fingers under 10 um
+DEVICES = {
+    "nfet_01v8": ("n", CORE_LENGTHS_UM),
+    "pfet_01v8": ("p", CORE_LENGTHS_UM),
+    "nfet_01v8_lvt": ("n", (0.15, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0)),
+    "pfet_01v8_lvt": ("p", (0.35, 0.5, 0.8, 1.0, 1.5, 2.0, 4.0)),
+    "nfet_03v3_nvt": ("n", (0.5, 0.6, 0.75, 0.9)),
+}
 COLUMNS = ("l_um", "vgs", "id_per_um", "gm_id", "ft_ghz", "gds_id", "vdsat")
 
 # inverter of 1 um NMOS and 2 um PMOS, driving this many copies of itself
@@ -23,7 +31,7 @@ FANOUTS = (1, 2, 4, 8, 16)
 
 
 def sweep_deck(device, length):
-    kind = DEVICES[device]
+    kind = DEVICES[device][0]
     model = f"sky130_fd_pr__{device}"
     internal = f"@m.xm1.m{model}"
     if kind == "n":
@@ -32,7 +40,7 @@ def sweep_deck(device, length):
     else:
         bias = f"vs s 0 1.8\nvb b 0 1.8\nvd d 0 {1.8 - VDS}\nvg g 0 1.8\nxm1 d g s b {model} w={WIDTH_UM} l={length} nf=1 " \
                f"ad={WIDTH_UM * 0.29:.4f} as={WIDTH_UM * 0.29:.4f} pd={2 * (WIDTH_UM + 0.29):.4f} ps={2 * (WIDTH_UM + 0.29):.4f}"
-    sweep = "dc vg 0 1.8 0.01" if kind == "n" else "dc vg 1.8 0 -0.01"
+    sweep = "dc vg -0.4 1.8 0.01" if kind == "n" else "dc vg 1.8 0 -0.01"
     return f"""* {device} sweep, l = {length}
 {spice.models("tt")}{bias}
 .control
@@ -53,9 +61,9 @@ def read_columns(path, count):
 
 
 def device_table(device, folder):
-    kind = DEVICES[device]
+    kind, lengths = DEVICES[device]
     rows = []
-    for length in LENGTHS_UM:
+    for length in lengths:
         work = Path(folder) / f"{device}_l{length}"
         spice.run(sweep_deck(device, length), work, "sweep")
         vg, columns = read_columns(work / "sweep.txt", 5)

@@ -63,22 +63,26 @@ def test_junctions_for_even_and_odd_fingers():
     assert four["pd"] == pytest.approx(2 * 2 * 2.29) and four["ps"] == pytest.approx(2 * 3 * 2.29)
 
 
-def test_sized_rewrites_only_its_devices(tmp_path, monkeypatch):
+def test_sized_rewrites_only_its_devices(tmp_path):
     table = synthetic(tmp_path / "n.csv")
-    monkeypatch.setattr(size, "TARGETS", {("glecor_gm", "xm1"): size.Target("nfet_01v8", 15, 0.15, 1.2e-3, 8)})
+    targets = {"xm1": size.Target("nfet_01v8", 15, 0.15, 1.2e-3, 8), "xm3": size.Follow("xm1", 1)}
     text = ("XM1 xp inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=8 ad=0 as=0 pd=0 ps=0 $ pair\n"
-            "XM2 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0 as=0 pd=0 ps=0 $ hand-sized\n")
-    new = size.sized("glecor_gm", text, {"nfet_01v8": table})
-    first, second = new.split("\n")[:2]
+            "XM2 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0 as=0 pd=0 ps=0 $ hand-sized\n"
+            "XM3 d d vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=2 ad=0 as=0 pd=0 ps=0 $ unit\n")
+    new = size.sized("glecor_gm", text, {"nfet_01v8": table}, targets)
+    first, second, third = new.split("\n")[:3]
     assert " w=80 " in first and " nf=8 " in first and first.endswith("$ pair")
     assert " w=2 " in second and " ad=0.58 " in second and " pd=4.58 " in second
+    # the copy takes one 10 um finger of the master at the master's L
+    assert " w=10 " in third and " l=0.15 " in third and " nf=1 " in third
 
 
-def test_sized_refuses_missing_device_and_kind(tmp_path, monkeypatch):
+def test_sized_refuses_missing_device_kind_and_master(tmp_path):
     table = synthetic(tmp_path / "n.csv")
-    monkeypatch.setattr(size, "TARGETS", {("glecor_gm", "xm9"): size.Target("nfet_01v8", 15, 0.15, 1e-3, 2)})
+    line = "XM1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0 as=0 pd=0 ps=0\n"
     with pytest.raises(size.SizeError):
-        size.sized("glecor_gm", "XM1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0 as=0 pd=0 ps=0\n", {"nfet_01v8": table})
-    monkeypatch.setattr(size, "TARGETS", {("glecor_gm", "xm1"): size.Target("nfet_01v8", 15, 0.15, 1e-3, 2)})
+        size.sized("glecor_gm", line, {"nfet_01v8": table}, {"xm9": size.Target("nfet_01v8", 15, 0.15, 1e-3, 2)})
     with pytest.raises(size.SizeError):
-        size.sized("glecor_gm", "XM1 a b c d sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0 as=0 pd=0 ps=0\n", {"nfet_01v8": table})
+        size.sized("glecor_gm", line.replace("nfet", "pfet"), {"nfet_01v8": table}, {"xm1": size.Target("nfet_01v8", 15, 0.15, 1e-3, 2)})
+    with pytest.raises(size.SizeError):
+        size.sized("glecor_gm", line, {"nfet_01v8": table}, {"xm1": size.Follow("xm7", 1)})

@@ -1,0 +1,29 @@
+* glecor_quad: folded PMOS switch quad behind MIM decoupling capacitors
+* w, l and nf of the devices listed in glecor.size, and ad, as, pd and ps of every MOSFET, are set by python -m glecor.size
+.subckt glecor_quad VDD VSS XP XN LOP LON DP DN IBQ EN ENB
+
+* decoupling
+XCCP SP XP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, bottom plate on S
+XCCN SN XN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, bottom plate on S
+
+* sources
+XM0 IBQ IBQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.51 l=0.5 nf=1 ad=1.018 as=1.018 pd=7.6 ps=7.6 $ diode unit, 20 uA
+XM1 SP IBQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=35.1 l=0.5 nf=10 ad=5.09 as=6.107 pd=38 ps=45.6 $ source, 10 units, 200 uA
+XM2 SN IBQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=35.1 l=0.5 nf=10 ad=5.09 as=6.107 pd=38 ps=45.6 $ source, 10 units, 200 uA
+
+* switches
+XM3 DP LOP SP VDD sky130_fd_pr__pfet_01v8 w=60.24 l=0.15 nf=8 ad=8.735 as=10.92 pd=62.56 ps=78.2 $ switch, gm/ID 11.5 at 200 uA
+XM4 DN LON SP VDD sky130_fd_pr__pfet_01v8 w=60.24 l=0.15 nf=8 ad=8.735 as=10.92 pd=62.56 ps=78.2 $ switch, gm/ID 11.5 at 200 uA
+XM5 DN LOP SN VDD sky130_fd_pr__pfet_01v8 w=60.24 l=0.15 nf=8 ad=8.735 as=10.92 pd=62.56 ps=78.2 $ switch, gm/ID 11.5 at 200 uA
+XM6 DP LON SN VDD sky130_fd_pr__pfet_01v8 w=60.24 l=0.15 nf=8 ad=8.735 as=10.92 pd=62.56 ps=78.2 $ switch, gm/ID 11.5 at 200 uA
+
+* power-down
+XMS1 IBQ EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp
+
+* estimated wire loads
+CSP SP VSS 35f
+CSN SN VSS 35f
+CDP DP VSS 10f
+CDN DN VSS 10f
+CIBQ IBQ VSS 10f
+.ends glecor_quad

@@ -1,0 +1,37 @@
+# Design failures
+
+Each entry is a failure met while building the channel, with its cause and the fix that went in.
+All were seen in ngspice on the schematic.
+
+## Transconductor and quad
+
+- **No tail current.** The tail reference diode was not tied to the IBG pin. Tied.
+- **Tail at 1.39 mA instead of 1.2 mA.** A 2 um mirror unit against 10 um fingers fell in another width bin of the model. Every mirror unit now has the finger width of its main device, and `glecor.size` keeps it so.
+- **gm_eff of 5.6 mS.** The pair's Cgd Miller effect and the 0.7 kOhm ro of an L 0.15 pair. L went to 0.2 and cross-coupled 63 fF MIM capacitors cancel Cgd.
+- **Lower tail device at the edge of saturation at ss_cold.** The cascode took too much of the 0.4 V. It became a wider lvt device, leaving 0.168 V across the tail with a Vdsat of 0.136 V.
+- **Load common-mode loop crossing near 700 MHz.** With the whole load in the loop and 2.2 pF on X, the loop was far too fast. The load was split so that a sixth of it is in the loop and X is the dominant pole (98 degrees at tt).
+- **Pair cascode made things worse.** It gave 5.0 mS at 1 GHz and -3.5 dB of flatness, and ate the headroom at ss_cold. Removed.
+- **A 1.8 pF peaking capacitor across the degeneration added 0.1 dB.** The tail cascode drains already bypass the 25 ohm. Left out.
+- **"Timestep too small" at ff_hot start-up under `uic`.** The loop bench's start-up check now sets `.ic` without `uic`.
+
+## Integrator and followers
+
+- **CMFB pair 73 mV out of balance.** The 400 uA sinks and the quad's 200 uA did not meet at the mirror ratio. The sink became 330 uA fixed plus a CMFB share of about 56 uA.
+- **Slow CMFB pole and wake-up.** A CMFB on the PMOS source gates put 1.5 to 5 pF on a 20 uA diode. The CMFB now steers a small NMOS share of the sinks.
+- **IBIP pin below 0.45 V at ss.** The regular PMOS threshold is 1.0 to 1.25 V there. Every PMOS in the integrator is lvt.
+- **O common mode took 178 ns to settle.** The 3.6 pF sink gate line slewed at 20 uA. A 64 uA boost branch drives it (about 100 ns now).
+- **16 mV of reset residue at ss_cold.** About 800 ohm of switch resistance. The transmission gate was doubled (4 mV now).
+- **No port can break the common-mode loop.** O and the sense gate are one net. A 2.3 kOhm res_high_po in each sense gate gives the bench a series branch to inject across, checked against a true break.
+- **Native device refused L = 1 um.** Its model bins stop at 0.9 um for fingers under 10 um. L is 0.9.
+
+## Bias, drivers and sequencer
+
+- **2.7 uA output.** Two nets of the bias shared a name. Renamed.
+- **+4% output error.** The lvt PMOS mirror at gm/ID 12 and L 0.5 sat in triode. It runs at L 1 and gm/ID 7.5 with 0.26 V across it.
+- **IREF pin at 17 V.** VCN needed PG and PG needed VCN, so the bias could rest with no current. Two start-up devices carry the reference until VCN is up.
+- **Unknown values on the clock edges in d_cosim.** adc_bridge thresholds of 0.6 and 1.2 V left the input undefined between them, which corrupted the synchroniser. Both thresholds are VDD/2.
+- **1 ns output delay.** d_cosim's default delay. Set to 100 ps.
+- **12 ps between LOP and LON.** The split inverter and the pass gate were unequal. The inverter became 2/4 um.
+- **Crossing at 23% and then 42% of VDD.** The predriver skew was tuned to 2.5/7 um for a crossing near 35%.
+- **Sequencer stuck at unknown in the benches.** With PD high from time zero, Icarus sees no rising edge, so the flops' asynchronous reset never acts, and the gated clock never runs while PD is high. Every bench raises PD at 1 ns.
+- **Sequencer lost after a simulation reset.** The d_cosim instance does not survive ngspice's `reset`, so the wake bench can't rerun at 90 degrees. A second channel on the same sequencer takes the 90 degree echo in the same run.
