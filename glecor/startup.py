@@ -1,9 +1,10 @@
 """Start-up of the channel's common modes after a supply ramp under power-down.
 
-Two runs: every node starting at VSS, and every node starting at VDD. The time from release until the
-transconductor and integrator common modes stay within 10 mV of their final values is the figure, and
-it is set against the READY time that the sequencer's counts give. Run by the sign-off command as a
-command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD).
+Two runs: every node starting at VSS, and every node starting at VDD. The starting levels are set with
+.ic and no uic, so ngspice solves the first point with those nodes held and then lets them go. The time
+from release until the transconductor and integrator common modes stay within 10 mV of their final
+values is the figure, and it is set against the READY time that the sequencer's counts give. Run by the
+sign-off command as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD).
 """
 
 import os
@@ -59,7 +60,7 @@ def waveform_run(header, netlist, folder, name, initial):
     text = f"""* start-up from every node at {name}
 {body(header, netlist)}
 {initial}
-.tran 0.1n {(RELEASE + RUN_AFTER) * 1e9:.1f}n uic
+.tran 0.1n {(RELEASE + RUN_AFTER) * 1e9:.1f}n
 .control
 save {saves}
 run
