@@ -19,7 +19,8 @@ VDD vdd 0 {vdd}
 VPD pd 0 pwl(0 0 1n 0 1.1n {vdd} 10n {vdd} 10.1n 0)
 IREF vdd iref pwl(0 0 10n 0 11n 20u)
 VRSTW rstw 0 pwl(0 {vdd} 340n {vdd} 340.05n 0 360n 0 360.05n {vdd} 365n {vdd} 365.05n 0 385n 0 385.05n {vdd})
-VTPL tpl 0 pulse(0 {vdd} 320n 50p 50p {0.5/freq-50p} {1/freq})
+VTPL tpl_s 0 pulse(0 {vdd} 320n 50p 50p {0.5/freq-50p} {1/freq})
+RTPL tpl_s tpl 50
 
 * echo from 50 ohm a side, absent until after READY
 BINP inp_s 0 v = time < 330n ? 0 : amp/2 * sin(2*pi*freq*time + (time > 362.5n ? pi/2 : 0))

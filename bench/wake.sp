@@ -21,7 +21,8 @@ IREF vdd iref pwl(0 0 10n 0 11n 20u)
 IREF90 vdd iref90 pwl(0 0 10n 0 11n 20u)
 VRSTW rstw 0 pwl(0 {vdd} 340n {vdd} 340.05n 0 360n 0 360.05n {vdd} 365n {vdd} 365.05n 0 385n 0 385.05n {vdd}
 + 390n {vdd} 390.05n 0 410n 0 410.05n {vdd} 415n {vdd} 415.05n 0 435n 0 435.05n {vdd})
-VTPL tpl 0 pulse(0 {vdd} 320n 50p 50p {0.5/freq-50p} {1/freq})
+VTPL tpl_s 0 pulse(0 {vdd} 320n 50p 50p {0.5/freq-50p} {1/freq})
+RTPL tpl_s tpl 50
 
 * echo from 50 ohm a side, absent until after READY
 BINP inp_s 0 v = time < 330n ? 0 : amp/2 * sin(2*pi*freq*time)

@@ -12,8 +12,9 @@ VEN en 0 {vdd}
 VREADY ready 0 {vdd}
 VRSTI rsti 0 pwl(0 {vdd} {window_start} {vdd} {window_start+50p} 0)
 
-* template and echo, the echo through 50 ohm a side
-VTPL tpl 0 pulse(0 {vdd} 0 50p 50p {0.5/run_freq-50p} {1/run_freq})
+* template and echo, each from 50 ohm
+VTPL tpl_s 0 pulse(0 {vdd} 0 50p 50p {0.5/run_freq-50p} {1/run_freq})
+RTPL tpl_s tpl 50
 VINP inp_s 0 sin(0 {amp/2} {run_freq} 0 0 {phase})
 VINN inn_s 0 sin(0 {amp/2} {run_freq} 0 0 {phase+180})
 RINP inp_s inp 50

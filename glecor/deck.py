@@ -1,5 +1,6 @@
 """Composing runnable decks from the project's benches."""
 
+import os
 import re
 from pathlib import Path
 
@@ -10,13 +11,17 @@ WINDOW = ROOT / "bench/window.inc"
 
 
 def resolved(path, root=ROOT):
-    """A bench's text with $ROOT filled in and its relative includes made absolute, so it runs from any folder."""
+    """A bench's text with $ROOT and other variables filled in, the bench folder's own includes written
+    out in place and every other include made absolute, so it runs from any folder."""
     path = Path(path).resolve()
     text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), path.read_text())
 
     def absolute(match):
-        target = Path(match[2])
-        return f"{match[1]}{target if target.is_absolute() else (path.parent / target).resolve()}"
+        target = Path(os.path.expandvars(match[2]))
+        target = target if target.is_absolute() else (path.parent / target).resolve()
+        if target.parent == (Path(root) / "bench").resolve():
+            return resolved(target, root)
+        return f"{match[1]}{target}"
 
     return re.sub(r"(?im)^(\.include\s+)(\S+)", absolute, text)
 

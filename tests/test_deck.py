@@ -1,0 +1,17 @@
+from glecor import deck
+
+
+def test_resolved_inlines_bench_includes_and_fills_variables(tmp_path, monkeypatch):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "cir").mkdir()
+    (tmp_path / "cir/top.spice").write_text(".subckt top a\n.ends\n")
+    (tmp_path / "bench/part.inc").write_text("* part\n.include $KITS/cells.spice\n.model m d_cosim sim_args=[\"$ROOT/build/seq\"]\n")
+    (tmp_path / "bench/main.sp").write_text("* main bench\n.include ../cir/top.spice\n.include part.inc\n.end\n")
+    monkeypatch.setenv("KITS", "/kits")
+    text = deck.resolved(tmp_path / "bench/main.sp", tmp_path)
+    lines = text.splitlines()
+    assert lines[0] == "* main bench"
+    assert f".include {tmp_path}/cir/top.spice" in lines
+    assert ".include /kits/cells.spice" in lines
+    assert f'.model m d_cosim sim_args=["{tmp_path}/build/seq"]' in lines
+    assert not any("part.inc" in line for line in lines)
