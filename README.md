@@ -25,8 +25,8 @@ PD, CLK, RSTW, CNT_BIAS, CNT_CM -> glecor_seq (RTL, clock gate) -> EN, RSTI, REA
 
 ## Results
 
-Every figure comes from `signoff run signoff/glecor.toml` on the schematic with estimated wire loads
-(no block is drawn yet), at the four corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V,
+Every figure comes from `signoff run signoff/glecor.toml` on this commit, on the schematic with estimated
+wire loads (no block is drawn yet), at the four corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V,
 0 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The
 worst corner is named.
 
@@ -44,10 +44,22 @@ worst corner is named.
 | Power-down supply current | at most 10 uA | 1.34 uA | ff_hot | met, sequencer still in d_cosim |
 | Integrator common-mode loop phase margin | at least 45 deg | 74.3 deg | tt | met |
 | Transconductor load loop phase margin | at least 45 deg | 92.6 deg | ss_cold | met |
-| Common modes settled after a supply ramp | at most 400 ns | see below | | |
+| Common modes settled after a supply ramp, from either rail | at most 400 ns | 247.2 ns | ss_hot | met |
 | Input-referred noise at 500 MHz (stretch) | at most 4 nV/rtHz | 19.6 nV/rtHz | ss_hot | missed |
 | Error model against transistors | within 1 dB | not built | | pending |
 | Sequencer bench, reset test, flow | | not built | | pending |
+
+Three rows of our own guard the wake-up measurement.
+
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| Common modes settled ahead of the READY time of the counts | at least 0 ns | 52.8 ns | ss_hot | met |
+| Third and fourth windows after READY agree | at most 1% | 0.004% | ss_hot | met |
+| O common mode at READY against its settled value | within 10 mV | 18.1 mV | ff_hot | missed, first attempt |
+
+The corr bench prints the operating points for the review. Just before the first window at ss_cold,
+X sits at 0.79 V, S at 1.05 V, D at 0.36 V and the O common mode at 0.84 V, with 0.170 V across the
+lower tail device and 0.221 V across the integrator's sinks.
 
 The noise figure is a .noise estimate with the switches held static, since ngspice has no periodic
 noise analysis. Every unmet row and every part not built yet is listed, with its reason, in
