@@ -43,8 +43,7 @@ def main(argv):
         parser.error("parameters are NAME=VALUE")
     folder = spice.ROOT / "build/run" / f"{args.bench}_{args.corner}"
     log = spice.run(compose(args.bench, args.corner, params, folder), folder, "run", minutes=60)
-    values = spice.figures(log)
-    shown = {name: value for name, value in values.items() if not re.fullmatch(r"[se]\d+\w*|[qf]\d|s\d+_\w+|e\d+_\w+", name)}
+    shown = spice.figures(log)
     if args.bench in POSTED:
         shown |= post.figures(args.bench, log)
     for name, value in shown.items():
