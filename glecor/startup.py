@@ -20,12 +20,16 @@ RUN_AFTER = 600e-9
 TOLERANCE = 0.01
 STIMULUS = spice.ROOT / "bench/startup.inc"
 
-# the wake-up counts that the benches give the sequencer, and its clock
 CLOCK_PERIOD = 10e-9
 SYNC_CYCLES = 2
-COUNT_BIAS = 16
-COUNT_CM = 12
-READY_AFTER_RELEASE = (SYNC_CYCLES + COUNT_BIAS + COUNT_CM) * CLOCK_PERIOD
+
+
+def ready_after_release(macro=spice.ROOT / "bench/macro.inc"):
+    """READY's time after PD falls, from the wake-up counts that the macro benches give the sequencer."""
+    match = re.search(r"(?m)^\.param\s+cnt_bias=(\d+)\s+cnt_cm=(\d+)\s*$", Path(macro).read_text())
+    if not match:
+        raise spice.SimulationError(f"{macro} gives no cnt_bias and cnt_cm")
+    return (SYNC_CYCLES + int(match[1]) + int(match[2])) * CLOCK_PERIOD
 
 PROBES = {"gm": ("xdut.xp", "xdut.xn"), "integ": ("xdut.op", "xdut.on")}
 FORCED = {"vdd", "en", "ready", "rsti", "tpl", "iref"}
@@ -91,9 +95,10 @@ def main():
             print(f"settle_{block}_from_{name}_ns = {seconds * 1e9:.4g}")
             worst = max(worst, seconds)
     print(f"nodes_set = {len(nodes)}")
-    print(f"ready_after_release_ns = {READY_AFTER_RELEASE * 1e9:.4g}")
+    ready = ready_after_release()
+    print(f"ready_after_release_ns = {ready * 1e9:.4g}")
     print(f"settle_ns = {worst * 1e9:.4g}")
-    print(f"margin_ns = {(READY_AFTER_RELEASE - worst) * 1e9:.4g}")
+    print(f"margin_ns = {(ready - worst) * 1e9:.4g}")
 
 
 if __name__ == "__main__":
