@@ -67,8 +67,8 @@ signoff/pending, which CI prints.
 
 On this machine one window run of the channel (20 ns of reset with the template running, then the
 20 ns window) takes 17.5 s of CPU time at tt on the schematic (`python3 -m glecor.run offset`, timed with
-/usr/bin/time). The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 710 s of wall
-time on 8 cores, 667 s of it in the sign-off spec check.
+/usr/bin/time). The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 710 s and 918 s
+of wall time in two runs on 8 cores, 667 s and 883 s of them in the sign-off spec check.
 
 ## Using it
 
