@@ -11,9 +11,6 @@ from pathlib import Path
 
 from glecor import deck, post, spice
 
-POSTED = {"corr", "typ", "wake"}
-
-
 def compose(bench, corner, params, folder):
     text = deck.resolved(spice.ROOT / "bench" / f"{bench}.sp")
 
@@ -44,7 +41,7 @@ def main(argv):
     folder = spice.ROOT / "build/run" / f"{args.bench}_{args.corner}"
     log = spice.run(compose(args.bench, args.corner, params, folder), folder, "run", minutes=60)
     shown = spice.figures(log)
-    if args.bench in POSTED:
+    if args.bench in post.BENCHES:
         shown |= post.figures(args.bench, log)
     for name, value in shown.items():
         print(f"{name} = {value:.6g}")

@@ -2,8 +2,8 @@
 
 `python -m glecor.size` sets w, l and nf of every device in TARGETS from its gm/ID, L and drain current
 (a mirror copy takes its master's finger), and ad, as, pd and ps of every MOSFET in the leaves from its
-w and nf. `--check` changes nothing and
-fails if a leaf differs from what the tables give. Run `make tables` first.
+w and nf. `--check` changes nothing and fails if a leaf differs from what the tables give. Run
+`make tables` first.
 """
 
 import csv

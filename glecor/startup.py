@@ -31,6 +31,7 @@ def ready_after_release(macro=spice.ROOT / "bench/macro.inc"):
         raise spice.SimulationError(f"{macro} gives no cnt_bias and cnt_cm")
     return (SYNC_CYCLES + int(match[1]) + int(match[2])) * CLOCK_PERIOD
 
+
 PROBES = {"gm": ("xdut.xp", "xdut.xn"), "integ": ("xdut.op", "xdut.on")}
 FORCED = {"vdd", "en", "ready", "rsti", "tpl", "iref"}
 

@@ -12,7 +12,7 @@ All were seen in ngspice on the schematic.
 - **Load common-mode loop crossing near 700 MHz.** With the whole load in the loop and 2.2 pF on X, the loop was far too fast. The load was split so that a sixth of it is in the loop and X is the dominant pole (98 degrees at tt).
 - **Pair cascode made things worse.** It gave 5.0 mS at 1 GHz and -3.5 dB of flatness, and ate the headroom at ss_cold. Removed.
 - **A 1.8 pF peaking capacitor across the degeneration added 0.1 dB.** The tail cascode drains already bypass the 25 ohm. Left out.
-- **"Timestep too small" at ff_hot start-up under `uic`.** The loop bench's start-up check now sets `.ic` without `uic`.
+- **"Timestep too small" at ff_hot start-up under `uic`.** Seen first in the transconductor's own start-up check and then in the channel's start-up bench, with every node held at VDD. Both set their starting levels with `.ic` and no `uic`, so ngspice solves the first point with the nodes held.
 
 ## Integrator and followers
 
@@ -34,4 +34,9 @@ All were seen in ngspice on the schematic.
 - **12 ps between LOP and LON.** The split inverter and the pass gate were unequal. The inverter became 2/4 um.
 - **Crossing at 23% and then 42% of VDD.** The predriver skew was tuned to 2.5/7 um for a crossing near 35%.
 - **Sequencer stuck at unknown in the benches.** With PD high from time zero, Icarus sees no rising edge, so the flops' asynchronous reset never acts, and the gated clock never runs while PD is high. Every bench raises PD at 1 ns.
+- **Slow macro benches.** The template source ran at 1 GHz through the whole quiet wake, so every edge cost time steps although the drivers held their phase. The first wake run at tt had used 7.5 CPU minutes and was still going when it was stopped. The template now starts at 320 ns, a whole number of periods, and the typ bench at tt fell from about 5 to 2.5 minutes.
 - **Sequencer lost after a simulation reset.** The d_cosim instance does not survive ngspice's `reset`, so the wake bench can't rerun at 90 degrees. A second channel on the same sequencer takes the 90 degree echo in the same run.
+
+## Open
+
+- **O common mode 18 mV off at READY at ff_hot.** It still creeps about 1 mV in 10 ns at READY and then drops 18 mV when the template starts, because the single-stage CMFB (33 dB of loop gain) lets it follow the quad's DC current. Not fixed yet; the row is pending.
