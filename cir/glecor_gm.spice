@@ -17,18 +17,20 @@ XMP2 REF VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.51 l=0.5 nf=1 ad=1.018 as=1
 XMP3 REF VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.51 l=0.5 nf=1 ad=1.018 as=1.018 pd=7.6 ps=7.6 $ load unit
 XMP4 REF VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.51 l=0.5 nf=1 ad=1.018 as=1.018 pd=7.6 ps=7.6 $ load unit
 XMP5 REF VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.51 l=0.5 nf=1 ad=1.018 as=1.018 pd=7.6 ps=7.6 $ load unit
-XMR REF REF RT VSS sky130_fd_pr__nfet_01v8 w=20.78 l=0.2 nf=2 ad=3.013 as=6.026 pd=21.36 ps=42.72 $ pair replica at the pair density
+XMR REF REF RT VSS sky130_fd_pr__nfet_01v8 w=12.22 l=0.2 nf=2 ad=1.772 as=3.544 pd=12.8 ps=25.6 $ pair replica at the pair density
 XRT RT VSS VSS sky130_fd_pr__res_high_po w=1.41 l=16 $ tail node near 0.38 V
 XRBP REF GP VSS sky130_fd_pr__res_high_po w=0.69 l=10.0 $ gate bias, 14 MHz corner with Cin
 XRBN REF GN VSS sky130_fd_pr__res_high_po w=0.69 l=10.0 $ gate bias, 14 MHz corner with Cin
 
 * input coupling
-XCIP INP GP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, bottom plate on the input
-XCIN INN GN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, bottom plate on the input
+XCIP1 INP GP sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on the input
+XCIP2 INP GP sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on the input
+XCIN1 INN GN sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on the input
+XCIN2 INN GN sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on the input
 
 * pair and degeneration
-XM1 XP GP SP VSS sky130_fd_pr__nfet_01v8 w=249.4 l=0.2 nf=24 ad=36.16 as=39.18 pd=256.4 ps=277.7 $ pair, gm/ID 17 at 1.2 mA, L 0.2 for ro at X
-XM2 XN GN SN VSS sky130_fd_pr__nfet_01v8 w=249.4 l=0.2 nf=24 ad=36.16 as=39.18 pd=256.4 ps=277.7 $ pair, gm/ID 17 at 1.2 mA, L 0.2 for ro at X
+XM1 XP GP SP VSS sky130_fd_pr__nfet_01v8 w=146.6 l=0.2 nf=24 ad=21.26 as=23.03 pd=153.6 ps=166.4 $ pair, gm/ID 15 at 1.2 mA, L 0.2 for ro at X
+XM2 XN GN SN VSS sky130_fd_pr__nfet_01v8 w=146.6 l=0.2 nf=24 ad=21.26 as=23.03 pd=153.6 ps=166.4 $ pair, gm/ID 15 at 1.2 mA, L 0.2 for ro at X
 XCNP GP XN sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ cross-coupled, cancels the pair Cgd
 XCNN GN XP sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ cross-coupled, cancels the pair Cgd
 XRD1 SP SN VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ degeneration, four make 25 ohm
@@ -58,15 +60,4 @@ XMS2 REF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 XMS3 VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp
 XMS4 G EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp
 
-* estimated wire loads
-CXP XP VSS 15f
-CXN XN VSS 15f
-CSP SP VSS 10f
-CSN SN VSS 10f
-CGP GP VSS 8f
-CGN GN VSS 8f
-CG G VSS 5f
-CIBG IBG VSS 20f
-CVBP VBP VSS 20f
-CREF REF VSS 10f
 .ends glecor_gm

@@ -40,14 +40,14 @@ XM24 OP pcas sourcep VDD sky130_fd_pr__pfet_01v8_lvt w=216.6 l=0.5 nf=20 ad=31.4
 XM25 ON pcas sourcen VDD sky130_fd_pr__pfet_01v8_lvt w=216.6 l=0.5 nf=20 ad=31.41 as=34.55 pd=222.4 ps=244.6 $ gm/ID 11.5
 
 * integrating capacitors
-XCP1 OP VSS sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4 $ 0.75 pF unit, four a side
-XCP2 OP VSS sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4 $ 0.75 pF unit, four a side
-XCP3 OP VSS sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4 $ 0.75 pF unit, four a side
-XCP4 OP VSS sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4 $ 0.75 pF unit, four a side
-XCN1 ON VSS sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4 $ 0.75 pF unit, four a side
-XCN2 ON VSS sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4 $ 0.75 pF unit, four a side
-XCN3 ON VSS sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4 $ 0.75 pF unit, four a side
-XCN4 ON VSS sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4 $ 0.75 pF unit, four a side
+XCP1 OP VSS sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7 $ 0.625 pF unit, four a side
+XCP2 OP VSS sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7 $ 0.625 pF unit, four a side
+XCP3 OP VSS sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7 $ 0.625 pF unit, four a side
+XCP4 OP VSS sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7 $ 0.625 pF unit, four a side
+XCN1 ON VSS sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7 $ 0.625 pF unit, four a side
+XCN2 ON VSS sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7 $ 0.625 pF unit, four a side
+XCN3 ON VSS sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7 $ 0.625 pF unit, four a side
+XCN4 ON VSS sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7 $ 0.625 pF unit, four a side
 
 * reset switch
 XM26 rstb RSTI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverter
@@ -94,12 +94,4 @@ XM50 IBIP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 XM51 pbias EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 XM52 pcas EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 
-* estimated wire loads
-C1 OP VSS 20f
-C2 ON VSS 20f
-C3 DP VSS 10f
-C4 DN VSS 10f
-C5 nbias VSS 30f
-C6 pbias VDD 30f
-C7 sensecm VSS 5f
 .ends glecor_integ

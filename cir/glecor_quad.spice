@@ -3,8 +3,10 @@
 .subckt glecor_quad VDD VSS XP XN LOP LON DP DN IBQ EN ENB
 
 * decoupling
-XCCP SP XP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, bottom plate on S
-XCCN SN XN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, bottom plate on S
+XCCP1 SP XP sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on S
+XCCP2 SP XP sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on S
+XCCN1 SN XN sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on S
+XCCN2 SN XN sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on S
 
 * sources
 XM0 IBQ IBQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.51 l=0.5 nf=1 ad=1.018 as=1.018 pd=7.6 ps=7.6 $ diode unit, 20 uA
@@ -20,10 +22,4 @@ XM6 DP LON SN VDD sky130_fd_pr__pfet_01v8 w=60.24 l=0.15 nf=8 ad=8.735 as=10.92 
 * power-down
 XMS1 IBQ EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp
 
-* estimated wire loads
-CSP SP VSS 35f
-CSN SN VSS 35f
-CDP DP VSS 10f
-CDN DN VSS 10f
-CIBQ IBQ VSS 10f
 .ends glecor_quad

@@ -52,7 +52,7 @@ def _pair(first, second, target):
 
 TARGETS = {
     "glecor_gm": {
-        **_pair("xm1", "xm2", Target(N, 17, 0.2, 1.2e-3, 24)),
+        **_pair("xm1", "xm2", Target(N, 15, 0.2, 1.2e-3, 24)),
         "xmr": Follow("xm1", 2),
         **_pair("xm5", "xm6", Target(N, 12, 0.3, 1.2e-3, 60)),
         "xmt0": Follow("xm5", 1),
