@@ -9,15 +9,15 @@ CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps tables size size-check seq typ corr wake sim pytest signoff test clean
+.PHONY: all deps tables size size-check seq layout pex crossings offset-breakdown typ corr wake sim pytest signoff test clean
 
-all: deps tables size-check seq
+all: deps tables size-check seq layout
 
 # Python packages that the scripts import
 deps: build/deps.stamp
 
 build/deps.stamp:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk
 	mkdir -p build && touch $@
 
 # device tables and sizes
@@ -39,6 +39,28 @@ build/seq/glecor_seq: rtl/glecor_seq.sv
 	mkdir -p build/seq
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s glecor_seq -o $@ $< $(CELLS)/primitives.v $(CELLS)/sky130_fd_sc_hd.v
 
+# the drawn core: device cells from the kit's generators through Magic, placed and strapped by gdstk
+DRAWN := glecor_gm glecor_quad glecor_integ
+ANALOG := $(patsubst %,signoff/%.toml,$(DRAWN))
+
+layout: $(patsubst %,build/gds/%.gds,$(DRAWN))
+
+build/gds/%.gds: layout/%.py layout/kit.py cir/%.spice | build/deps.stamp
+	$(PYTHON) -m layout.$*
+
+# DRC in Magic and KLayout, LVS in netgen and extraction of each drawn block, then every bench of the
+# channel on the extracted core
+pex: layout seq
+	@status=0; for config in $(ANALOG) signoff/glecor.toml; do signoff run $$config || status=1; done; exit $$status
+
+# records outside CI: each block's shortest bench at the crossings, and one sample's offset by term
+crossings: layout deps
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	$(PYTHON) -m glecor.crossings --extracted
+
+offset-breakdown: deps
+	$(PYTHON) -m glecor.offset --seed 1
+
 # benches outside sign-off
 typ: deps seq
 	$(PYTHON) -m glecor.run typ --corner $(CORNER)
@@ -56,7 +78,7 @@ sim: seq
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
+signoff: seq layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -4,8 +4,10 @@
 
 * From the power-down operating point PD falls at 10 ns and READY follows near 316 ns. Four windows
 * follow, starting at 340, 365, 390 and 415 ns, each 20 ns long. The settled gain comes from the fourth
-* window, once the third agrees with it. The sequencer can't survive a reset of the simulation, so a
-* second channel on the same sequencer takes the echo at 90 degrees in the same run.
+* window, once the third agrees with it. A 30 ns reset closes the run and gives the settled O common
+* mode, since 5 ns between windows is too short for it to recover. The sequencer can't survive a reset
+* of the simulation, so a second channel on the same sequencer takes the echo at 90 degrees in the same
+* run.
 .param amp=10m freq=1e9
 
 VAMP amp_ref 0 {amp}
@@ -44,7 +46,7 @@ CADCP90 adcp90 0 1p
 RADCN90 outn90 adcn90 100
 CADCN90 adcn90 0 1p
 
-.tran 5p 435.1n
+.tran 5p 465n
 .control
 save v(outp) v(outn) v(outp90) v(outn90) v(ready) v(half) v(amp_ref) v(xdut.op) v(xdut.on)
 run
@@ -54,10 +56,10 @@ meas tran t_ready when v(ready)=v(half) rise=1
 let ready_ns = (t_ready - 10n) * 1e9
 echo "ready_ns = $&ready_ns"
 
-* O common mode at READY against its value in the last reset
+* O common mode at READY against its mean over the last 5 ns of the closing reset
 let ocm = (v(xdut.op) + v(xdut.on)) / 2
 meas tran ocm_ready find ocm when v(ready)=v(half) rise=1
-meas tran ocm_settled find ocm at=412.5n
+meas tran ocm_settled avg ocm from=460n to=465n
 let ocm_error_mv = (ocm_ready - ocm_settled) * 1000
 echo "ocm_error_mv = $&ocm_error_mv"
 

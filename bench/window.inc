@@ -5,12 +5,18 @@
 VAMP amp_ref 0 {amp}
 RAMP amp_ref 0 1meg
 
-* supplies, reference and control pins
+* supplies and reference
 VDD vdd 0 {vdd}
 IREF vdd iref 20u
-VEN en 0 {vdd}
-VREADY ready 0 {vdd}
-VRSTI rsti 0 pwl(0 {vdd} {window_start} {vdd} {window_start+50p} 0)
+
+* control pins from kit buffers, as the sequencer drives them in the macro
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+VEN en_s 0 {vdd}
+VREADY ready_s 0 {vdd}
+VRSTI rsti_s 0 pwl(0 {vdd} {window_start} {vdd} {window_start+100p} 0)
+xbufen en_s 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbufready ready_s 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
+xbufrst rsti_s 0 0 vdd vdd rsti sky130_fd_sc_hd__buf_2
 
 * template and echo, each from 50 ohm
 VTPL tpl_s 0 pulse(0 {vdd} 0 50p 50p {0.5/run_freq-50p} {1/run_freq})

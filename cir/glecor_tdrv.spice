@@ -28,8 +28,8 @@ XMP2N1 PB PA P2X VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=
 XMP2N2 P2X EN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ static input
 XMP2P1 PB PA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ second gate
 XMP2P2 PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ static input
-XMP3N PC PB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ predriver, weak NMOS delays the output rise
-XMP3P PC PB VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ predriver, strong PMOS advances the output fall
+XMP3N PC PB VSS VSS sky130_fd_pr__nfet_01v8 w=2.39 l=0.15 nf=1 ad=0.6931 as=0.6931 pd=5.36 ps=5.36 $ predriver, weak NMOS delays the output rise
+XMP3P PC PB VDD VDD sky130_fd_pr__pfet_01v8 w=7.04 l=0.15 nf=2 ad=1.021 as=2.042 pd=7.62 ps=15.24 $ predriver, strong PMOS advances the output fall
 XMP4N LOP PC VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ output, 0.3 pF load
 XMP4P LOP PC VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ output, 0.3 pF load
 
@@ -42,8 +42,8 @@ XMN2N1 NB NA N2X VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=
 XMN2N2 N2X RUN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ static input
 XMN2P1 NB NA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ second gate
 XMN2P2 NB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ static input
-XMN3N NC NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ predriver, weak NMOS delays the output rise
-XMN3P NC NB VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ predriver, strong PMOS advances the output fall
+XMN3N NC NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.39 l=0.15 nf=1 ad=0.6931 as=0.6931 pd=5.36 ps=5.36 $ predriver, weak NMOS delays the output rise
+XMN3P NC NB VDD VDD sky130_fd_pr__pfet_01v8 w=7.04 l=0.15 nf=2 ad=1.021 as=2.042 pd=7.62 ps=15.24 $ predriver, strong PMOS advances the output fall
 XMN4N LON NC VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ output, 0.3 pF load
 XMN4P LON NC VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ output, 0.3 pF load
 

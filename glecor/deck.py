@@ -26,6 +26,18 @@ def resolved(path, root=ROOT):
     return re.sub(r"(?im)^(\.include\s+)(\S+)", absolute, text)
 
 
+def linked_sequencer(text, folder):
+    """The text with the sequencer's image linked into folder, since ngspice lowers the case of sim_args."""
+    def link(match):
+        place = Path(folder) / "sequencer"
+        place.unlink(missing_ok=True)
+        place.symlink_to(Path(match[2]))
+        return f'{match[1]}./sequencer"'
+
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    return re.sub(r'(sim_args\s*=\s*\[\s*")([^"]+)"', link, text)
+
+
 def channel_body():
     """The channel's own subcircuit without its leaves, for decks that take the leaves from elsewhere."""
     return "\n".join(line for line in CHANNEL.read_text().splitlines() if not line.lower().startswith(".include"))
@@ -38,7 +50,7 @@ def window_deck(header, netlist, params, stop="40.1n", start="20n", end="40n"):
 .include {header}
 .include {netlist}
 {channel_body()}
-{WINDOW.read_text()}
+{resolved(WINDOW)}
 {settings}
 .tran 5p {stop}
 .control

@@ -99,11 +99,12 @@ def crossing(times, values, level, rising=True, after=0.0):
 
 
 def compression_point(gain_at, low, high, small_gain, steps=5, drop_db=1.0):
-    """Input amplitude at which gain_at(amplitude) falls drop_db below small_gain, by bisection.
+    """Input amplitude at which gain_at(amplitude) falls drop_db below small_gain.
 
-    The search assumes the gain falls with amplitude between low and high. It returns the geometric middle
-    of the last bracket and the list of (amplitude, gain) points tried. If the gain at high is still above
-    the target, high is returned as a lower bound (the flag says so).
+    small_gain is the gain at low. The search assumes the gain falls with amplitude between low and
+    high. It bisects in log amplitude, then interpolates the drop in dB linearly in log amplitude between
+    the ends of the last bracket, and returns that point with the list of (amplitude, gain) points tried.
+    If the gain at high is still above the target, high is returned as a lower bound (the flag says so).
     """
     _finite(low, high, small_gain)
     if not 0 < low < high:
@@ -117,13 +118,17 @@ def compression_point(gain_at, low, high, small_gain, steps=5, drop_db=1.0):
     tried.append((high, top))
     if top > target:
         return high, tried, True
+    bottom = small_gain
     for _ in range(steps):
         middle = math.sqrt(low * high)
         gain = gain_at(middle)
         _finite(gain)
         tried.append((middle, gain))
         if gain > target:
-            low = middle
+            low, bottom = middle, gain
         else:
-            high = middle
-    return math.sqrt(low * high), tried, False
+            high, top = middle, gain
+    if top <= 0:
+        raise MeasureError(f"the gain at {high} is not positive")
+    share = math.log(bottom / target) / math.log(bottom / top)
+    return math.exp(math.log(low) + share * math.log(high / low)), tried, False

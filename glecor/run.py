@@ -5,24 +5,13 @@ for that corner, in build/run/corr_tt, and then the bench's post-processing wher
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 from glecor import deck, post, spice
 
 def compose(bench, corner, params, folder):
-    text = deck.resolved(spice.ROOT / "bench" / f"{bench}.sp")
-
-    # ngspice lowers the case of sim_args, so the sequencer's image is linked into the run folder
-    def link(match):
-        place = Path(folder) / "sequencer"
-        place.unlink(missing_ok=True)
-        place.symlink_to(Path(match[2]))
-        return f'{match[1]}./sequencer"'
-
-    Path(folder).mkdir(parents=True, exist_ok=True)
-    text = re.sub(r'(sim_args\s*=\s*\[\s*")([^"]+)"', link, text)
+    text = deck.linked_sequencer(deck.resolved(spice.ROOT / "bench" / f"{bench}.sp"), folder)
     settings = "\n".join(f".param {name}={value}" for name, value in params)
     lines = text.split("\n")
     body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")

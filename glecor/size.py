@@ -1,8 +1,8 @@
 """Device sizes in cir/ from gm/ID targets and the device tables.
 
 `python -m glecor.size` sets w, l and nf of every device in TARGETS from its gm/ID, L and drain current
-(a mirror copy takes its master's finger), and ad, as, pd and ps of every MOSFET in the leaves from its
-w and nf. `--check` changes nothing and fails if a leaf differs from what the tables give. Run
+(a mirror copy takes its master's finger), the template drivers' last two stages from the inverter
+table's edges, and ad, as, pd and ps of every MOSFET in the leaves from its w and nf. `--check` changes nothing and fails if a leaf differs from what the tables give. Run
 `make tables` first.
 """
 
@@ -107,6 +107,22 @@ TARGETS = {
 }
 DEVICES = (N, P, NLVT, PLVT, NATIVE)
 
+# signal-path devices whose fT is printed at their bias
+SIGNAL_PATH = {"glecor_gm": ("xm1",), "glecor_quad": ("xm3",), "glecor_integ": ("xm20",), "glecor_obuf": ("xm4",)}
+
+# Template driver taper, from the unit inverter's 20 to 80 % edges at ss_hot. The lines fall fast and
+# rise slowly, so both switches of a pair conduct for a moment at every edge and S never floats.
+INVERTER = TABLES / "inverter.csv"
+EDGE_CORNER = "ss_hot"
+OUTPUT_FALL_PS = 60
+OUTPUT_RISE_PS = 85
+PREDRIVER_EDGE_PS = 100
+OUTPUT_FINGER_UM = 4.0
+PREDRIVER_P_FINGERS = 2
+TEMPLATE_WIRE_FF = 25
+UNIT_GATE_UM = 3.0
+DRIVERS = {"output": ("xmp4n", "xmp4p", "xmn4n", "xmn4p"), "predriver": ("xmp3n", "xmp3p", "xmn3n", "xmn3p")}
+
 
 class SizeError(ValueError):
     """A table or a leaf that can't be sized."""
@@ -120,14 +136,14 @@ def load_table(path):
     rows = {}
     with open(path) as handle:
         reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"l_um", "vgs", "id_per_um", "gm_id"} <= set(reader.fieldnames):
-            raise SizeError(f"{path} lacks the columns l_um, vgs, id_per_um, gm_id")
+        if not reader.fieldnames or not {"l_um", "vgs", "id_per_um", "gm_id", "ft_ghz"} <= set(reader.fieldnames):
+            raise SizeError(f"{path} lacks the columns l_um, vgs, id_per_um, gm_id, ft_ghz")
         for row in reader:
             try:
-                values = [float(row[key]) for key in ("l_um", "vgs", "id_per_um", "gm_id")]
+                values = [float(row[key]) for key in ("l_um", "vgs", "id_per_um", "gm_id", "ft_ghz")]
             except (TypeError, ValueError):
                 raise SizeError(f"{path}: unreadable row {row}") from None
-            if not all(map(math.isfinite, values)) or values[2] <= 0 or values[3] <= 0:
+            if not all(map(math.isfinite, values)) or min(values[2:]) <= 0:
                 raise SizeError(f"{path}: bad values in row {row}")
             rows.setdefault(values[0], []).append(values[1:])
     table = {}
@@ -135,30 +151,31 @@ def load_table(path):
         points.sort()
         gm_id = np.array([point[2] for point in points])
         density = np.array([point[1] for point in points])
+        ft = np.array([point[3] for point in points])
         # walk down from the highest VGS while gm/ID still rises, which stops short of subthreshold ripples
-        gm_id, density = gm_id[::-1], density[::-1]
+        gm_id, density, ft = gm_id[::-1], density[::-1], ft[::-1]
         rising = np.nonzero(np.diff(gm_id) <= 0)[0]
         stop = rising[0] + 1 if len(rising) else len(gm_id)
-        gm_id, density = gm_id[:stop], density[:stop]
+        gm_id, density, ft = gm_id[:stop], density[:stop], ft[:stop]
         if len(gm_id) < 10:
             raise SizeError(f"{path}: gm/ID does not fall steadily with VGS at L = {length}")
-        table[length] = (gm_id, density)
+        table[length] = (gm_id, density, ft)
     if not table:
         raise SizeError(f"{path} holds no rows")
     return table
 
 
-def density(table, gm_id, length):
-    """Drain current per um of width at this gm/ID and L, interpolated in log density (and in L between rows)."""
+def _in_length(table, gm_id, length, column):
+    """A column of the table at this gm/ID and L, interpolated in log value (and in log L between rows)."""
     lengths = sorted(table)
     if not lengths[0] <= length <= lengths[-1]:
         raise SizeError(f"L = {length} um lies outside the table's {lengths[0]} to {lengths[-1]} um")
 
     def at(row_length):
-        ratios, densities = table[row_length]
+        ratios = table[row_length][0]
         if not ratios[0] <= gm_id <= ratios[-1]:
             raise SizeError(f"gm/ID {gm_id} is out of reach at L = {row_length} um ({ratios[0]:.3g} to {ratios[-1]:.3g})")
-        return math.log(np.interp(gm_id, ratios, densities))
+        return math.log(np.interp(gm_id, ratios, table[row_length][column]))
 
     below = max(value for value in lengths if value <= length)
     above = min(value for value in lengths if value >= length)
@@ -166,6 +183,16 @@ def density(table, gm_id, length):
         return math.exp(at(below))
     share = (math.log(length) - math.log(below)) / (math.log(above) - math.log(below))
     return math.exp((1 - share) * at(below) + share * at(above))
+
+
+def density(table, gm_id, length):
+    """Drain current per um of width at this gm/ID and L."""
+    return _in_length(table, gm_id, length, 1)
+
+
+def ft_ghz(table, gm_id, length):
+    """Transit frequency at this gm/ID and L, at the tables' bias."""
+    return _in_length(table, gm_id, length, 2)
 
 
 def width(table, target):
@@ -221,9 +248,79 @@ def resolve(targets, tables):
     return sizes
 
 
-def sized(cell, text, tables, targets=None):
-    """The leaf's text with the sizes that the targets and tables give."""
-    sizes = resolve(TARGETS.get(cell, {}) if targets is None else targets, tables)
+def load_inverter(path, corner=EDGE_CORNER):
+    """(fanouts, fall edges, rise edges, input capacitance of the unit inverter) at one corner."""
+    path = Path(path)
+    if not path.exists():
+        raise SizeError(f"no table {path}: run make tables")
+    rows = []
+    with open(path) as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"corner", "fanout", "tf_ps", "tr_ps", "cin_ff"} <= set(reader.fieldnames):
+            raise SizeError(f"{path} lacks the columns corner, fanout, tf_ps, tr_ps, cin_ff")
+        for row in reader:
+            if row["corner"] != corner:
+                continue
+            try:
+                values = [float(row[key]) for key in ("fanout", "tf_ps", "tr_ps", "cin_ff")]
+            except (TypeError, ValueError):
+                raise SizeError(f"{path}: unreadable row {row}") from None
+            if not all(map(math.isfinite, values)) or min(values) <= 0:
+                raise SizeError(f"{path}: bad values in row {row}")
+            rows.append(values)
+    if len(rows) < 2:
+        raise SizeError(f"{path} holds fewer than two fanouts at {corner}")
+    rows.sort()
+    fanouts, falls, rises, inputs = (np.array(column) for column in zip(*rows))
+    if np.any(np.diff(falls) <= 0) or np.any(np.diff(rises) <= 0):
+        raise SizeError(f"{path}: edges do not slow with fanout at {corner}")
+    return fanouts, falls, rises, float(np.mean(inputs))
+
+
+def fanout_for(edge_ps, fanouts, edges):
+    """Fanout at which the unit inverter's edge takes edge_ps, interpolated in the table."""
+    if not edges[0] <= edge_ps <= edges[-1]:
+        raise SizeError(f"an edge of {edge_ps} ps lies outside the table's {edges[0]:.3g} to {edges[-1]:.3g} ps")
+    return float(np.interp(edge_ps, edges, fanouts))
+
+
+def driver_sizes(inverter, switch_width):
+    """{instance: (device, L, w, fingers)} of the template drivers' last two stages, both lines alike.
+
+    A stage's NMOS is the unit's 1 um scaled to meet the fall edge into its load, and its PMOS the
+    unit's 2 um scaled to meet the rise edge. Loads are counted in unit-inverter inputs.
+    """
+    fanouts, falls, rises, unit_ff = inverter
+    gate_ff_per_um = unit_ff / UNIT_GATE_UM
+    load = (2 * switch_width * gate_ff_per_um + TEMPLATE_WIRE_FF) / unit_ff
+    n_out = math.ceil(load / fanout_for(OUTPUT_FALL_PS, fanouts, falls) / OUTPUT_FINGER_UM)
+    p_out = math.ceil(2 * load / fanout_for(OUTPUT_RISE_PS, fanouts, rises) / OUTPUT_FINGER_UM)
+    output = ((N, 0.15, n_out * OUTPUT_FINGER_UM, n_out), (P, 0.15, p_out * OUTPUT_FINGER_UM, p_out))
+    load = (n_out + p_out) * OUTPUT_FINGER_UM * gate_ff_per_um / unit_ff
+    n_pre = max(MIN_FINGER_UM, round(load / fanout_for(PREDRIVER_EDGE_PS, fanouts, falls) / GRID_UM) * GRID_UM)
+    p_finger = 2 * load / fanout_for(PREDRIVER_EDGE_PS, fanouts, rises) / PREDRIVER_P_FINGERS
+    p_finger = max(MIN_FINGER_UM, round(p_finger / GRID_UM) * GRID_UM)
+    predriver = ((N, 0.15, round(n_pre, 4), 1), (P, 0.15, round(p_finger * PREDRIVER_P_FINGERS, 4), PREDRIVER_P_FINGERS))
+    sizes = {}
+    for stage, sized_pair in (("output", output), ("predriver", predriver)):
+        for index, instance in enumerate(DRIVERS[stage]):
+            sizes[instance] = sized_pair[index % 2]
+    return sizes
+
+
+def cell_sizes(cell, tables, inverter):
+    """Every size that the targets, and for the template drivers the edge table, give a leaf."""
+    sizes = resolve(TARGETS.get(cell, {}), tables)
+    if cell == "glecor_tdrv":
+        switch = resolve(TARGETS["glecor_quad"], tables)["xm3"]
+        sizes |= driver_sizes(inverter, switch[2])
+    return sizes
+
+
+def sized(cell, text, tables, targets=None, sizes=None):
+    """The leaf's text with the sizes that the targets and tables give, or with sizes given whole."""
+    if sizes is None:
+        sizes = resolve(TARGETS.get(cell, {}) if targets is None else targets, tables)
     lines, seen = [], set()
     for line in text.split("\n"):
         match = MOSFET.match(line)
@@ -248,20 +345,28 @@ def sized(cell, text, tables, targets=None):
 def main(argv):
     check = "--check" in argv
     tables = {device: load_table(TABLES / f"{device}.csv") for device in DEVICES}
+    inverter = load_inverter(INVERTER)
     changed = []
     for cell in LEAVES:
         path = ROOT / "cir" / f"{cell}.spice"
         text = path.read_text()
-        new = sized(cell, text, tables)
+        sizes = cell_sizes(cell, tables, inverter)
+        new = sized(cell, text, tables, sizes=sizes)
         if new != text:
             changed.append(path.name)
             if not check:
                 path.write_text(new)
-    for cell, targets in TARGETS.items():
-        for instance, (device, length, w, fingers) in resolve(targets, tables).items():
-            target = targets[instance]
-            intent = (f"gm/ID {target.gm_id:g}, {target.current * 1e6:g} uA" if isinstance(target, Target)
-                      else f"copy of {target.master}")
+        targets = TARGETS.get(cell, {})
+        for instance, (device, length, w, fingers) in sizes.items():
+            target = targets.get(instance)
+            if isinstance(target, Target):
+                intent = f"gm/ID {target.gm_id:g}, {target.current * 1e6:g} uA"
+                if instance in SIGNAL_PATH.get(cell, ()):
+                    intent += f", fT {ft_ghz(tables[device], target.gm_id, length):.3g} GHz"
+            elif isinstance(target, Follow):
+                intent = f"copy of {target.master}"
+            else:
+                intent = f"template edge at {EDGE_CORNER}"
             print(f"{cell} {instance}: {device}, {intent}, L {length:g} um, nf {fingers} -> w {w:g} um")
     if check and changed:
         sys.exit(f"the sizes in {', '.join(changed)} differ from what the tables give: run python -m glecor.size")

@@ -27,6 +27,16 @@ CORNERS = {
     "ff_hot": ("ff", "low", 1.98, 85),
 }
 
+# crossings of the specification's ranges, run outside sign-off
+CROSSINGS = {
+    "ff_lowv_hot": ("ff", "low", 1.62, 85),
+    "ff_lowv_cold_highrc": ("ff", "high", 1.62, 0),
+    "ss_highv_cold_lowrc": ("ss", "low", 1.98, 0),
+    "ss_hot_lowrc": ("ss", "low", 1.62, 85),
+    "ff_hot_highrc": ("ff", "high", 1.98, 85),
+}
+CORNERS |= CROSSINGS
+
 
 def _section(path, name):
     """A section of the kit's library as plain include lines, which load far faster than its .lib call."""
@@ -55,11 +65,11 @@ class SimulationError(RuntimeError):
     """ngspice failed, or left out a figure that was asked for."""
 
 
-def run(deck, folder, name="run", minutes=30):
+def run(deck, folder, name="run", minutes=30, init=()):
     """Run a deck in folder and return its log. Any error line in the log raises SimulationError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(SPICEINIT + "".join(f"{line}\n" for line in init))
     path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,

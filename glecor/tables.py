@@ -28,6 +28,8 @@ COLUMNS = ("l_um", "vgs", "id_per_um", "gm_id", "ft_ghz", "gds_id", "vdsat")
 
 # inverter of 1 um NMOS and 2 um PMOS, driving this many copies of itself
 FANOUTS = (1, 2, 4, 8, 16)
+INVERTER_CORNERS = ("tt", "ss_hot")
+INVERTER_COLUMNS = ("corner", "fanout", "tphl_ps", "tplh_ps", "tf_ps", "tr_ps", "cin_ff")
 
 
 def sweep_deck(device, length):
@@ -78,31 +80,44 @@ def device_table(device, folder):
     return rows
 
 
-def inverter_deck(fanout):
+def inverter_deck(fanout, corner):
     inverter = ("xn{0} {2} {1} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
                 "xp{0} {2} {1} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58\n")
     loads = "".join(inverter.format(f"l{n}", "out", f"dead{n}") for n in range(fanout))
-    return f"""* inverter, fanout {fanout}
-{spice.models("tt")}vdd vdd 0 1.8
-vin in 0 pulse(0 1.8 100p 20p 20p 1n 2n)
-{inverter.format("shape", "in", "mid")}{inverter.format("dut", "mid", "out")}{loads}
+    vdd = spice.CORNERS[corner][2]
+    return f"""* inverter, fanout {fanout}, {corner}
+{spice.models(corner)}vdd vdd 0 {{vdd}}
+vin in 0 pulse(0 {{vdd}} 100p 20p 20p 1n 2n)
+vgate mid gate 0
+{inverter.format("shape", "in", "mid")}{inverter.format("dut", "gate", "out")}{loads}
 .control
 tran 1p 2.5n
-meas tran tphl trig v(mid) val=0.9 rise=1 targ v(out) val=0.9 fall=1
-meas tran tplh trig v(mid) val=0.9 fall=1 targ v(out) val=0.9 rise=1
+meas tran tphl trig v(mid) val={vdd / 2:g} rise=1 targ v(out) val={vdd / 2:g} fall=1
+meas tran tplh trig v(mid) val={vdd / 2:g} fall=1 targ v(out) val={vdd / 2:g} rise=1
+meas tran tf trig v(out) val={0.8 * vdd:g} fall=1 targ v(out) val={0.2 * vdd:g} fall=1
+meas tran tr trig v(out) val={0.2 * vdd:g} rise=1 targ v(out) val={0.8 * vdd:g} rise=1
+meas tran charge integ i(vgate) from=50p to=1n
+let cin = abs(charge) / {vdd:g}
 echo "tphl = $&tphl"
 echo "tplh = $&tplh"
+echo "tf = $&tf"
+echo "tr = $&tr"
+echo "cin = $&cin"
 .endc
 .end
 """
 
 
 def inverter_table(folder):
+    """Delay and 20 to 80 % edges of the unit inverter against fanout, and its input capacitance, at the
+    typical corner and at the slow hot one, where the template's edges are slowest."""
     rows = []
-    for fanout in FANOUTS:
-        log = spice.run(inverter_deck(fanout), Path(folder) / f"inverter_fo{fanout}", "delay")
-        found = spice.figures(log, ("tphl", "tplh"))
-        rows.append((fanout, found["tphl"] * 1e12, found["tplh"] * 1e12))
+    for corner in INVERTER_CORNERS:
+        for fanout in FANOUTS:
+            log = spice.run(inverter_deck(fanout, corner), Path(folder) / f"inverter_{corner}_fo{fanout}", "delay")
+            found = spice.figures(log, ("tphl", "tplh", "tf", "tr", "cin"))
+            rows.append((corner, fanout, found["tphl"] * 1e12, found["tplh"] * 1e12, found["tf"] * 1e12,
+                         found["tr"] * 1e12, found["cin"] * 1e15))
     return rows
 
 
@@ -118,7 +133,7 @@ def main(folder="build/tables"):
     folder = Path(folder)
     for device in DEVICES:
         write(folder / f"{device}.csv", COLUMNS, device_table(device, folder / "runs"))
-    write(folder / "inverter.csv", ("fanout", "tphl_ps", "tplh_ps"), inverter_table(folder / "runs"))
+    write(folder / "inverter.csv", INVERTER_COLUMNS, inverter_table(folder / "runs"))
     print(f"tables written to {folder}")
 
 

@@ -76,9 +76,16 @@ def via(cell, lower, x0, y0, x1, y1):
                                      layer=cut.layer[0], datatype=cut.layer[1]))
     span = (min(x0, left - margin), min(y0, bottom - margin),
             max(x1, left + columns * pitch - cut.space + margin), max(y1, bottom + rows * pitch - cut.space + margin))
-    rect(cell, lower, *span)
-    rect(cell, upper, *span)
+    rect(cell, lower, *widened(span, WIDTH[lower]))
+    rect(cell, upper, *widened(span, WIDTH[upper]))
     return span
+
+
+def widened(span, least):
+    """A rectangle grown about its centre to at least a metal's minimum width each way."""
+    x0, y0, x1, y1 = span
+    grow_x, grow_y = max(0.0, least - (x1 - x0)) / 2, max(0.0, least - (y1 - y0)) / 2
+    return x0 - grow_x, y0 - grow_y, x1 + grow_x, y1 + grow_y
 
 
 def stack(cell, lower, upper, x0, y0, x1, y1):

@@ -18,17 +18,23 @@ def test_p1db_known_answer(phase0):
     assert found["phase_deg"] == pytest.approx(phase0, abs=1e-6)
     small = 30.0 / math.sqrt(1 + (5 / 60) ** 2)
     assert found["small_gain_vv"] == pytest.approx(small, rel=1e-9)
-    # 1 dB below the 5 mV gain; bisection from 5 to 100 mV in five steps brackets within 5 percent
-    exact = 60 * math.sqrt((30.0 / small) ** 2 * 10 ** 0.1 - 1)
-    assert found["p1db_mv"] == pytest.approx(exact, rel=0.05)
+    # 1 dB below the 5 mV gain, to the 1 percent that the figure must resolve
+    assert found["p1db_mv"] == pytest.approx(exact_p1db_mv(0.06), rel=0.01)
     assert not found["p1db_is_bound"]
     assert len(tried) == compress.STEPS + 1
+
+
+def exact_p1db_mv(a3):
+    # the fake channel's gain at 5 mV is already compressed a little, so the point is not quite in step with a3
+    return a3 * 1e3 * math.sqrt((1 + (compress.SMALL / a3) ** 2) * 10 ** 0.1 - 1)
 
 
 def test_p1db_twice_the_range_moves_the_figure():
     low, _ = compress.p1db(fake_channel(30.0, 0.03, 0.0))
     high, _ = compress.p1db(fake_channel(30.0, 0.06, 0.0))
-    assert high["p1db_mv"] / low["p1db_mv"] == pytest.approx(2.0, rel=0.1)
+    assert low["p1db_mv"] == pytest.approx(exact_p1db_mv(0.03), rel=0.01)
+    assert high["p1db_mv"] == pytest.approx(exact_p1db_mv(0.06), rel=0.01)
+    assert high["p1db_mv"] / low["p1db_mv"] > 1.8
 
 
 def test_p1db_refuses_dead_channel():

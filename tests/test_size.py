@@ -86,3 +86,56 @@ def test_sized_refuses_missing_device_kind_and_master(tmp_path):
         size.sized("glecor_gm", line.replace("nfet", "pfet"), {"nfet_01v8": table}, {"xm1": size.Target("nfet_01v8", 15, 0.15, 1e-3, 2)})
     with pytest.raises(size.SizeError):
         size.sized("glecor_gm", line, {"nfet_01v8": table}, {"xm1": size.Follow("xm7", 1)})
+
+
+def test_ft_known_answer(tmp_path):
+    table = synthetic(tmp_path / "n.csv")
+    assert size.ft_ghz(table, 15.0, 0.15) == pytest.approx(1.0)
+
+
+def inverter_csv(path, scale=1.0):
+    # edges of 20 ps per unit of fanout, rise twice the fall; 4 fF a unit input
+    lines = ["corner,fanout,tphl_ps,tplh_ps,tf_ps,tr_ps,cin_ff"]
+    for corner, slow in (("tt", 0.5), ("ss_hot", 1.0)):
+        for fanout in (1, 2, 4, 8, 16):
+            lines.append(f"{corner},{fanout},1,1,{20 * fanout * slow * scale},{40 * fanout * slow * scale},4")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_inverter_table_reads_its_corner(tmp_path):
+    fanouts, falls, rises, unit = size.load_inverter(inverter_csv(tmp_path / "inverter.csv"))
+    assert list(fanouts) == [1, 2, 4, 8, 16] and falls[2] == pytest.approx(80) and rises[2] == pytest.approx(160)
+    assert unit == pytest.approx(4)
+    assert size.fanout_for(120, fanouts, falls) == pytest.approx(6)
+    assert size.fanout_for(120, fanouts, rises) == pytest.approx(3)
+    with pytest.raises(size.SizeError):
+        size.fanout_for(5, fanouts, falls)
+
+
+def test_driver_follows_its_load(tmp_path):
+    inverter = size.load_inverter(inverter_csv(tmp_path / "inverter.csv"))
+    small = size.driver_sizes(inverter, 40.0)
+    large = size.driver_sizes(inverter, 80.0)
+    # twice the switch width asks for about twice the output stage, in whole fingers
+    assert large["xmp4n"][2] / small["xmp4n"][2] == pytest.approx(2, rel=0.25)
+    assert large["xmp4p"][2] / small["xmp4p"][2] == pytest.approx(2, rel=0.25)
+    # the rise edge is the slower one in this table, so the PMOS comes out wider than twice the NMOS
+    assert small["xmp4p"][2] > 2 * small["xmp4n"][2] * 0.9
+    assert small["xmp4n"] == small["xmn4n"] and small["xmp3p"] == small["xmn3p"]
+    # slower devices ask for a wider driver, not a narrower one
+    slow = size.driver_sizes(size.load_inverter(inverter_csv(tmp_path / "slow.csv", 2.0)), 40.0)
+    assert slow["xmp3n"][2] > small["xmp3n"][2]
+
+
+def test_garbled_or_missing_inverter_table(tmp_path):
+    with pytest.raises(size.SizeError):
+        size.load_inverter(tmp_path / "absent.csv")
+    bad = tmp_path / "bad.csv"
+    bad.write_text("corner,fanout,tf_ps,tr_ps,cin_ff\nss_hot,1,abc,2,3\nss_hot,2,3,4,3\n")
+    with pytest.raises(size.SizeError):
+        size.load_inverter(bad)
+    other = tmp_path / "other.csv"
+    other.write_text("corner,fanout,tf_ps,tr_ps,cin_ff\ntt,1,1,2,3\ntt,2,3,4,3\n")
+    with pytest.raises(size.SizeError):
+        size.load_inverter(other)

@@ -12,6 +12,16 @@ All were seen in ngspice on the schematic.
 - **Load common-mode loop crossing near 700 MHz.** With the whole load in the loop and 2.2 pF on X, the loop was far too fast. The load was split so that a sixth of it is in the loop and X is the dominant pole (98 degrees at tt).
 - **Pair cascode made things worse.** It gave 5.0 mS at 1 GHz and -3.5 dB of flatness, and ate the headroom at ss_cold. Removed.
 - **A 1.8 pF peaking capacitor across the degeneration added 0.1 dB.** The tail cascode drains already bypass the 25 ohm. Left out.
+- **A cross-coupled PMOS pair across X raised the gain at 100 MHz only.** Four load units cross-coupled
+  from X+ to X- raised R_X and gm_eff at 100 MHz by 17%, but at 1 GHz by 1%, and the transconductor's own
+  flatness fell from -1.8 to -3.1 dB at ss_hot. At 1 GHz the signal current divides between the
+  capacitance at X and the path through Cc into the switch's 1/gm and the capacitance at S, not into R_X.
+  Removed. The pair went to gm/ID 15 (less drain capacitance at X, +4% at 1 GHz) and the integrating
+  capacitors to 2.5 pF a side.
+- **Wider or narrower switches both lost gain at 1 GHz.** gm/ID 14 and 9 gave 5.88 and 5.76 mS against
+  6.28 mS at 11.5 (ss_hot, gmcm bench). The switches stay at 11.5.
+- **2 pF MIMs of 31.5 um were beyond the kit's generator**, which draws at most 30 um a side. Cin and Cc
+  became two 1 pF units of 22.25 um a side, as the common-centroid arrays want anyway.
 - **"Timestep too small" at ff_hot start-up under `uic`.** Seen first in the transconductor's own start-up check and then in the channel's start-up bench, with every node held at VDD. Both set their starting levels with `.ic` and no `uic`, so ngspice solves the first point with the nodes held.
 
 ## Integrator and followers
@@ -37,6 +47,12 @@ All were seen in ngspice on the schematic.
 - **Slow macro benches.** The template source ran at 1 GHz through the whole quiet wake, so every edge cost time steps although the drivers held their phase. The first wake run at tt had used 7.5 CPU minutes and was still going when it was stopped. The template now starts at 320 ns, a whole number of periods, and the typ bench at tt fell from about 5 to 2.5 minutes.
 - **Sequencer lost after a simulation reset.** The d_cosim instance does not survive ngspice's `reset`, so the wake bench can't rerun at 90 degrees. A second channel on the same sequencer takes the 90 degree echo in the same run.
 
-## Open
-
-- **O common mode 18 mV off at READY at ff_hot.** It still creeps about 1 mV in 10 ns at READY and then drops 18 mV when the template starts, because the single-stage CMFB (33 dB of loop gain) lets it follow the quad's DC current. Not fixed yet; the row is pending.
+- **O common mode 18 mV off at READY at ff_hot.** The wake bench took the settled value 2.5 ns into the
+  5 ns reset after the third window, where the common mode is still recovering from the window (it sits
+  20 mV low there and about 3 mV from its READY value once settled). A larger CMFB share (five units for
+  three) raised the loop gain by 3.5 dB and made the error 20.4 mV, with the phase margin down to 53
+  degrees, so it was put back. The bench now ends with a 30 ns reset and takes the settled value as the
+  mean over its last 5 ns (7.1 mV at ff_hot).
+- **The supply-ramp wake run stopped at 50 fs from nodes held at VDD.** With `.tran 5p` ngspice gave
+  "timestep too small" at once, with or without gear integration or looser tolerances. `.tran 0.1n ... 0 5p`
+  starts and keeps the 5 ps step limit.
