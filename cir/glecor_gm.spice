@@ -23,20 +23,20 @@ XRBP REF GP VSS sky130_fd_pr__res_high_po w=0.69 l=10.0 $ gate bias, 14 MHz corn
 XRBN REF GN VSS sky130_fd_pr__res_high_po w=0.69 l=10.0 $ gate bias, 14 MHz corner with Cin
 
 * input coupling
-XCIP1 INP GP sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on the input
-XCIP2 INP GP sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on the input
-XCIN1 INN GN sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on the input
-XCIN2 INN GN sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on the input
+XCIP1 GP INP sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on the input
+XCIP2 GP INP sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on the input
+XCIN1 GN INN sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on the input
+XCIN2 GN INN sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on the input
 
 * pair and degeneration
 XM1 XP GP SP VSS sky130_fd_pr__nfet_01v8 w=146.6 l=0.2 nf=24 ad=21.26 as=23.03 pd=153.6 ps=166.4 $ pair, gm/ID 15 at 1.2 mA, L 0.2 for ro at X
 XM2 XN GN SN VSS sky130_fd_pr__nfet_01v8 w=146.6 l=0.2 nf=24 ad=21.26 as=23.03 pd=153.6 ps=166.4 $ pair, gm/ID 15 at 1.2 mA, L 0.2 for ro at X
 XCNP GP XN sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ cross-coupled, cancels the pair Cgd
 XCNN GN XP sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ cross-coupled, cancels the pair Cgd
-XRD1 SP SN VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ degeneration, four make 25 ohm
-XRD2 SP SN VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ degeneration, four make 25 ohm
-XRD3 SP SN VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ degeneration, four make 25 ohm
-XRD4 SP SN VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ degeneration, four make 25 ohm
+XRD1 SP SN VSS sky130_fd_pr__res_high_po w=5.73 l=0.51 $ degeneration, four make 25 ohm
+XRD2 SP SN VSS sky130_fd_pr__res_high_po w=5.73 l=0.51 $ degeneration, four make 25 ohm
+XRD3 SP SN VSS sky130_fd_pr__res_high_po w=5.73 l=0.51 $ degeneration, four make 25 ohm
+XRD4 SP SN VSS sky130_fd_pr__res_high_po w=5.73 l=0.51 $ degeneration, four make 25 ohm
 
 * tail sinks
 XM3 SP IBG TP VSS sky130_fd_pr__nfet_01v8_lvt w=370.2 l=0.3 nf=60 ad=53.68 as=55.47 pd=387.6 ps=400.5 $ tail cascode, 60 units

@@ -462,11 +462,13 @@ def main():
     layout.riser("TR", x_reference - 0.8, tails.y + 0.4, cascodes.y - 0.5)
     layout.riser("TB", x_reference + 0.8, tails.y - 0.2, cascodes.y - 2.0)
 
-    # input capacitors, a 2 x 2 cross with the bottom plates outwards
+    # input capacitors, a 2 x 2 cross with the bottom plate contacts outwards. The gates go on the
+    # top plates, so the bottom plates' capacitance to the substrate loads the 50 ohm source and not
+    # the gates.
     for x, y, mirror in ((-x_cap, y_upper, True), (x_cap, y_upper, False),
                          (-x_cap, y_lower, True), (x_cap, y_lower, False)):
         Placed(layout.top, device["input"], x, y, mirror=mirror)
-    # INP on met4 through the middle, INN over it on met5
+    # GP on met4 through the middle, GN over it on met5
     layout.rect("met4", -inner - 0.9, high + 0.65, 0.3, high + 1.45)
     layout.rect("met4", -0.3, low - 1.35, 0.3, high + 1.45)
     layout.rect("met4", -0.3, low - 1.35, inner + 0.9, low - 0.55)
@@ -476,7 +478,7 @@ def main():
     layout.via("met4", -2.6, low - 2.35, -1.0, low - 0.75)
     layout.rect("met5", 1.0, low - 2.35, 2.6, high + 2.75)
     layout.rect("met5", -2.6, low - 2.35, 2.6, low - 0.75)
-    # GP on met3 through the middle, GN under it on met2
+    # INP on met3 through the middle, INN under it on met2
     layout.rect("met3", -inner - 0.5, high + 0.05, 0.3, high + 0.65)
     layout.rect("met3", -0.3, low - 0.65, 0.3, high + 0.65)
     layout.rect("met3", -0.3, low - 0.65, inner + 0.5, low - 0.05)
@@ -489,14 +491,19 @@ def main():
 
     # risers between the rows, mirror images
     cap_top = y_upper + cap_y
-    for side, (x_net, s_net, t_net, g_net) in ((-1, ("XP", "SP", "TP", "GP")), (1, ("XN", "SN", "TN", "GN"))):
+    for side, (x_net, s_net, t_net) in ((-1, ("XP", "SP", "TP")), (1, ("XN", "SN", "TN"))):
         layout.riser(x_net, side * 6, y_pair + 1.25, y_load + 1.6)
         layout.riser(s_net, side * 6, y_cascode + 0.5, y_pair - 1.25)
         layout.riser(t_net, side * 6, y_tail - 0.25, y_cascode - 0.5)
-        layout.riser(g_net, side * 10, cap_top - 0.3, y_pair + 0.75)
     layout.riser("G", 0, y_cm - 2.5, y_sense + 0.3)
     layout.riser("VBP", x_vbp, cascodes.y + 0.5, y_load + 2.5)
     layout.riser("IBG", x_ibg, drain1[1] - 0.4, y_cascode + 3.8)
+
+    # GP and GN from the upper top plates on met4, two levels above the straps they cross
+    for side, dy in ((-1, 0.5), (1, -0.5)):
+        x = side * 10
+        layout.rect("met4", x - 0.3, cap_top - 1.0, x + 0.3, y_pair + dy + 0.25)
+        layout.stack("met2", "met4", x - 0.3, y_pair + dy - 0.25, x + 0.3, y_pair + dy + 0.25)
 
     # body ties: the lower NMOS rows meet the tail row, whose source strap reaches the rails
     for x in (cascode.left, cascode.right):
@@ -517,7 +524,8 @@ def main():
     for text, layer, x, y in (("VDD", "met3", -rail_x, y_load), ("VSS", "met3", -rail_x, y_tail),
                               ("XP", "met3", -6, y_cm - 2.0), ("XN", "met3", 6, y_cm - 2.0),
                               ("IBG", "met3", x_ibg, cap_top), ("G", "met3", 0, y_sense - 1.5),
-                              ("INP", "met4", -x_cap, y_upper), ("INN", "met4", x_cap, y_upper),
+                              ("INP", "met3", -x_cap - cap_x + 0.25, y_upper),
+                              ("INN", "met3", x_cap + cap_x - 0.25, y_upper),
                               ("EN", "met4", -10, y_en + 0.3), ("ENB", "met4", 0, y_enb + 0.3)):
         kit.label(layout.top, text, layer, x, y)
 
