@@ -9,7 +9,7 @@ CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps tables size size-check seq layout pex crossings offset-breakdown typ corr wake sim pytest signoff test clean
+.PHONY: all deps tables size size-check seq layout pictures merged pex crossings offset-breakdown typ corr wake sim pytest signoff test clean
 
 all: deps tables size-check seq layout
 
@@ -48,14 +48,24 @@ layout: $(patsubst %,build/gds/%.gds,$(DRAWN))
 build/gds/%.gds: layout/%.py layout/kit.py cir/%.spice | build/deps.stamp
 	$(PYTHON) -m layout.$*
 
+# pictures of the drawn blocks for the documents, committed
+pictures: layout
+	for cell in $(DRAWN); do klayout -zz -r layout/picture.py -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png || exit 1; done
+
+# Magic's extraction of each drawn block, its fingers merged, which the channel's benches simulate
+merged: $(patsubst %,build/merged/%.spice,$(DRAWN))
+
+build/merged/%.spice: build/gds/%.gds signoff/%.toml glecor/merge.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m glecor.merge $*
+
 # DRC in Magic and KLayout, LVS in netgen and extraction of each drawn block, then every bench of the
 # channel on the extracted core
-pex: layout seq
+pex: merged seq
 	@status=0; for config in $(ANALOG) signoff/glecor.toml; do signoff run $$config || status=1; done; exit $$status
 
 # records outside CI: each block's shortest bench at the crossings, and one sample's offset by term
-crossings: layout deps
-	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+crossings: merged
 	$(PYTHON) -m glecor.crossings --extracted
 
 offset-breakdown: deps
@@ -78,7 +88,7 @@ sim: seq
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq layout
+signoff: seq merged
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -2,7 +2,8 @@
 .include ../cir/glecor_quad.spice
 .include ../cir/glecor_tdrv.spice
 
-.param freq=1e9 phase=0 iamp=0.5m tshift=0
+* The corr bench's 10 mV puts about 75 uA a side into X, so 0.1 mA keeps the quad in its linear range.
+.param freq=1e9 phase=0 iamp=0.1m tshift=0
 .csparam freq={freq}
 
 * integrator input stand-in, one common-gate device per side over a cascoded 400 uA sink

@@ -40,14 +40,14 @@ XM24 OP pcas sourcep VDD sky130_fd_pr__pfet_01v8_lvt w=216.6 l=0.5 nf=20 ad=31.4
 XM25 ON pcas sourcen VDD sky130_fd_pr__pfet_01v8_lvt w=216.6 l=0.5 nf=20 ad=31.41 as=34.55 pd=222.4 ps=244.6 $ gm/ID 11.5
 
 * integrating capacitors
-XCP1 OP VSS sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6 $ 0.55 pF unit, four a side
-XCP2 OP VSS sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6 $ 0.55 pF unit, four a side
-XCP3 OP VSS sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6 $ 0.55 pF unit, four a side
-XCP4 OP VSS sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6 $ 0.55 pF unit, four a side
-XCN1 ON VSS sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6 $ 0.55 pF unit, four a side
-XCN2 ON VSS sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6 $ 0.55 pF unit, four a side
-XCN3 ON VSS sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6 $ 0.55 pF unit, four a side
-XCN4 ON VSS sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6 $ 0.55 pF unit, four a side
+XCP1 OP VSS sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 $ 0.525 pF unit, four a side
+XCP2 OP VSS sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 $ 0.525 pF unit, four a side
+XCP3 OP VSS sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 $ 0.525 pF unit, four a side
+XCP4 OP VSS sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 $ 0.525 pF unit, four a side
+XCN1 ON VSS sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 $ 0.525 pF unit, four a side
+XCN2 ON VSS sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 $ 0.525 pF unit, four a side
+XCN3 ON VSS sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 $ 0.525 pF unit, four a side
+XCN4 ON VSS sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 $ 0.525 pF unit, four a side
 
 * reset switch
 XM26 rstb RSTI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverter

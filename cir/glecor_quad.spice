@@ -3,10 +3,10 @@
 .subckt glecor_quad VDD VSS XP XN LOP LON DP DN IBQ EN ENB
 
 * decoupling
-XCCP1 SP XP sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on S
-XCCP2 SP XP sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on S
-XCCN1 SN XN sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on S
-XCCN2 SN XN sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on S
+XCCP1 XP SP sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on S
+XCCP2 XP SP sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on S
+XCCN1 XN SN sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on S
+XCCN2 XN SN sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on S
 
 * sources
 XM0 IBQ IBQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.51 l=0.5 nf=1 ad=1.018 as=1.018 pd=7.6 ps=7.6 $ diode unit, 20 uA

@@ -1,8 +1,8 @@
 """Each block's shortest bench at the crossings of the specification's ranges, outside sign-off.
 
 `python -m glecor.crossings [--extracted] [--jobs N]` runs every bench of BENCHES at every corner of
-spice.CROSSINGS and writes doc/crossings.md. With --extracted the drawn leaves come from
-build/extracted/CELL.spice (`make pex` leaves them there) and the rest from cir/.
+spice.CROSSINGS and writes doc/crossings.md. With --extracted the drawn leaves come from their merged
+extraction in build/merged (`make merged`), as in the channel's sign-off, and the rest from cir/.
 """
 
 import argparse
@@ -35,9 +35,9 @@ COMMANDS = {"compress": "glecor.compress", "startup": "glecor.startup"}
 def leaves(extracted):
     lines = []
     for cell in LEAVES:
-        path = spice.ROOT / "build/extracted" / f"{cell}.spice" if extracted and cell in DRAWN else spice.ROOT / "cir" / f"{cell}.spice"
+        path = spice.ROOT / "build/merged" / f"{cell}.spice" if extracted and cell in DRAWN else spice.ROOT / "cir" / f"{cell}.spice"
         if not path.exists():
-            raise spice.SimulationError(f"no netlist {path}: run make pex first")
+            raise spice.SimulationError(f"no netlist {path}: run make merged first")
         lines.append(f".include {path}")
     return "\n".join(lines) + "\n"
 
@@ -77,7 +77,7 @@ def verdict(value, limits):
 
 def table(results, extracted, commit):
     corners = list(spice.CROSSINGS)
-    netlist = "the drawn leaves extracted (build/extracted), the others from cir/" if extracted else "every leaf from cir/ (schematic)"
+    netlist = "the drawn leaves extracted (build/merged), the others from cir/" if extracted else "every leaf from cir/ (schematic)"
     lines = [
         "# Crossing runs",
         "",

@@ -23,7 +23,7 @@ from glecor import deck, spice
 
 WINDOW_START, WINDOW_END = 20e-9, 40e-9
 INJECTED = 1e-6
-CAPACITANCE = 2.2e-12
+CAPACITANCE = 2.1e-12
 
 
 def metered_channel():
