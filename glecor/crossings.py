@@ -24,7 +24,7 @@ TABLE = spice.ROOT / "doc/crossings.md"
 BENCHES = {
     "gmcm": ("transconductor", {"gm_eff_1g_ms": (5, None), "pm_deg": (45, None)}),
     "cmfb": ("integrator", {"pm_deg": (45, None)}),
-    "quad": ("quad", {"current_gain": (0.45, None)}),
+    "quad": ("quad", {"current_gain": (0.5, None)}),
     "corr": ("channel", {"gain_vv": (15, None), "flatness_db": (-3, 3)}),
     "compress": ("channel", {"p1db_mv": (25, None)}),
     "startup": ("channel", {"settle_ns": (None, 400), "margin_ns": (0, None)}),

@@ -1,6 +1,6 @@
 # Crossing runs
 
-Written by `python -m glecor.crossings` on commit 4f27f0e, with every leaf from cir/ (schematic).
+Written by `python -m glecor.crossings --extracted` on commit 01a3b64, with the drawn leaves extracted (build/merged), the others from cir/.
 Each block's shortest bench runs once at each crossing of the specification's ranges. A figure outside
 its limit is marked *missed*.
 
@@ -14,6 +14,12 @@ its limit is marked *missed*.
 
 | Bench | Block | Figure | Limit | ff_lowv_hot | ff_lowv_cold_highrc | ss_highv_cold_lowrc | ss_hot_lowrc | ff_hot_highrc |
 |---|---|---|---|---|---|---|---|---|
-| compress | channel | p1db_mv | at least 25 | 32.69 | 39.9 | 39.78 | 33.94 | 50.61 |
-| startup | channel | settle_ns | at most 400 | 228.5 | 232.1 | 212.4 | 228.9 | 239.3 |
-| startup | channel | margin_ns | at least 0 | 71.55 | 67.95 | 87.65 | 71.05 | 60.65 |
+| gmcm | transconductor | gm_eff_1g_ms | at least 5 | 5.097 | 6.687 | 7.172 | 5.533 | 5.184 |
+| gmcm | transconductor | pm_deg | at least 45 | 126.6 | 106.9 | 101 | 108.6 | 122.1 |
+| cmfb | integrator | pm_deg | at least 45 | 69.55 | 70.16 | 59.85 | 64.96 | 68.77 |
+| quad | quad | current_gain | at least 0.45 | 0.566 | 0.5925 | 0.6018 | 0.5778 | 0.5635 |
+| corr | channel | gain_vv | at least 15 | 23.18 | 23.74 | 31.99 | 24.14 | 20.44 |
+| corr | channel | flatness_db | -3 to 3 | -1.461 | -1.702 | -1.31 | -1.863 | -1.959 |
+| compress | channel | p1db_mv | at least 25 | 37.62 | 43.92 | 45.06 | 39.52 | 56.08 |
+| startup | channel | settle_ns | at most 400 | 252 | 256.4 | 236.8 | 253.5 | 260.6 |
+| startup | channel | margin_ns | at least 0 | 48.05 | 43.55 | 63.25 | 46.45 | 39.35 |
