@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan of the channel went through two reviews before and during the first build. Each finding
-below is a failing case that a reviewer worked out by hand. The table gives the fix as built and the
-test or run that covers it. Status is that of the sign-off run of this commit on the schematic
-(four corners, 30 mismatch samples at 0 and 85 C for the offset row).
+The plan of the channel went through two reviews before and during the first build, and a third
+after it. Each finding below is a failing case that a reviewer worked out by hand. The table gives the
+fix as built and the test or run that covers it. Status is that of the sign-off run of this commit
+(four corners, 30 mismatch samples at 0 and 85 C for the offset row), with the transconductor, the
+quad and the integrator simulated from their extracted layout and the other leaves from the schematic
+with estimated wire loads. Where a fix below was changed later, the later row says so.
 
 First review
 ------------
@@ -23,9 +25,9 @@ First review
        2 pF and light gm.
      - serious
      - 3 pF a side (four 0.75 pF units), pair at 1.2 mA with gm/ID 17 and 25 ohm of degeneration.
-       The built gm_eff is 7.2 mS at 1 GHz, below the planned 11 mS, because R_X is about 1.2 kOhm.
-     - rows corr_gain and function at every corner, met, worst 18.1 and 17.8 V/V at ss_hot. The
-       gmcm bench prints gm_eff at 100 MHz and 1 GHz.
+       Since finding 17 the capacitors are 2.1 pF and the pair runs at gm/ID 15.
+     - rows corr_gain and function at every corner, met, worst 19.7 and 19.8 V/V at ss_hot. The
+       gmcm bench prints gm_eff at 100 MHz and 1 GHz. Finding 17 reworked the gain.
    * - 2
      - Flat losses (follower body effect, input divider, leaky uncascoded sources at O, ADC load)
        were missing from the budget and the model.
@@ -39,24 +41,24 @@ First review
      - Switches at gm/ID 11.5 (in the circuit 12), long sinks under a short cascode, pair Cgd
        neutralised. R_X stays near 1.2 kOhm, so X is a pole near 500 MHz rather than a
        10 kOhm node. A peaking capacitor was tried and left out (0.1 dB).
-     - corr_flatness at every corner, met, worst -1.31 dB at ss_hot.
+     - corr_flatness at every corner, met, worst -2.29 dB at ss_hot on the extracted core.
    * - 4
      - A fixed O common mode of 0.95 V left too little differential range at 1.62 V where gain
        is high, so compression failed.
      - serious
      - CMFB target at VDD/2 + 50 mV. The O range at ss_cold is 0.41 to 1.18 V.
-     - compression row at every corner, met, worst 49.6 mV. The crossing runs (fast devices at
-       1.62 V, low R and C at 0 C) are not run yet and are listed as pending.
+     - compression row at every corner, met, worst 44.8 mV at ss_cold. Crossing runs on the
+       extracted core in doc/crossings.md, worst 37.6 mV with fast devices at 1.62 V and 85 C.
    * - 5
      - Switch threshold mismatch pumps charge between S nodes at each commutation. With the first
        plan's 2 pF the offset reached 61 to 72 mV.
      - serious
      - gm_eff and C set as in finding 1, sinks long (L 2) and cascoded, integrating capacitors in
        units. No auto-zero.
-     - offset row, 30 samples at 0 and 85 C, met, -33.6 mV (mean and 3 sigma) at 0 C. Ten mismatch
+     - offset row, 30 samples at 0 and 85 C, met, 44.2 mV (mean and 3 sigma) at 0 C. Ten mismatch
        seeds of the integrator alone, with ideal quad currents, gave 1.1 uA sigma from the sinks,
-       0.56 uA from the sources and 1.3 mV from the followers. The switch charge-pumping term has
-       not been broken out on the whole channel yet, which is listed as pending.
+       0.56 uA from the sources and 1.3 mV from the followers. Finding 23 splits samples of the
+       whole channel by term.
    * - 6
      - The sequencer's flops toggle in sleep with CLK running (17 to 27 uA), and a bench with the
        sequencer in d_cosim would not see it.
@@ -71,22 +73,22 @@ First review
      - One reset transmission gate from OP to ON, the reference is an unloaded follower copy,
        and the CMFB senses through native followers into an lvt PMOS pair. It holds the common
        mode in reset.
-     - wake_gain met (worst 1.40% at ss_hot) and startup met. Our own row wake_ocm on the O common
-       mode at READY misses at ff_hot (18.1 mV against 10 mV) and is pending.
+     - wake_gain met (worst 3.89% at ss_hot) and startup met. Our own row wake_ocm on the O common
+       mode at READY is met since finding 21 (worst 5.4 mV at ff_hot).
    * - 8
      - The self-biased PMOS load of the transconductor had 30 to 43 degrees of margin and no
        start-up proof.
      - moderate
      - A sixth of the load is in the common-mode loop, so X is dominant and the gate node stays
        fast.
-     - gm_cm_stability at every corner, met, worst 92.6 degrees at ss_cold. startup met, worst
-       247 ns at ss_hot.
+     - gm_cm_stability at every corner, met, worst 98.3 degrees at ss_cold. startup met, worst
+       268 ns at ss_hot.
    * - 9
      - The cascoded tail had 0.25 V at ss_cold with the gates at 1.0 V, so the lower device was
        in triode.
      - moderate
      - Input gates biased from a pair replica, the tail cascode is a wide lvt device.
-     - corr_gain at ss_cold, met (21.7 V/V). The corr bench prints the tail and cascode VDS
+     - corr_gain at ss_cold, met (23.8 V/V). The corr bench prints the tail and cascode VDS
        (op_tail_vds, op_tail_cascode_vds) with the X, S, D and O levels; at ss_cold the lower tail
        device has 0.170 V.
    * - 10
@@ -94,7 +96,7 @@ First review
      - moderate
      - The template drivers draw about 1.6 mA at tt, over their 1.2 mA budget. The macro stays
        under 10 mW.
-     - active_power at tt, met, 8.54 mW.
+     - active_power at tt, met, 8.61 mW.
    * - 11
      - CPU time: the first plan ran the 1 GHz template through every idle stretch, about
        470 CPU minutes.
@@ -121,14 +123,14 @@ Second review
      - serious
      - The split load makes X dominant, so no slow gate pole is needed. The loop bench carries Cc,
        the quad conducting in one static phase and a transistor stand-in for the integrator.
-     - gm_cm_stability at every corner (gmcm bench), met, worst 92.6 degrees. startup met.
+     - gm_cm_stability at every corner (gmcm bench), met, worst 98.3 degrees. startup met.
    * - 13
      - Comparing the first window with the first window of a run from the powered-up point hides
        settling errors that both share.
      - serious
      - The settled gain is that of the fourth window after READY in the same run, and our own row
        wake_settled_reference holds the third and fourth windows within 1%.
-     - wake_gain and wake_settled_reference at every corner, met (1.40% and 0.004%).
+     - wake_gain and wake_settled_reference at every corner, met (3.89% and 0.007%).
    * - 14
      - The gain and offset budgets used different S-node capacitance, so flatness could miss 3 dB,
        and the planned peaking capacitor was too small to help.
@@ -143,11 +145,125 @@ Second review
      - Native followers shift O down, res_high_po resistors average them, and an equally shifted
        reference meets them at an lvt PMOS pair.
      - cmfb_stability at every corner, at zero and at 0.8 V of differential output, met, worst
-       74.3 degrees.
+       65.4 degrees on the extracted integrator.
    * - 16
      - READY could rise before the common modes settle after a supply ramp, with every row met.
      - serious
      - None needed in the circuit so far.
      - our own row startup_before_ready holds the settling from either rail under the READY time
-       that the counts give, met with 52.8 ns to spare at ss_hot. The first window's gain after a
-       supply ramp is not measured yet and is listed as pending.
+       that the counts give, met with 31.7 ns to spare at ss_hot. The first window's gain after a
+       supply ramp is finding 22.
+
+Third review
+------------
+
+The third review read the first whole channel (cir/, bench/ and a CI log) before the core was drawn.
+Its findings are numbered from 17 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built, or reason for none
+     - Covered by, and status
+   * - 17
+     - gm_eff at 1 GHz was 7.2 mS against the plan's 11 mS, and the worst gain of 17.8 V/V at ss_hot
+       would sit near the limit once extracted (15.9 V/V with every wire load tripled).
+     - serious
+     - The split of the signal current at X is capacitive at 1 GHz. A cross-coupled PMOS pair that
+       raised R_X gave +17% at 100 MHz but +1% at 1 GHz and -3.1 dB of transconductor flatness, so it
+       was removed. The pair went to gm/ID 15 (less drain capacitance, +4% at 1 GHz, gmcm bench at
+       ss_hot on the schematic) and the integrating capacitors to 2.1 pF a side, which the 1 dB
+       compression and offset rows can afford. The gm, quad and integrator are drawn, and the
+       channel's benches simulate their extraction.
+     - corr_gain and corr_flatness on the extracted core at every corner, met, worst 19.7 V/V and -2.29 dB at ss_hot. Crossings in
+       doc/crossings.md, worst 20.4 V/V and -1.96 dB at ff, 1.98 V, 85 C with high R and C. Our own
+       rows gm_eff_1g (glecor_gm) and quad_current_gain (glecor_quad) on each drawn block alone.
+   * - 18
+     - bench/window.inc drove RSTI, EN and READY from ideal sources with no impedance, while the macro
+       drives them from kit buffers.
+     - moderate
+     - Each is driven by a sky130_fd_sc_hd__buf_2 from its source, as in the macro benches. The
+       compression bench composes its windows from the same file.
+     - corr, offset and compress at every corner, met.
+   * - 19
+     - `make tables` wrote fT and inverter-delay tables that nothing read, and the template driver was
+       sized by hand.
+     - moderate
+     - The inverter table now holds 20 to 80% edges and the input capacitance at tt and ss_hot.
+       `python -m glecor.size` sizes the drivers' last two stages from it: the lines fall in 60 ps
+       and rise in 85 ps at ss_hot into two switch gates and 25 fF of wire, and the predrivers take
+       100 ps. The output stage came out as drawn by hand (16 and 28 um) and the predrivers moved by
+       4%. It prints the fT of the pair (19.3 GHz), the switches (6.9 GHz), the common-gate cascodes
+       (15.6 GHz) and the followers (3.8 GHz) at their gm/ID and L.
+     - `size --check` in CI. pytest cases on the edge table and the taper.
+   * - 20
+     - The compression search resolved only about 5%, so two corners printed the same figure.
+     - minor
+     - After five bisection steps the point is interpolated in dB against log amplitude between the
+       ends of the last bracket, which resolves about 0.2% with no extra window.
+     - compression row at every corner, met, worst 44.8 mV at ss_cold. pytest known answers to 1%.
+   * - 21
+     - Our own row wake_ocm missed at ff_hot (18.1 mV against 10 mV).
+     - moderate
+     - The bench's settled value was taken 2.5 ns into a 5 ns reset after a window, while the common
+       mode still recovered. A larger CMFB share made it worse (20.4 mV) and was put back. The wake
+       bench now ends with a 30 ns reset and takes the mean of its last 5 ns.
+     - wake_ocm at every corner, met, worst 5.4 mV at ff_hot.
+   * - 22
+     - The first window's gain after a supply ramp under power-down was not measured.
+     - moderate
+     - None needed in the circuit. A command bench (glecor.ramp) runs the wake bench with the supply
+       ramped from 0 V under PD and every node of both channels held at VSS and then at VDD.
+     - our own row wake_after_ramp at every corner, met, worst 3.93% at ss_hot. The run from the power-down
+       operating point is wake_gain.
+   * - 23
+     - The offset of one mismatch sample was not broken into its terms on the whole channel.
+     - moderate
+     - `make offset-breakdown` (glecor.offset) meters the quad's drain current into the integrator
+       in one seeded mismatch sample and takes the integrator's transimpedance from two injected
+       nominal runs. See the split below.
+     - offset row, met, 44.2 mV (mean and 3 sigma of 30 samples) at tt, 0 C.
+
+The split of three mismatch samples at tt on the schematic, from `python -m glecor.offset --seed N`
+(`make offset-breakdown` runs seed 1). The injected runs give the integrator a transimpedance of
+7.9 kOhm over the window, against 9.5 kOhm for 20 ns on 2.1 pF, the rest being the wiring and cascode
+capacitance at O. With the template running the sources' mismatch averages out, so the quad's term is
+mostly the switches' charge pumping. With READY low the quad holds one phase and its sources' mismatch
+shows as the static current. In these three samples the integrator's sinks and sources are the largest
+term.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Total
+     - Quad (charge pumping)
+     - Integrator sinks and sources
+     - Followers
+     - Reset residue
+     - Quad current, running and static
+   * - 1
+     - 13.9 mV
+     - 0.3 mV
+     - 14.7 mV
+     - -1.2 mV
+     - 0.2 mV
+     - 0.03 uA, -6.00 uA
+   * - 2
+     - -2.1 mV
+     - 6.5 mV
+     - -9.8 mV
+     - 1.3 mV
+     - 0.0 mV
+     - 0.82 uA, -2.86 uA
+   * - 3
+     - 9.0 mV
+     - -1.9 mV
+     - 14.9 mV
+     - -4.0 mV
+     - 0.0 mV
+     - -0.24 uA, -1.17 uA

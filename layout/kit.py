@@ -67,8 +67,9 @@ def via(cell, lower, x0, y0, x1, y1):
     columns = max(1, int((x1 - x0 - 2 * margin + cut.space) // (cut.size + cut.space)))
     rows = max(1, int((y1 - y0 - 2 * margin + cut.space) // (cut.size + cut.space)))
     pitch = cut.size + cut.space
-    left = (x0 + x1) / 2 - (columns * pitch - cut.space) / 2
-    bottom = (y0 + y1) / 2 - (rows * pitch - cut.space) / 2
+    # the array's corner is snapped once, so every cut keeps the same pitch
+    left = snap((x0 + x1) / 2 - (columns * pitch - cut.space) / 2)
+    bottom = snap((y0 + y1) / 2 - (rows * pitch - cut.space) / 2)
     for column in range(columns):
         for row in range(rows):
             cx, cy = snap(left + column * pitch), snap(bottom + row * pitch)

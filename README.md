@@ -16,7 +16,7 @@ Systems for Breast Cancer Detection*, section Ultra-Wideband Mixer.
 ```
 INP,INN -> Cin -> glecor_gm --X--> Cc -> glecor_quad --D--> glecor_integ --O--> glecor_obuf -> OUTP,OUTN
            (NMOS pair, 25 ohm      (200 uA PMOS        (folded NMOS cascode,    (native
-            degeneration, split     sources, four       3 pF MIM a side,         followers,
+            degeneration, split     sources, four       2.1 pF MIM a side,       followers,
             self-biased load)       PMOS switches)      reset gate, CMFB)        100 uA)
 TPL -> glecor_tdrv -> LOP,LON (gated by EN and READY)
 IREF -> glecor_bias -> 20 uA to every block, ENB
@@ -25,55 +25,111 @@ PD, CLK, RSTW, CNT_BIAS, CNT_CM -> glecor_seq (RTL, clock gate) -> EN, RSTI, REA
 
 ## Results
 
-Every figure comes from `signoff run signoff/glecor.toml` on this commit, on the schematic with estimated
-wire loads (no block is drawn yet), at the four corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V,
-0 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The
-worst corner is named.
+Every figure in the first two tables comes from `signoff run signoff/glecor.toml` on this commit, at the
+four corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ss_hot
+(1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The transconductor, the quad and
+the integrator are simulated from their extracted layout (Magic's extraction with the fingers merged,
+see below). The bias, the template drivers and the followers are not drawn and come from the
+schematic with estimated wire loads, as do the wires between blocks. The worst corner is named.
+
+| Row | Limit | Worst | Corner | Netlist | Status |
+|---|---|---|---|---|---|
+| Correlation gain at 1 GHz, macro with sequencer, typical | at least 15 V/V | 26.0 V/V | tt | extracted core | met |
+| Correlation gain at 1 GHz, macro with sequencer | at least 15 V/V | 19.8 V/V | ss_hot | extracted core | met |
+| Correlation gain at 1 GHz, 10 mV, 20 ns | at least 15 V/V | 19.7 V/V | ss_hot | extracted core | met |
+| Gain at 1 GHz against 100 MHz | within 3 dB | -2.29 dB | ss_hot | extracted core | met |
+| Input at 1 dB compression, 1 GHz | at least 25 mV | 44.8 mV | ss_cold | extracted core | met |
+| Power-down release to READY | at most 500 ns | 305.3 ns | ss_cold | extracted core | met |
+| First window after READY against settled | at most 5% | 3.89% | ss_hot | extracted core | met |
+| Zero-input output, mean and 3 sigma of 30 samples | within 60 mV | 44.2 mV | tt, 0 C | extracted core | met |
+| Active power | at most 10 mW | 8.61 mW | tt | extracted core | met |
+| Power-down supply current | at most 10 uA | 1.33 uA | ff_hot | extracted core | met, sequencer still in d_cosim |
+| Integrator common-mode loop phase margin | at least 45 deg | 65.4 deg | tt | extracted core | met |
+| Transconductor load loop phase margin | at least 45 deg | 98.3 deg | ss_cold | extracted gm and quad | met |
+| Common modes settled after a supply ramp, from either rail | at most 400 ns | 268.3 ns | ss_hot | extracted core | met |
+| Input-referred noise at 500 MHz (stretch) | at most 4 nV/rtHz | 17.1 nV/rtHz | ss_hot | extracted core | missed |
+| Error model against transistors | within 1 dB | not built | | | pending |
+| Sequencer bench, reset test, flow | | not built | | | pending |
+
+Four rows of our own guard the wake-up measurement.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Correlation gain at 1 GHz, macro with sequencer, typical | at least 15 V/V | 23.1 V/V | tt | met |
-| Correlation gain at 1 GHz, macro with sequencer | at least 15 V/V | 17.8 V/V | ss_hot | met |
-| Correlation gain at 1 GHz, 10 mV, 20 ns | at least 15 V/V | 18.1 V/V | ss_hot | met |
-| Gain at 1 GHz against 100 MHz | within 3 dB | -1.31 dB | ss_hot | met |
-| Input at 1 dB compression, 1 GHz | at least 25 mV | 49.6 mV | tt, ss_cold | met |
-| Power-down release to READY | at most 500 ns | 305.3 ns | ss_cold | met |
-| First window after READY against settled | at most 5% | 1.40% | ss_hot | met |
-| Zero-input output, mean and 3 sigma of 30 samples | within 60 mV | -33.6 mV | tt, 0 C | met |
-| Active power | at most 10 mW | 8.54 mW | tt | met |
-| Power-down supply current | at most 10 uA | 1.34 uA | ff_hot | met, sequencer still in d_cosim |
-| Integrator common-mode loop phase margin | at least 45 deg | 74.3 deg | tt | met |
-| Transconductor load loop phase margin | at least 45 deg | 92.6 deg | ss_cold | met |
-| Common modes settled after a supply ramp, from either rail | at most 400 ns | 247.2 ns | ss_hot | met |
-| Input-referred noise at 500 MHz (stretch) | at most 4 nV/rtHz | 19.6 nV/rtHz | ss_hot | missed |
-| Error model against transistors | within 1 dB | not built | | pending |
-| Sequencer bench, reset test, flow | | not built | | pending |
+| Common modes settled ahead of the READY time of the counts | at least 0 ns | 31.7 ns | ss_hot | met |
+| Third and fourth windows after READY agree | at most 1% | 0.007% | ss_hot | met |
+| O common mode at READY against its settled value | within 10 mV | 5.4 mV | ff_hot | met |
+| First window after READY against settled, after a supply ramp from either rail | at most 5% | 3.93% | ss_hot | met |
 
-Three rows of our own guard the wake-up measurement.
+The first-window error grew from 1.4% on the previous schematic to 3.9% at ss_hot here. The first
+window follows a long reset, while the fourth, which stands for settled gain, follows a reset of only
+5 ns, in which the O common mode does not quite recover. With a 30 ns reset before the fourth window
+(the CI run's wake deck at ss_hot, edited by hand and run once) the two agreed within 0.07%. So the
+3.9% is the window-to-window memory of a 5 ns reset rather than the wake-up, and the bench keeps the
+stricter comparison.
 
-| Row | Limit | Worst | Corner | Status |
-|---|---|---|---|---|
-| Common modes settled ahead of the READY time of the counts | at least 0 ns | 52.8 ns | ss_hot | met |
-| Third and fourth windows after READY agree | at most 1% | 0.004% | ss_hot | met |
-| O common mode at READY against its settled value | within 10 mV | 18.1 mV | ff_hot | missed, first attempt |
+Each drawn block also has a configuration of its own (kind analog), with zero DRC errors in Magic and
+KLayout, an LVS match in netgen, and one row on its extracted netlist alone. These come from `signoff
+run` on signoff/glecor_gm.toml, glecor_quad.toml and glecor_integ.toml, all SIGNOFF PASS.
+
+| Block | Area | Wiring capacitance | Own row | Limit | Worst | Corner |
+|---|---|---|---|---|---|---|
+| glecor_gm | 9754 um2 | 1192 fF | gm_eff into the quad's drains at 1 GHz | at least 5 mS | 5.85 mS | ff_hot |
+| glecor_quad | 4042 um2 | 370 fF | commutated current gain at 1 GHz | at least 0.5 | 0.561 | ff_hot |
+| glecor_integ | 31909 um2 | 1645 fF | common-mode loop phase margin | at least 45 deg | 65.4 deg | tt |
 
 The corr bench prints the operating points for the review. Just before the first window at ss_cold,
-X sits at 0.79 V, S at 1.05 V, D at 0.36 V and the O common mode at 0.84 V, with 0.170 V across the
-lower tail device and 0.221 V across the integrator's sinks.
+X sits at 0.79 V, S at 1.05 V, D at 0.36 V and the O common mode at 0.83 V, with 0.170 V across the
+lower tail device and 0.222 V across the integrator's sinks.
+
+Each block's shortest bench was also run once at the five crossings of the specification's ranges,
+outside CI, on the extracted core (`make crossings`, written to doc/crossings.md). Every figure holds
+there. The lowest gain is 20.4 V/V and the lowest flatness -1.96 dB, both at ff, 1.98 V, 85 C with
+high R and C; the lowest compression point is 37.6 mV, with fast devices at 1.62 V and 85 C; and the
+transconductor's own row comes within 2% of its 5 mS there (5.10 mS).
 
 The noise figure is a .noise estimate with the switches held static, since ngspice has no periodic
 noise analysis. Every unmet row and every part not built yet is listed, with its reason, in
 signoff/pending, which CI prints.
 
+## The drawn core
+
+<img src="doc/glecor_gm.png" width="260"> <img src="doc/glecor_quad.png" width="260"> <img src="doc/glecor_integ.png" width="260">
+
+`make layout` draws the transconductor, the quad and the integrator into build/gds with one gdstk
+script a block (layout/glecor_gm.py, glecor_quad.py, glecor_integ.py). Every device cell is the kit's
+own, drawn by Magic's generators in batch (layout/kit.py), and the scripts read every size from the
+schematic, so a new run of `python -m glecor.size` redraws without an edit. The input pair, its tails
+and cascodes and the loads of the transconductor are ABBA rows with dummies at both ends, the input
+capacitors a 2 by 2 cross, and the degeneration resistors mirror images about the pair. The four
+switches form a 2 by 2 cross with the drains on the diagonals, the two sources an ABBA row around the
+diode, and Cc a 2 by 2 cross. The integrator's sinks and sources are common-centroid rows with
+dummies, its eight capacitor units a checkerboard between two dummy columns, and the reset gate sits
+on the array's centre line. `make pictures` renders the pictures above with KLayout.
+
+Magic gives every gate finger an instance of its own, 750 transistors for the 118 of the schematic,
+which made one corr run at tt take 3 min 56 s instead of 35 s. `make merged` takes the extraction that
+`signoff extract` writes and merges the parallel fingers of each device into one instance with nf
+fingers and summed junctions, keeping every parasitic capacitor (glecor/merge.py). The channel's
+configuration simulates that netlist (`extracted` in signoff/glecor.toml), and the sign-off command
+matches it against the schematic and against Magic's capacitance before it does. At tt the corr bench
+gave 26.05 V/V and -1.675 dB on the merged netlist in 49 s, against 26.11 V/V and -1.657 dB on Magic's
+own in 3 min 56 s (`signoff sim signoff/glecor.toml corr --corner tt`, both timed with `time`). The
+blocks' own configurations simulate Magic's extraction as it is.
+
+A planted fault in signoff/glecor_quad.toml (tests/faults/quad_drain.patch) crosses one switch's drain
+in the quad's layout script, and LVS catches it.
+
 On this machine one window run of the channel (20 ns of reset with the template running, then the
-20 ns window) takes 17.5 s of CPU time at tt on the schematic (`python3 -m glecor.run offset`, timed with
-/usr/bin/time). The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 710 s and 918 s
-of wall time in two runs on 8 cores, 667 s and 883 s of them in the sign-off spec check.
+20 ns window) took 17.5 s of CPU time at tt on the previous schematic (`python3 -m glecor.run offset`,
+timed with /usr/bin/time); it was not timed again on the extracted core. The whole CI run (`.ci/run`
+on a clean clone with an empty HOME) took 870 s of wall time on 8 cores, 800 s of it in the channel's
+sign-off spec check.
 
 ## Using it
 
 The project needs ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, the SKY130 PDK
-under `$PDK_ROOT`, GNU make, Python 3.11 with numpy and pytest, and the sign-off command `signoff`.
+under `$PDK_ROOT`, Magic, netgen and KLayout, GNU make, Python 3.11 with numpy, pytest and gdstk, and
+the sign-off command `signoff`.
 The last line that `signoff` prints is the verdict, and only SIGNOFF PASS is signed off.
 
 Run the whole macro at typical, waking from power-down and correlating two windows:
@@ -84,22 +140,28 @@ Run the tests, the sizing check and the whole sign-off:
 
     make test
 
-Other targets: `make tables` sweeps the kit's FETs into build/tables, `python -m glecor.size` sets
-the sizes in cir/ from gm/ID targets (CI checks that it changes nothing), `make corr FREQ=1e9 AMP=10m`
-prints the correlation gain, `make wake` prints the time from power-down release to READY, and
-`make sim BENCH=corr CORNER=ss_hot` runs one bench at one corner through `signoff sim`.
+Other targets: `make tables` sweeps the kit's FETs and the unit inverter into build/tables,
+`python -m glecor.size` sets the sizes in cir/ from gm/ID targets and the template drivers' taper from
+the inverter table, printing the fT of each signal-path device (CI checks that it changes nothing),
+`make corr FREQ=1e9 AMP=10m` prints the correlation gain, `make wake` prints the time from power-down
+release to READY, and `make sim BENCH=corr CORNER=ss_hot` runs one bench at one corner through
+`signoff sim`. `make layout` draws the core, `make merged` extracts it, and `make pex` runs the
+sign-off command on the three drawn blocks and on the channel. Two records run outside CI: `make
+crossings` writes doc/crossings.md, and `make offset-breakdown` splits one mismatch sample's offset by
+term (the split is in doc/design_review.rst).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cir/ | one SPICE subcircuit a leaf, and glecor_channel.spice joining them |
+| layout/ | the gdstk scripts of the drawn blocks, the kit's generators through Magic, the picture script |
 | rtl/ | glecor_seq.sv, the wake-up sequencer |
 | bench/ | the ngspice decks that signoff runs |
 | glecor/ | tables, sizing, measurements and the command benches, in Python |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design failures |
-| tests/ | pytest cases for the measurement and sizing code |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | the design review table, the design failures, the crossing runs and the layout pictures |
+| tests/ | pytest cases for the measurement, sizing and netlist code; planted faults in tests/faults |
 
-The specification also names scipy and gdstk. The error model and the layout that would import them
-are not written yet, so neither is installed.
+The specification also names scipy. The error model that would import it is not written yet, so it
+is not installed.

@@ -56,3 +56,44 @@ All were seen in ngspice on the schematic.
 - **The supply-ramp wake run stopped at 50 fs from nodes held at VDD.** With `.tran 5p` ngspice gave
   "timestep too small" at once, with or without gear integration or looser tolerances. `.tran 0.1n ... 0 5p`
   starts and keeps the 5 ps step limit.
+
+## Layout and extraction
+
+These were met while drawing the core, in Magic's and KLayout's DRC, netgen's LVS and the extracted
+benches.
+
+- **Magic's P+poly.1a on the degeneration resistors.** The kit's res_high_po_5p73 generator draws the
+  body 0.16 um shorter than its l, so l = 0.5 gave 0.34 um against Magic's 0.35 um (KLayout passed).
+  The resistors are l = 0.51.
+- **Plate order of the MIMs.** LVS takes the top plate first, so the schematic's Cin had put the input
+  on the top plate and the gates on the bottom plate with its 34 fF to the substrate, against its own
+  comment. Cin now lists the gate first, and Cc lists X first, which puts the bottom plates on the
+  input and on S as meant.
+- **capm.2b and capm.11 next to MIM plates.** Via stacks and met3 buses too near a plate. Moved 1.6 to
+  1.7 um clear.
+- **met1.6 on lone gate pads and met3.6 on small via stacks.** Each is under the minimum area until a
+  wire lands on it. Pads lengthened, stacks 0.7 um wide.
+- **via.2 at 0.165 um in the integrator.** kit.via snapped each cut on its own, so an array centred off
+  the 5 nm grid came out at a 0.315 um pitch. It now snaps the array's corner once.
+- **mcon spacing at shared guard-ring corners.** Arrays of neighbouring units overlapped there. One array
+  runs along the whole shared edge, or the side straps stay 0.6 um off the corners.
+- **hvi.2a between native followers 0.6 um apart.** Spaced 0.9 um.
+- **A dummy with its source and drain on a signal net was not dropped by netgen.** Every dummy has all
+  its terminals on a rail.
+- **Ports with no shape.** The quad's ENB and VSS touch no device. ENB is a labelled met1 pad and VSS a
+  substrate tap.
+- **gm_eff 13 to 16% below the schematic once extracted.** The device's own finger stripes and the
+  full-length row straps put about 111 fF on each X and 154 fF on each gate (134 fF after the plate
+  order was mended). On 2.5 pF the corr bench at ss_hot gave 22.1 V/V on the schematic with its
+  estimated wire loads, and 19.5 V/V with the transconductor extracted and the other leaves
+  schematic.
+- **The extracted O nodes carry about 230 fF each**, 149 fF of it to VSS, and Magic adds about 28 fF of
+  plate-to-plate wiring to each MIM unit. With the quad and integrator also extracted the gain at
+  ss_hot was 18.6 V/V on 2.2 pF, so the capacitors went to 2.1 pF (19.7 V/V).
+- **The quad bench at 0.5 mA a side failed its row at ff_hot (0.441).** That drive is two and a half
+  times the quad's 200 uA bias, so the quad was in compression. The bench now drives 0.1 mA a side,
+  near the 75 uA that the corr bench's 10 mV puts into X, and reads the gain against the fundamental
+  of the X current, since its peak carries the spikes each commutation sends back through Cc.
+- **Channel benches six to eight times slower on Magic's extraction.** Every gate finger is an instance
+  of its own. The fingers are merged into nf devices before simulation (glecor/merge.py), which
+  gave the same corr figures to 0.25% at tt.
