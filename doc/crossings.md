@@ -1,6 +1,6 @@
 # Crossing runs
 
-Written by `python -m glecor.crossings --extracted` on commit 01a3b64, with the drawn leaves extracted (build/merged), the others from cir/.
+Written by `python -m glecor.crossings --extracted` on commit a26d173, with the drawn leaves extracted (build/merged), the others from cir/.
 Each block's shortest bench runs once at each crossing of the specification's ranges. A figure outside
 its limit is marked *missed*.
 
@@ -17,7 +17,7 @@ its limit is marked *missed*.
 | gmcm | transconductor | gm_eff_1g_ms | at least 5 | 5.097 | 6.687 | 7.172 | 5.533 | 5.184 |
 | gmcm | transconductor | pm_deg | at least 45 | 126.6 | 106.9 | 101 | 108.6 | 122.1 |
 | cmfb | integrator | pm_deg | at least 45 | 69.55 | 70.16 | 59.85 | 64.96 | 68.77 |
-| quad | quad | current_gain | at least 0.45 | 0.566 | 0.5925 | 0.6018 | 0.5778 | 0.5635 |
+| quad | quad | current_gain | at least 0.5 | 0.566 | 0.5925 | 0.6018 | 0.5778 | 0.5635 |
 | corr | channel | gain_vv | at least 15 | 23.18 | 23.74 | 31.99 | 24.14 | 20.44 |
 | corr | channel | flatness_db | -3 to 3 | -1.461 | -1.702 | -1.31 | -1.863 | -1.959 |
 | compress | channel | p1db_mv | at least 25 | 37.62 | 43.92 | 45.06 | 39.52 | 56.08 |
