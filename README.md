@@ -122,8 +122,8 @@ in the quad's layout script, and LVS catches it.
 On this machine one window run of the channel (20 ns of reset with the template running, then the
 20 ns window) took 17.5 s of CPU time at tt on the previous schematic (`python3 -m glecor.run offset`,
 timed with /usr/bin/time); it was not timed again on the extracted core. The whole CI run (`.ci/run`
-on a clean clone with an empty HOME) took 870 s of wall time on 8 cores, 800 s of it in the channel's
-sign-off spec check.
+on a clean clone with an empty HOME) took 870 s and 858 s of wall time in two runs on 8 cores, 800 s
+and 785 s of them in the channel's sign-off spec check, with the same figures both times.
 
 ## Using it
 
