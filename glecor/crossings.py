@@ -7,7 +7,6 @@ extraction in build/merged (`make merged`), as in the channel's sign-off, and th
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -58,11 +57,8 @@ def run_bench(bench, corner, extracted):
         return spice.figures(done.stdout)
 
     # the bench's own includes of leaves and of the channel give way to the chosen netlists
-    text = deck.resolved(spice.ROOT / "bench" / f"{bench}.sp")
-    text = re.sub(r"(?im)^\.include\s+\S*/cir/glecor_\w+\.spice\s*$", "", text)
-    lines = text.split("\n")
-    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-    composed = f"{lines[0]}\n{spice.models(corner)}{leaves(extracted)}{deck.channel_body()}\n{body}\n.end\n"
+    title, body = deck.title_and_body(deck.resolved(spice.ROOT / "bench" / f"{bench}.sp"), drop_leaves=True)
+    composed = f"{title}\n{spice.models(corner)}{leaves(extracted)}{deck.channel_body()}\n{body}\n.end\n"
     log = spice.run(composed, folder, "run", minutes=60)
     found = spice.figures(log)
     if bench in post.BENCHES:

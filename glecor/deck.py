@@ -38,6 +38,15 @@ def linked_sequencer(text, folder):
     return re.sub(r'(sim_args\s*=\s*\[\s*")([^"]+)"', link, text)
 
 
+def title_and_body(text, drop_leaves=False):
+    """A bench's title line and the rest without its .end, for decks that put lines between them.
+    With drop_leaves the bench's own includes of cir/ leave too, for decks that bring other cells."""
+    if drop_leaves:
+        text = re.sub(r"(?im)^\.include\s+\S*/cir/glecor_\w+\.spice\s*$", "", text)
+    lines = text.split("\n")
+    return lines[0], "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
 def channel_body():
     """The channel's own subcircuit without its leaves, for decks that take the leaves from elsewhere."""
     return "\n".join(line for line in CHANNEL.read_text().splitlines() if not line.lower().startswith(".include"))

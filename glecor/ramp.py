@@ -28,10 +28,8 @@ def ramped(text, header, netlist):
     if not stop:
         raise spice.SimulationError("the wake bench has no .tran 5p line")
     text = text.replace(stop[0], f".tran 0.1n {stop[1]} 0 5p")
-    text = re.sub(r"(?im)^\.include\s+\S*/cir/glecor_channel\.spice\s*$", "", text)
-    lines = text.split("\n")
-    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{deck.channel_body()}\n{body}\n"
+    title, body = deck.title_and_body(text, drop_leaves=True)
+    return f"{title}\n.include {header}\n.include {netlist}\n{deck.channel_body()}\n{body}\n"
 
 
 def held(nodes, level):

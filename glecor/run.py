@@ -13,9 +13,8 @@ from glecor import deck, post, spice
 def compose(bench, corner, params, folder):
     text = deck.linked_sequencer(deck.resolved(spice.ROOT / "bench" / f"{bench}.sp"), folder)
     settings = "\n".join(f".param {name}={value}" for name, value in params)
-    lines = text.split("\n")
-    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-    return f"{lines[0]}\n{spice.models(corner)}{body}\n{settings}\n.end\n"
+    title, body = deck.title_and_body(text)
+    return f"{title}\n{spice.models(corner)}{body}\n{settings}\n.end\n"
 
 
 def main(argv):

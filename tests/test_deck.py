@@ -15,3 +15,11 @@ def test_resolved_inlines_bench_includes_and_fills_variables(tmp_path, monkeypat
     assert ".include /kits/cells.spice" in lines
     assert f'.model m d_cosim sim_args=["{tmp_path}/build/seq"]' in lines
     assert not any("part.inc" in line for line in lines)
+
+
+def test_title_and_body_drop_end_and_leaves():
+    text = "* bench\n.include ../cir/glecor_channel.spice\n.include window.inc\nV1 a 0 1\n.end\n"
+    title, body = deck.title_and_body(text)
+    assert title == "* bench" and ".end" not in body.split("\n") and "glecor_channel" in body
+    title, body = deck.title_and_body(text, drop_leaves=True)
+    assert "glecor_channel" not in body and ".include window.inc" in body and "V1 a 0 1" in body
