@@ -9,7 +9,7 @@ CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps tables size size-check seq layout pictures merged pex crossings offset-breakdown typ corr wake sim pytest signoff test clean
+.PHONY: all deps tables size size-check seq logic flow layout pictures merged pex crossings offset-breakdown typ corr wake sim pytest signoff test clean
 
 all: deps tables size-check seq layout
 
@@ -38,6 +38,14 @@ seq: build/seq/glecor_seq
 build/seq/glecor_seq: rtl/glecor_seq.sv
 	mkdir -p build/seq
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s glecor_seq -o $@ $< $(CELLS)/primitives.v $(CELLS)/sky130_fd_sc_hd.v
+
+# sequencer's own benches in Icarus, and the stock OpenROAD flow, whose routed netlist
+# (build/flow/results/sky130hd/glecor_seq/base/6_final.v) the sleep bench takes
+logic:
+	$(PYTHON) -m glecor.logic build/logic
+
+flow:
+	$(PYTHON) -m glecor.flow build/flow
 
 # the drawn core: device cells from the kit's generators through Magic, placed and strapped by gdstk
 DRAWN := glecor_gm glecor_quad glecor_integ
