@@ -49,7 +49,8 @@ schematic with estimated wire loads, as do the wires between blocks. The worst c
 | Common modes settled after a supply ramp, from either rail | at most 400 ns | 268.3 ns | ss_hot | extracted core | met |
 | Input-referred noise at 500 MHz (stretch) | at most 4 nV/rtHz | 17.1 nV/rtHz | ss_hot | extracted core | missed |
 | Error model against transistors | within 1 dB | not built | | | pending |
-| Sequencer bench, reset test, flow | | not built | | | pending |
+
+The sequencer's rows (the logic bench, the reset test and the flow) are given under The sequencer below.
 
 Four rows of our own guard the wake-up measurement.
 
@@ -125,11 +126,76 @@ timed with /usr/bin/time); it was not timed again on the extracted core. The who
 on a clean clone with an empty HOME) took 870 s and 858 s of wall time in two runs on 8 cores, 800 s
 and 785 s of them in the channel's sign-off spec check, with the same figures both times.
 
+## The sequencer
+
+glecor_seq (rtl/glecor_seq.sv) wakes the channel from power-down. PD clears it at once and stops its
+flops' clock at the kit's clock gate (sky130_fd_sc_hd__dlclkp_1), while CLK may keep running. After PD
+falls, a two-flop synchroniser releases the state and EN rises on the third clock edge. The sequencer
+then waits CNT_BIAS cycles for the bias and CNT_CM cycles with the integrator held in reset, and
+raises READY. A count of 0 waits one cycle, like a count of 1. With CNT_BIAS = 4 and CNT_CM = 6, for
+example, READY rises on the 13th edge, 120 to 130 ns after PD falls at 100 MHz.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | in | 100 MHz clock |
+| PD | in | power-down, asynchronous, active high |
+| RSTW | in | window reset, passed to RSTI once READY is high |
+| CNT_BIAS[4:0] | in | bias wait in cycles, static |
+| CNT_CM[4:0] | in | common-mode wait in cycles, static |
+| EN | out | enables the bias and the template drivers |
+| RSTI | out | integrator reset, high until READY and then equal to RSTW |
+| READY | out | the channel can integrate |
+
+The logic bench (bench/glecor_seq_tb.sv) runs the RTL in Icarus with the kit's functional cell
+models, as d_cosim does, and compares EN, RSTI and READY twice a cycle with a cycle model written from
+the description above (bench/glecor_seq_ref.sv). It wakes the sequencer through READY for all 1024
+pairs of counts, and then raises PD after every number of cycles from 0 to 70, which covers the
+synchroniser, both waits and READY, for the four extreme pairs, two small ones and 24 pairs from a
+fixed seed. RSTW toggles at random throughout. It also fails on any fall of RSTI before READY and on
+any edge of the gated clock while PD is high. The reset test (bench/glecor_seq_reset_tb.sv) starts
+with every input and flop unknown, raises PD and samples the outputs every nanosecond through three
+wakes, counting each X or Z. `make logic` runs both through `python3 -m glecor.logic`. The planted
+fault tests/faults/ready_early.patch stops the wait counter at 2, so READY comes one or two cycles
+early. On a copy of the project with the patch applied the bench reported 9203 failures.
+
+`make flow` takes glecor_seq through the stock OpenROAD flow for sky130hd (flow/config.mk and
+flow/constraint.sdc, run by `python3 -m glecor.flow`, about one minute on two cores). The clock is
+100 MHz with 0.2 ns of setup and 0.05 ns of hold uncertainty, ports have 2 ns budgets, and PD is
+bounded to 5 ns as an asynchronous input. Every check carries a 5% derate each way. The flow repairs
+at a slow corner (ss, 1.60 V, 100 C) and a fast one (ff, 1.95 V, -40 C), the nearest of the kit's
+views outside 1.62 to 1.98 V and 0 to 85 C, with 0.1 ns of setup and hold margin. The script then
+times the routed netlist with its extracted parasitics in OpenSTA, once for each corner with that
+corner's Liberty alone. It counts as violations the detailed router's DRC, the antenna check after
+routing (nets and pins) and the flow's final slew, capacitance and fanout counts.
+
+The routed netlist lands in build/flow/results/sky130hd/glecor_seq/base/6_final.v. It is written
+without power pins and without the physical cells (46 taps, 391 fillers and no decaps), has no assign
+statements, and holds 76 kit cells: the clock gate, ten dfrtp_1 flops, a clock tree of three clkbuf_8
+and a clkinv_1 dummy load, fifteen port buffers (clkdlybuf4s15_1), one conb_1 tying the
+synchroniser's input high, and the logic between them.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Logic bench, mismatches against the model | 0 | 0 of 320753 checks | `signoff sim signoff/glecor.toml logic --corner tt` |
+| Reset test, unknown outputs | 0 | 0 of 7371 samples | same run |
+| Flow, worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.156 ns | `signoff sim signoff/glecor.toml flow --corner tt` |
+| Flow, routing and DRC violations | 0 | 0 | same run |
+
+| Corner | Setup slack | Hold slack |
+|---|---|---|
+| slow | 3.874 ns | 0.625 ns |
+| fast | 4.559 ns | 0.156 ns |
+
+The least setup slack is on the PD bound into the clock gate; the clocked paths have more. The
+least hold slack is between the two synchroniser flops at the fast corner. One parasitic extraction
+(OpenRCX's single corner) serves both corners.
+
 ## Using it
 
 The project needs ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, the SKY130 PDK
 under `$PDK_ROOT`, Magic, netgen and KLayout, GNU make, Python 3.11 with numpy, pytest and gdstk, and
-the sign-off command `signoff`.
+the sign-off command `signoff`. The flow needs OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD,
+Yosys, OpenSTA (`sta`) and KLayout.
 The last line that `signoff` prints is the verdict, and only SIGNOFF PASS is signed off.
 
 Run the whole macro at typical, waking from power-down and correlating two windows:
@@ -144,8 +210,8 @@ Other targets: `make tables` sweeps the kit's FETs and the unit inverter into bu
 `python -m glecor.size` sets the sizes in cir/ from gm/ID targets and the template drivers' taper from
 the inverter table, printing the fT of each signal-path device (CI checks that it changes nothing),
 `make corr FREQ=1e9 AMP=10m` prints the correlation gain, `make wake` prints the time from power-down
-release to READY, and `make sim BENCH=corr CORNER=ss_hot` runs one bench at one corner through
-`signoff sim`. `make layout` draws the core, `make merged` extracts it, and `make pex` runs the
+release to READY, `make logic` and `make flow` run the sequencer's benches and its flow, and `make
+sim BENCH=corr CORNER=ss_hot` runs one bench at one corner through `signoff sim`. `make layout` draws the core, `make merged` extracts it, and `make pex` runs the
 sign-off command on the three drawn blocks and on the channel. Two records run outside CI: `make
 crossings` writes doc/crossings.md, and `make offset-breakdown` splits one mismatch sample's offset by
 term (the split is in doc/design_review.rst).
@@ -157,7 +223,8 @@ term (the split is in doc/design_review.rst).
 | cir/ | one SPICE subcircuit a leaf, and glecor_channel.spice joining them |
 | layout/ | the gdstk scripts of the drawn blocks, the kit's generators through Magic, the picture script |
 | rtl/ | glecor_seq.sv, the wake-up sequencer |
-| bench/ | the ngspice decks that signoff runs |
+| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
+| bench/ | the ngspice decks that signoff runs, and the sequencer's Icarus benches |
 | glecor/ | tables, sizing, measurements and the command benches, in Python |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the design review table, the design failures, the crossing runs and the layout pictures |
