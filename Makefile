@@ -9,7 +9,7 @@ CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps tables size size-check seq layout pictures merged pex crossings offset-breakdown typ corr wake sim pytest signoff test clean
+.PHONY: all deps tables size size-check seq layout pictures merged pex crossings offset-breakdown model typ corr wake sim pytest signoff test clean
 
 all: deps tables size-check seq layout
 
@@ -17,7 +17,7 @@ all: deps tables size-check seq layout
 deps: build/deps.stamp
 
 build/deps.stamp:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk matplotlib
 	mkdir -p build && touch $@
 
 # device tables and sizes
@@ -70,6 +70,14 @@ crossings: merged
 
 offset-breakdown: deps
 	$(PYTHON) -m glecor.offset --seed 1
+
+# error model: its block runs at one corner on the extracted core, then the range profile and the
+# gain plot, which are committed for tt
+model: build/model/$(CORNER)/parameters.json
+	$(PYTHON) -m glecor.model profile --corner $(CORNER)
+
+build/model/%/parameters.json: glecor/model.py glecor/offset.py glecor/deck.py bench/window.inc $(wildcard cir/*.spice) $(wildcard build/merged/*.spice) | build/deps.stamp
+	$(PYTHON) -m glecor.model fit --corner $*
 
 # benches outside sign-off
 typ: deps seq

@@ -26,15 +26,16 @@ INJECTED = 1e-6
 CAPACITANCE = 2.1e-12
 
 
-def metered_channel():
+def metered_channel(plus="{inject/2}", minus="{-inject/2}"):
     """The channel with zero-volt meters between the quad's drains and the integrator, and a
-    differential current source at the integrator's side, set by the parameter inject."""
+    differential current source at the integrator's side, set by the parameter inject unless other
+    source values are given."""
     text = deck.channel_body()
     pattern = r"(?m)^(xinteg VDD VSS )DP DN "
     if not re.search(pattern, text):
         raise spice.SimulationError("the channel's integrator line is not as expected")
     text = re.sub(pattern, r"\1DPM DNM ", text)
-    meters = "VMDP DP DPM 0\nVMDN DN DNM 0\nIINJP VSS DPM {inject/2}\nIINJN VSS DNM {-inject/2}\n"
+    meters = f"VMDP DP DPM 0\nVMDN DN DNM 0\nIINJP VSS DPM {plus}\nIINJN VSS DNM {minus}\n"
     return text.replace("\n.ends", f"\n{meters}.ends", 1)
 
 
