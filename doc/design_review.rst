@@ -33,8 +33,10 @@ First review
        were missing from the budget and the model.
      - serious
      - Cin is 2 pF, the O sources are cascoded (leakage tau 530 to 640 ns), every bench carries the
-       ADC load and 50 ohm sources. The follower slope is 0.84. The error model is not built yet.
-     - corr_gain at every corner, met. model_agreement is pending (no model bench yet).
+       ADC load and 50 ohm sources. The follower slope is 0.84. The error model carries the
+       input divider in Y_D, the follower slope and ADC load in C_eff and the leak in L(T).
+     - corr_gain at every corner, met. model_agreement met at every corner in one `signoff sim`
+       run each, worst +0.52 dB at ff_hot.
    * - 3
      - X and D nodes budgeted at 150 fF gave 2 to 3 dB of loss at X and flatness near -3 dB.
      - serious

@@ -717,8 +717,11 @@ def profile_command(corner):
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / f"range_profile_{corner}.csv").write_text("\n".join(rows) + "\n")
     where, height = peak(delays, profile)
+    centre, centre_height = peak(delays, np.where(np.sign(profile) == np.sign(height), 0.0, profile))
     print(f"profile_peak_delay_ps = {where * 1e12:.1f}")
     print(f"profile_peak_mv = {height * 1e3:.4g}")
+    print(f"profile_centre_lobe_delay_ps = {centre * 1e12:.1f}")
+    print(f"profile_centre_lobe_mv = {centre_height * 1e3:.4g}")
 
     frequencies = np.linspace(100e6, 1.5e9, 57)
     gains = [model.gain(frequency) for frequency in frequencies]

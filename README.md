@@ -48,13 +48,14 @@ schematic with estimated wire loads, as do the wires between blocks. The worst c
 | Transconductor load loop phase margin | at least 45 deg | 98.3 deg | ss_cold | extracted gm and quad | met |
 | Common modes settled after a supply ramp, from either rail | at most 400 ns | 268.3 ns | ss_hot | extracted core | met |
 | Input-referred noise at 500 MHz (stretch) | at most 4 nV/rtHz | 17.1 nV/rtHz | ss_hot | extracted core | missed |
-| Error model against transistors | within 1 dB | not built | | | pending |
+| Error model against transistors | within 1 dB | +0.52 dB | ff_hot | extracted core | met, from `signoff sim` |
 | Sequencer bench, reset test, flow | | not built | | | pending |
 
-Four rows of our own guard the wake-up measurement.
+Four rows of our own guard the wake-up measurement, and one the error model.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
+| Error model's correlation gain at 1 GHz | at least 15 V/V | 20.0 V/V | ss_hot | met, from `signoff sim` |
 | Common modes settled ahead of the READY time of the counts | at least 0 ns | 31.7 ns | ss_hot | met |
 | Third and fourth windows after READY agree | at most 1% | 0.007% | ss_hot | met |
 | O common mode at READY against its settled value | within 10 mV | 5.4 mV | ff_hot | met |
@@ -90,6 +91,72 @@ transconductor's own row comes within 2% of its 5 mS there (5.10 mS).
 The noise figure is a .noise estimate with the switches held static, since ngspice has no periodic
 noise analysis. Every unmet row and every part not built yet is listed, with its reason, in
 signoff/pending, which CI prints.
+
+## The error model
+
+`glecor/model.py` predicts the correlation gain from simulations of the blocks at one corner, and the
+`model` bench of the sign-off holds it against the channel's transistors (row model_agreement). For an
+echo at frequency f the window integrates the DC part of the echo current times the template's sign:
+
+    G(f) = (2/pi) |Y_D(f) h_D(0) / h_D(f)| (T_w / C_eff) eta(f) L(T_w),   T_w = T - t_reset - t_out
+
+| Term | Meaning | Block run |
+|---|---|---|
+| Y_D(f) | differential current into the integrator's D nodes per volt of differential echo at the 50 ohm sources, (Y_A - Y_B)/2 of the two static template phases | AC of the metered channel (bias, gm, quad, integrator, followers, ADC load), 0 V meters between quad and integrator |
+| h_D(f) | share of a current at the quad's drains that passes the meters | AC with a source at the quad's side of the meters |
+| C_eff, R_out | integrator with its followers seen from D at OUTP - OUTN, as 1/R_out + jw C_eff; tau = R_out C_eff | AC with a source at the integrator's side of the meters |
+| t_out | delay of the followers into the ADC load, the phase of the same AC at 5 MHz | same run |
+| t_reset | time from the window's start until the O nodes integrate | window with the template held and 2 uA injected at D |
+| eta(f) | fundamental of the steering function against that of an ideal sign | transient of the template drivers into the quad at f |
+| I_os | zero-input window with the template held, mean of both phases, as a current at D | two held windows |
+| noise | input-referred density at 500 MHz, switches static; rms after one window is G v_n / sqrt(T) | .noise of the metered channel |
+
+The steering function is (LON - LOP) / 0.2 V, clipped to +-1: the switch pair hands its current over
+linearly within 0.2 V of gate difference, about 2/(gm/ID) of the switches. The commutated product
+reaches the integrator at DC, where the quad's drain capacitance takes nothing, so Y_D, measured at f,
+is scaled by h_D(0)/h_D(f). The model also predicts the echo phase that peaks the window, from the
+phases of Y_D and of the steering function, and gives it as the template delay that peaks the
+correlation.
+
+These figures come from `signoff sim signoff/glecor.toml model --corner C --out build/model_run/C` at
+each corner. The transistor gain and delay are the two 1 GHz windows of the channel on the extracted
+core that the bench runs itself; every other figure is the model's.
+
+| Corner | Model gain | Transistors | Error | Y_D at 1 GHz | h_D(0)/h_D | C_eff | tau | t_reset, t_out | eta | I_os | Noise | Delay, model and transistors |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27.0 V/V | 26.0 V/V | +0.31 dB | 6.59 mS | 1.082 | 3.10 pF | 512 ns | 0.38, 0.84 ns | 0.9999 | -0.031 uA | 11.4 nV/rtHz | 362, 375 ps |
+| ss_cold | 24.3 V/V | 23.8 V/V | +0.18 dB | 6.60 mS | 1.070 | 3.44 pF | 545 ns | 0.26, 0.79 ns | 0.9997 | -0.045 uA | 11.3 nV/rtHz | 278, 291 ps |
+| ss_hot | 20.0 V/V | 19.7 V/V | +0.17 dB | 5.50 mS | 1.087 | 3.48 pF | 573 ns | 0.43, 0.93 ns | 0.9998 | -0.036 uA | 17.1 nV/rtHz | 292, 305 ps |
+| ff_hot | 26.4 V/V | 24.9 V/V | +0.52 dB | 5.79 mS | 1.102 | 2.80 pF | 454 ns | 0.47, 0.94 ns | 0.9999 | -0.017 uA | 14.0 nV/rtHz | 401, 415 ps |
+
+The model's flatness (1 GHz against 100 MHz) is -1.19 dB at tt and -1.99 dB at ss_hot, against
+-1.68 and -2.29 dB on the transistors in the corr bench. One bench run takes about 50 s at tt.
+
+The model reads high by 0.2 to 0.5 dB and its delay is 13 to 14 ps early at every corner. In a metered
+copy of the two tt windows, run once by hand, the transistors' mean current into D was 4.3% above
+(2/pi) |Y_D| eta and 3.7% below it with the share h_D. The rest is the commutation's own dynamics: at
+every edge the gate lines kick the S nodes through the switches' gate capacitance and the switches' gm
+changes with it, which neither a static AC run nor a quasi-static steering function can see. The model
+also leaves out the quad's charge pumping and the sources' mismatch, which average out with the
+template running, compression (10 mV is well inside the 1 dB point), and the noise of harmonics of the
+template folding down. The noise estimate is static too, so its density at 1 GHz (32 nV/rtHz at tt)
+mostly measures the followers' noise through the integrator's 1/(jw C) and is not used.
+
+`make model` (CORNER=tt by default) fits the model from its own block runs in build/model/CORNER, with
+the template drivers run at eight frequencies from 100 MHz to 1.5 GHz, in about a minute at tt. It then
+writes the range profile to build/model/range_profile_CORNER.csv in about a second: five echoes 4 ns
+apart (250 MHz repetition) in one window, each a first-derivative Gaussian of 10 mV peak centred on
+1 GHz, against the sign of the third derivative of the same Gaussian, repeated every 4 ns, for template
+delays of -1.5 to +1.5 ns. Each echo passes through Y_D h_D(0)/h_D and eta, is multiplied by the sign,
+and leaks for the rest of the window. For tt it also writes the two pictures below (generated, with
+their generator in glecor/model.py); `plot_gain` takes transistor points to overlay as markers.
+
+<img src="doc/range_profile.png" width="380"> <img src="doc/gain_model.png" width="380">
+
+The sign of the third derivative steps three times, at the centre and at sqrt(3) sigma (276 ps) on
+either side, so the profile has a centre lobe where TPL leads the echo by 120 ps (+22.9 mV at tt) and
+two larger lobes of the other sign beside it. The largest is -50.5 mV at -455 ps, which is where the
+command reports the peak.
 
 ## The drawn core
 
@@ -163,5 +230,5 @@ term (the split is in doc/design_review.rst).
 | doc/ | the design review table, the design failures, the crossing runs and the layout pictures |
 | tests/ | pytest cases for the measurement, sizing and netlist code; planted faults in tests/faults |
 
-The specification also names scipy. The error model that would import it is not written yet, so it
-is not installed.
+The specification also names scipy. The error model needs only numpy and matplotlib, so scipy is not
+installed.

@@ -97,3 +97,19 @@ benches.
 - **Channel benches six to eight times slower on Magic's extraction.** Every gate finger is an instance
   of its own. The fingers are merged into nf devices before simulation (glecor/merge.py), which
   gave the same corr figures to 0.25% at tt.
+
+## Error model
+
+These were met while building the error model, on the extracted core.
+
+- **Model 0.33 to 0.56 dB below the transistors with Y_D alone.** The quad's drain capacitance takes 7 to
+  10% of the static current at 1 GHz, but the commutated product reaches the integrator at DC, where it
+  takes nothing. Y_D is scaled by h_D(0)/h_D(f) from a source at the quad's side of the meters. The model
+  now reads 0.17 to 0.52 dB high.
+- **Integrator term 1.8% high at tt with the nominal 20 ns.** The O nodes start to integrate 0.38 ns
+  after the window opens (reset gate), and the followers into the ADC load lag 0.84 ns more. Both come
+  off the window: t_reset from a held window with 2 uA injected at D, t_out from the phase of the
+  integrator's AC run.
+- **No noise plot after the AC runs.** After three AC analyses and resets `setplot noise1` found no such
+  plot. The noise analysis runs first in the small-signal deck.
+
