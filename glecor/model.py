@@ -1,9 +1,7 @@
-"""Error model of the channel's correlation gain, with every parameter from block simulations at one corner.
+"""Error model of the correlation gain, its terms from block runs at one corner.
 
     G(f) = (2/pi) |Y_D(f) h_D(0) / h_D(f)| (T_w / C_eff) eta(f) L(T_w)
     T_w = T - t_reset - t_out,   L(T) = (tau/T)(1 - exp(-T/tau))
-
-`python -m glecor.model bench` is the sign-off command bench, `fit` and `profile` serve `make model`.
 """
 
 import argparse

@@ -130,7 +130,7 @@ core that the bench runs itself; every other figure is the model's.
 | ff_hot | 26.4 V/V | 24.9 V/V | +0.52 dB | 5.79 mS | 1.102 | 2.80 pF | 454 ns | 0.47, 0.94 ns | 0.9999 | -0.017 uA | 14.0 nV/rtHz | 401, 415 ps |
 
 The model's flatness (1 GHz against 100 MHz) is -1.19 dB at tt and -1.99 dB at ss_hot, against
--1.68 and -2.29 dB on the transistors in the corr bench. One bench run takes about 50 s at tt.
+-1.68 and -2.29 dB on the transistors in the corr bench. One bench run takes about a minute at tt.
 
 The model reads high by 0.2 to 0.5 dB and its delay is 13 to 14 ps early at every corner. In a metered
 copy of the two tt windows, run once by hand, the transistors' mean current into D was 4.3% above
