@@ -9,7 +9,7 @@ CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps tables size size-check seq logic flow layout pictures merged pex crossings offset-breakdown model typ corr wake sim pytest signoff test clean
+.PHONY: all deps tables size size-check seq logic flow layout pictures merged pex crossings offset-breakdown model datasheet typ corr wake sim pytest signoff test clean
 
 all: deps tables size-check seq layout
 
@@ -84,7 +84,7 @@ offset-breakdown: deps
 model: build/model/$(CORNER)/parameters.json
 	$(PYTHON) -m glecor.model profile --corner $(CORNER)
 
-build/model/%/parameters.json: glecor/model.py glecor/offset.py glecor/deck.py bench/window.inc $(wildcard cir/*.spice) $(wildcard build/merged/*.spice) | build/deps.stamp
+build/model/%/parameters.json: glecor/model.py glecor/offset.py glecor/deck.py bench/window.inc $(wildcard cir/*.spice) $(patsubst %,build/merged/%.spice,$(DRAWN)) | build/deps.stamp
 	$(PYTHON) -m glecor.model fit --corner $*
 
 # benches outside sign-off
@@ -108,7 +108,12 @@ signoff: seq merged
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: all pytest signoff
+# the datasheet from the last sign-off run, which it makes first on a fresh checkout
+datasheet: model
+	@[ -f build/signoff/glecor/report.json ] || $(MAKE) signoff
+	$(PYTHON) -m glecor.datasheet
+
+test: all pytest signoff datasheet
 
 clean:
 	rm -rf build

@@ -1,0 +1,502 @@
+"""doc/datasheet.md from the last sign-off run under build/signoff and the error model.
+
+`python -m glecor.datasheet [--run build/signoff]` reads the values that `signoff run` left for each
+configuration, the logs of the command benches, and the parameters that the model bench fitted at each
+corner, draws the plots into doc/ and writes the datasheet.
+"""
+
+import argparse
+import csv
+import json
+import math
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+from glecor import spice
+
+ROOT = spice.ROOT
+RUN = ROOT / "build/signoff"
+DOC = ROOT / "doc"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+DRAWN = ("glecor_gm", "glecor_quad", "glecor_integ")
+TRIED = re.compile(r"^tried\s+([-+0-9.eE]+)\s*mV:\s*([-+0-9.eE]+)\s*V/V\s*$")
+
+# where each bench's figures come from
+SOURCES = {
+    "model": "model, with the extracted core's transistors for comparison",
+    "logic": "RTL in Icarus",
+    "flow": "routed sequencer",
+    "sleep": "extracted core and the synthesised sequencer as kit cells",
+    "gmcm": "extracted transconductor and quad",
+    "typ": "extracted core, sequencer RTL in d_cosim",
+    "wake": "extracted core, sequencer RTL in d_cosim",
+    "ramp": "extracted core, sequencer RTL in d_cosim",
+}
+CORE = "extracted core"
+
+
+class DatasheetError(ValueError):
+    """A sign-off result that the datasheet needs is missing or can't be read."""
+
+
+def rows(config):
+    """The [[spec]] rows of a configuration and the files it includes, in order."""
+    path = Path(config)
+    text = tomllib.loads(path.read_text())
+    found = []
+    if "include" in text:
+        found += rows(ROOT / text["include"])
+    return found + text.get("spec", [])
+
+
+def values(path):
+    """The values.csv of one configuration's run: row name to a list of (where, value, unit)."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing; run the sign-off first")
+    found = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path} has no row, where, value and unit columns")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}: {line['row']} at {line['where']} reads {line['value']!r}") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}: {line['row']} at {line['where']} is {value}")
+            found.setdefault(line["row"], []).append((line["where"], value, line["unit"]))
+    return found
+
+
+def margin(value, row):
+    """How far a value lies inside its limits, in the row's unit; negative when outside."""
+    room = [value - row["min"]] if "min" in row else []
+    room += [row["max"] - value] if "max" in row else []
+    if not room:
+        raise DatasheetError(f"{row['name']} has no limit")
+    return min(room)
+
+
+def worst(row, measured):
+    """The (where, value) of a row that lies least inside its limits."""
+    if not measured:
+        raise DatasheetError(f"{row['name']} has no value")
+    where, value, _ = min(measured, key=lambda item: margin(item[1], row))
+    return where, value
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        if row["min"] == -row["max"]:
+            return f"within {row['max']:g}{unit}"
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    digits = max(0, 2 - int(math.floor(math.log10(abs(value)))))
+    return f"{value:.{min(digits, 4)}f}"
+
+
+def status(row, value):
+    inside = margin(value, row) >= 0
+    if row.get("stretch"):
+        return "met (stretch)" if inside else "missed (stretch, gates nothing)"
+    return "met" if inside else "missed"
+
+
+def log_figures(path, names=()):
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        return spice.figures(path.read_text(), names)
+    except spice.SimulationError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def compression_curve(path):
+    """The (amplitude in mV, gain in V/V) that the compression bench tried, sorted by amplitude."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing")
+    points = []
+    for line in path.read_text().splitlines():
+        if line.startswith("tried"):
+            match = TRIED.match(line)
+            if not match:
+                raise DatasheetError(f"{path}: can't read {line!r}")
+            points.append((float(match[1]), float(match[2])))
+    if len(points) < 2:
+        raise DatasheetError(f"{path} has fewer than two tried amplitudes")
+    return sorted(points)
+
+
+def command_log(run, bench, corner):
+    """The output of a command bench, or of a deck's post script, at one corner."""
+    folder = Path(run) / "glecor/spec" / bench / corner
+    for name in ("command.log", "post.log"):
+        if (folder / name).exists():
+            return folder / name
+    raise DatasheetError(f"{folder} holds no command.log or post.log")
+
+
+def revision():
+    """The commit of this checkout, and whether its tree differs from it."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    try:
+        commit = git("rev-parse", "--short", "HEAD")
+        dirty = bool(git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"))
+    except (OSError, subprocess.CalledProcessError):
+        raise DatasheetError("this checkout has no git history to name the run by") from None
+    return commit + (" with local changes" if dirty else "")
+
+
+def performance(configs, run):
+    """Every row of the configurations, with its worst value, corner, source and status."""
+    lines = []
+    for config in configs:
+        name = Path(config).stem
+        measured = values(Path(run) / name / "spec/values.csv")
+        for row in rows(config):
+            bench = row["figure"].split(".")[0]
+            if row["name"] not in measured:
+                lines.append((row, None, None, "not measured"))
+                continue
+            where, value = worst(row, measured[row["name"]])
+            source = SOURCES.get(bench, CORE) if name == "glecor" else f"extracted {name}"
+            lines.append((row, where, value, source))
+    return lines
+
+
+def performance_table(lines):
+    text = ["| Row | Limit | Worst | Unit | Corner | Source | Status |", "|---|---|---|---|---|---|---|"]
+    for row, where, value, source in lines:
+        if value is None:
+            text.append(f"| {row['about']} | {limit_text(row)} | | | | | {source} |")
+            continue
+        text.append(f"| {row['about']} | {limit_text(row)} | {number(value)} | {row.get('unit', '')} | {where} "
+                    f"| {source} | {status(row, value)} |")
+    return "\n".join(text)
+
+
+def plot_compression(curves, path):
+    """Gain against input amplitude at each corner, from the compression bench's own tries."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5.0, 3.2), dpi=100)
+    for corner, (points, small_gain, p1db) in curves.items():
+        amplitudes, gains = zip(*points)
+        drawn = axes.plot(amplitudes, [20 * math.log10(gain / small_gain) for gain in gains], "o-", ms=3, label=corner)
+        axes.axvline(p1db, color=drawn[0].get_color(), lw=0.6, ls=":")
+    axes.axhline(-1.0, color="grey", lw=0.6)
+    axes.set_xlabel("input, mV peak differential")
+    axes.set_ylabel("gain against 5 mV, dB")
+    axes.set_ylim(-6, 0.5)
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": "python -m glecor.datasheet (generated)"})
+    pyplot.close(figure)
+
+
+PINS = """| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | supply and ground |
+| INP, INN | input | AC-coupled inside | echo from the LNA, differential, each side driven from 50 ohm |
+| TPL | input | CMOS, 50 ps edges | template sign, high for the positive half of the template |
+| IREF | input | 20 uA into the pin | bias reference, turned off by the platform in sleep |
+| PD | input | CMOS | power-down, high to sleep, asynchronous |
+| CLK | input | CMOS, 100 MHz | sequencer clock, may keep running in sleep |
+| RSTW | input | CMOS | window reset, high holds the integrator in reset |
+| CNT_BIAS[4:0] | input | CMOS, static | bias settling count, in CLK cycles |
+| CNT_CM[4:0] | input | CMOS, static | common-mode settling count, in CLK cycles |
+| READY | output | CMOS, kit buf_2 | high once the channel has settled |
+| OUTP, OUTN | output | analog | integrated output for the ADC, which loads each with 100 ohm and 1 pF |"""
+
+WAKE = """| Event | Rising CLK edge after PD falls | Outputs |
+|---|---|---|
+| PD high | none, asynchronous | EN and READY low, RSTI high, flops' clock stopped |
+| synchroniser | 1 and 2 | unchanged |
+| bias on | 3 | EN high, the template drivers hold one static phase |
+| common-mode settling | 3 + max(CNT_BIAS, 1) | RSTI still high, the CMFB settles O in reset |
+| ready | 3 + max(CNT_BIAS, 1) + max(CNT_CM, 1) | READY high, the template drivers follow TPL, RSTI follows RSTW |"""
+
+
+def corner_models(run):
+    """The error model of each corner, as the model bench fitted it in the sign-off run."""
+    from glecor import model
+
+    found = {}
+    for corner in CORNERS:
+        path = Path(run) / "glecor/spec/model" / corner / "parameters.json"
+        try:
+            found[corner] = model.Model(model.load_parameters(path))
+        except model.ModelError as error:
+            raise DatasheetError(str(error)) from None
+    return found
+
+
+def plot_gain(models, points, path):
+    """The model's gain against frequency at each corner, with the corr bench's transistor points."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    frequencies = [frequency * 1e6 for frequency in range(100, 1001, 20)]
+    figure, axes = pyplot.subplots(figsize=(5.0, 3.2), dpi=100)
+    for corner, fitted in models.items():
+        drawn = axes.plot([frequency / 1e9 for frequency in frequencies],
+                          [fitted.gain(frequency) for frequency in frequencies], lw=1.2, label=f"{corner} model")
+        measured = points.get(corner, ())
+        if measured:
+            axes.plot([frequency / 1e9 for frequency, _ in measured], [gain for _, gain in measured], "o",
+                      color=drawn[0].get_color(), ms=4)
+    axes.axhline(15, color="grey", lw=0.6, ls=":")
+    axes.set_xlabel("echo frequency, GHz (dots: extracted core)")
+    axes.set_ylabel("correlation gain, V/V")
+    axes.set_ylim(0, None)
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=7, ncol=2, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": "python -m glecor.datasheet (generated)"})
+    pyplot.close(figure)
+
+
+def plot_profiles(profiles, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5.0, 3.2), dpi=100)
+    for corner, (delays, profile) in profiles.items():
+        axes.plot([delay * 1e12 for delay in delays], [value * 1e3 for value in profile], lw=1.0, label=corner)
+    axes.set_xlabel("template delay behind the echo, ps")
+    axes.set_ylabel("window output, mV")
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": "python -m glecor.datasheet (generated)"})
+    pyplot.close(figure)
+
+
+def verdict(run, name):
+    path = Path(run) / name / "report.json"
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing; run the sign-off first")
+    try:
+        return json.loads(path.read_text())["verdict"]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise DatasheetError(f"{path} has no verdict") from None
+
+
+def pending():
+    """The open items of signoff/pending, as (key, reason)."""
+    found = []
+    for line in (ROOT / "signoff/pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            found.append((key, reason.strip()))
+    return found
+
+
+MODEL_NAMES = ("gain_vv", "transistor_gain_vv", "error_db", "flatness_db", "c_eff_pf", "tau_ns", "i_os_ua",
+               "noise_nv", "delay_ps", "transistor_delay_ps")
+
+
+def collect(run, configs):
+    from glecor import model
+
+    run = Path(run)
+    data = {"revision": revision(), "verdicts": {Path(config).stem: verdict(run, Path(config).stem) for config in configs}}
+    data["rows"] = performance(configs, run)
+    data["values"] = values(run / "glecor/spec/values.csv")
+    data["model"] = {corner: log_figures(command_log(run, "model", corner), MODEL_NAMES) for corner in CORNERS}
+    data["compression"] = {}
+    for corner in CORNERS:
+        path = command_log(run, "compress", corner)
+        figures = log_figures(path, ("small_gain_vv", "p1db_mv"))
+        data["compression"][corner] = (compression_curve(path), figures["small_gain_vv"], figures["p1db_mv"])
+    data["points"] = {}
+    for corner in CORNERS:
+        figures = log_figures(command_log(run, "corr", corner), ("gain_vv", "gain_100m_vv"))
+        data["points"][corner] = [(1e9, figures["gain_vv"]), (100e6, figures["gain_100m_vv"])]
+    data["models"] = corner_models(run)
+    data["profiles"] = {corner: (model.PROFILE_DELAYS, model.range_profile(fitted)) for corner, fitted in data["models"].items()}
+    data["pending"] = pending()
+    return data
+
+
+def corner_table(data):
+    text = ["| Corner | Model gain | Transistor gain | Model error | Model flatness | C_eff | tau | Offset current "
+            "| Input noise, 500 MHz |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner, figures in data["model"].items():
+        text.append(f"| {corner} | {figures['gain_vv']:.1f} V/V | {figures['transistor_gain_vv']:.1f} V/V "
+                    f"| {figures['error_db']:+.2f} dB | {figures['flatness_db']:.2f} dB | {figures['c_eff_pf']:.2f} pF "
+                    f"| {figures['tau_ns']:.0f} ns | {figures['i_os_ua']:.2f} uA | {figures['noise_nv']:.1f} nV/rtHz |")
+    return "\n".join(text)
+
+
+def delay_table(data):
+    from glecor import model
+
+    text = ["| Corner | Peak delay, transistors | Peak delay, model | Range profile peak, model |", "|---|---|---|---|"]
+    for corner, figures in data["model"].items():
+        where, height = model.peak(*data["profiles"][corner])
+        text.append(f"| {corner} | {figures['transistor_delay_ps']:.0f} ps | {figures['delay_ps']:.0f} ps "
+                    f"| {height * 1e3:+.1f} mV at {where * 1e12:.0f} ps |")
+    return "\n".join(text)
+
+
+def row_value(data, name, corner):
+    for where, value, _ in data["values"].get(name, ()):
+        if where == corner:
+            return value
+    raise DatasheetError(f"no {name} at {corner} in the sign-off values")
+
+
+def document(data):
+    verdicts = ", ".join(f"{name} {verdict}" for name, verdict in data["verdicts"].items())
+    core = [line for line in data["rows"] if not line[3].startswith("extracted glecor_")]
+    blocks = [line for line in data["rows"] if line[3].startswith("extracted glecor_")]
+    ready = row_value(data, "wake_time", "tt")
+    power = row_value(data, "active_power", "tt")
+    open_items = "\n".join(f"- {key}: {reason}" for key, reason in data["pending"]) or "- none"
+    return f"""# glecor datasheet
+
+<!-- generated by python -m glecor.datasheet (make datasheet) from the sign-off run; do not edit -->
+
+glecor is the correlating back end of one antenna channel of a UWB radar for breast imaging, a hard
+macro on SKY130 for 1.62 to 1.98 V and 0 to 85 C. The echo from the LNA is converted to current by a
+degenerated NMOS transconductor, multiplied by the sign of a pulse template in a folded PMOS switch
+quad that is fed through MIM capacitors, and integrated on 2.1 pF a side over a 20 ns window. Native
+source followers drive the ADC. A small sequencer wakes the channel from power-down and raises READY
+once it has settled. The macro draws {power:.2f} mW at 1.8 V and 27 C.
+
+Every figure here comes from one sign-off run (`signoff run` on each configuration in signoff/) of
+commit {data['revision']}, which ended {verdicts}. The transconductor, the quad and the integrator
+are simulated from their extracted layout, the bias, the template drivers and the followers from
+their schematics with estimated wire loads. Each row says whether its figure comes from the model,
+the extracted core or the sequencer's RTL and routed netlist.
+
+## Pins
+
+{PINS}
+
+## Operating conditions
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss_cold | slow | 1.62 V | 0 C | high |
+| ss_hot | slow | 1.62 V | 85 C | high |
+| ff_hot | fast | 1.98 V | 85 C | low |
+
+## Operation
+
+A window starts when RSTW falls, which releases the integrator's reset (RSTI follows RSTW once READY
+is high). For 20 ns the quad steers the echo current to one integrating capacitor or the other as TPL
+is high or low, and the ADC samples OUTP - OUTN at the end of the window. The differential output is
+the correlation gain times the echo's amplitude for a sine of peak differential amplitude A at the
+template's frequency, aligned for the largest output, plus the offset. RSTW then resets the
+integrator for the next window. For the largest output at 1 GHz, TPL must rise later than the
+rising zero crossing of the echo (INP - INN) by the delay below, which aligns the template's sign with
+the echo's current at the quad.
+
+{delay_table(data)}
+
+The delays come from the model bench at each corner. The transistors' figure is the phase of two
+1 GHz windows on the extracted core, 90 degrees apart, and the model's comes from its own phases. The
+range profile is a model figure for five echoes in one window, 4 ns apart, each a first-derivative
+Gaussian pulse of 10 mV peak centred on 1 GHz, against the sign of a third-derivative Gaussian
+template with the same repetition. Its largest lobe is given, and the whole profile is plotted below.
+
+## Wake-up
+
+PD high puts the macro to sleep at once. CLK may keep running, because the sequencer's clock gate
+stops its flops. After PD falls, the events follow the rising edges of CLK.
+
+{WAKE}
+
+With CNT_BIAS = 16 and CNT_CM = 12, READY rose {ready:.1f} ns after PD fell at tt, with CLK at 100 MHz.
+
+## Performance
+
+{performance_table(core)}
+
+The noise row is a .noise estimate with the switches held static, since ngspice has no periodic noise
+analysis. It is a stretch row and gates nothing. The offset row is the mean and 3 sigma of 30 fixed-seed
+mismatch samples at 0 and 85 C.
+
+The drawn blocks are also signed off alone, from their own extraction, with zero DRC errors in Magic
+and KLayout and an LVS match in netgen.
+
+{performance_table(blocks)}
+
+## Error model
+
+The model gives the correlation gain as (2/pi) |Y_D| (T / C_eff) eta L(T), where Y_D is the current
+that the quad delivers into the integrator per volt of echo, eta the commutation loss of the template's
+finite edges and L(T) the integrator's leakage over the window. Its parameters come from block
+simulations at the same corner in the model bench.
+
+{corner_table(data)}
+
+![Correlation gain against frequency](datasheet_gain.png)
+
+The lines are the model at each corner, the dots the corr bench on the extracted core at 100 MHz and
+1 GHz.
+
+![Range profile](datasheet_profile.png)
+
+## Compression
+
+![Compression](datasheet_compression.png)
+
+The gain at each amplitude that the compression bench tried, against its gain at 5 mV, at the echo
+phase that peaks the window. The dotted lines mark the 1 dB points.
+
+## Layout
+
+![glecor_gm](glecor_gm.png) ![glecor_quad](glecor_quad.png) ![glecor_integ](glecor_integ.png)
+
+The transconductor, the quad and the integrator, from left to right (`make pictures`).
+
+## Open items
+
+These are the open items of the sign-off at this commit.
+
+{open_items}
+"""
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python -m glecor.datasheet")
+    parser.add_argument("--run", default=str(RUN))
+    parser.add_argument("--out", default=str(DOC))
+    args = parser.parse_args(argv)
+    configs = [ROOT / "signoff/glecor.toml"] + [ROOT / f"signoff/{name}.toml" for name in DRAWN]
+    data = collect(args.run, configs)
+    out = Path(args.out)
+    plot_gain(data["models"], data["points"], out / "datasheet_gain.png")
+    plot_profiles(data["profiles"], out / "datasheet_profile.png")
+    plot_compression(data["compression"], out / "datasheet_compression.png")
+    (out / "datasheet.md").write_text(document(data))
+    print(f"wrote {out / 'datasheet.md'}")
+
+
+if __name__ == "__main__":
+    import sys
+    main(sys.argv[1:])
