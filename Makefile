@@ -6,10 +6,12 @@ BENCH ?= corr
 FREQ ?= 1e9
 AMP ?= 10m
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+FLOW_NETLIST ?= build/flow/results/sky130hd/glecor_seq/base/6_final.v
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps tables size size-check seq layout pictures merged pex crossings offset-breakdown typ corr wake sim pytest signoff test clean
+.PHONY: all deps tables size size-check seq gates seq-yosys layout pictures merged pex crossings offset-breakdown typ corr wake sim pytest signoff test clean
 
 all: deps tables size-check seq layout
 
@@ -38,6 +40,24 @@ seq: build/seq/glecor_seq
 build/seq/glecor_seq: rtl/glecor_seq.sv
 	mkdir -p build/seq
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s glecor_seq -o $@ $< $(CELLS)/primitives.v $(CELLS)/sky130_fd_sc_hd.v
+
+# the routed sequencer in the kit's SPICE cells, for the sleep bench
+gates: build/seq/glecor_seq_gates.spice
+
+build/seq/glecor_seq_gates.spice: $(FLOW_NETLIST) glecor/gates.py
+	$(PYTHON) -m glecor.gates $(FLOW_NETLIST) $@
+
+# a plain Yosys netlist of the sequencer, without placement, to stand in for the flow's
+# (make gates FLOW_NETLIST=build/seq_yosys/glecor_seq.v)
+seq-yosys: build/seq_yosys/glecor_seq.v
+
+build/seq_yosys/glecor_seq.v: rtl/glecor_seq.sv
+	mkdir -p build/seq_yosys
+	yosys -q -l build/seq_yosys/yosys.log -p "read_liberty -lib $(LIBERTY); read_verilog -sv $<; \
+	  synth -top glecor_seq; dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; \
+	  abc -liberty $(LIBERTY) -dont_use *lpflow* -dont_use *probe*; \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  opt_clean; write_verilog -noattr $@"
 
 # the drawn core: device cells from the kit's generators through Magic, placed and strapped by gdstk
 DRAWN := glecor_gm glecor_quad glecor_integ
@@ -88,7 +108,7 @@ sim: seq
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq merged
+signoff: seq gates merged
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
