@@ -64,8 +64,9 @@ First review
        sequencer in d_cosim would not see it.
      - serious
      - The RTL gates CLK with the kit's sky130_fd_sc_hd__dlclkp_1 while PD is high.
-     - sleep_current at every corner runs with the sequencer in d_cosim, which draws no current.
-       The row stays pending until the synthesised sequencer joins the sleep bench.
+     - sleep_current at every corner, met, worst 2.07 uA at ff_hot on the extracted core with the
+       sequencer as a Yosys netlist in the kit's cells, of which the sequencer draws 0.84 uA with
+       CLK at 100 MHz.
    * - 7
      - At wake-up the sinks come up before the CMFB and pull O and the reference to 0.3 V, below
        an NMOS CMFB pair, so the first window starts in triode.

@@ -43,7 +43,7 @@ schematic with estimated wire loads, as do the wires between blocks. The worst c
 | First window after READY against settled | at most 5% | 3.89% | ss_hot | extracted core | met |
 | Zero-input output, mean and 3 sigma of 30 samples | within 60 mV | 44.2 mV | tt, 0 C | extracted core | met |
 | Active power | at most 10 mW | 8.61 mW | tt | extracted core | met |
-| Power-down supply current | at most 10 uA | 1.33 uA | ff_hot | extracted core | met, sequencer still in d_cosim |
+| Power-down supply current | at most 10 uA | 2.07 uA | ff_hot | extracted core, sequencer in kit cells | met |
 | Integrator common-mode loop phase margin | at least 45 deg | 65.4 deg | tt | extracted core | met |
 | Transconductor load loop phase margin | at least 45 deg | 98.3 deg | ss_cold | extracted gm and quad | met |
 | Common modes settled after a supply ramp, from either rail | at most 400 ns | 268.3 ns | ss_hot | extracted core | met |
@@ -80,6 +80,26 @@ run` on signoff/glecor_gm.toml, glecor_quad.toml and glecor_integ.toml, all SIGN
 The corr bench prints the operating points for the review. Just before the first window at ss_cold,
 X sits at 0.79 V, S at 1.05 V, D at 0.36 V and the O common mode at 0.83 V, with 0.170 V across the
 lower tail device and 0.222 V across the integrator's sinks.
+
+In the sleep bench the sequencer is its gate netlist in the kit's cells (bench/macro_gates.inc), on
+the macro's own supply and with the same kit buffers on its outputs, while CLK runs at 100 MHz, PD is
+high and IREF is 0 A. Its flops start unknown, and PD clears them when it rises at 1 ns. A 0 V source
+in its supply line prints its own share (seq_ua), so idd_ua is still the whole macro's current. The
+figures below are from `signoff sim signoff/glecor.toml sleep --corner CORNER` on the extracted core
+and the synthesised netlist. The flow's netlist had not landed yet, so a plain Yosys netlist of
+glecor_seq stood in (`make seq-yosys`, 59 cells), to which two tap, two fill and two decap cells and
+an assign were added by hand. It has no clock buffers and no wire capacitance.
+
+| Corner | Whole macro | Sequencer |
+|---|---|---|
+| tt | 0.72 uA | 0.71 uA |
+| ss_cold | 0.62 uA | 0.62 uA |
+| ss_hot | 0.67 uA | 0.64 uA |
+| ff_hot | 2.07 uA | 0.84 uA |
+
+The sequencer's share follows the supply as the charge of about 3.9 fF at 100 MHz would, so it is
+the clock toggling the input stage of the clock gate. EN, READY and RSTI read 0, 0 and VDD at the end
+of every run. The rest of the macro leaks 1.2 uA at ff_hot and at most 0.03 uA at the other corners.
 
 Each block's shortest bench was also run once at the five crossings of the specification's ranges,
 outside CI, on the extracted core (`make crossings`, written to doc/crossings.md). Every figure holds
@@ -145,10 +165,13 @@ Other targets: `make tables` sweeps the kit's FETs and the unit inverter into bu
 the inverter table, printing the fT of each signal-path device (CI checks that it changes nothing),
 `make corr FREQ=1e9 AMP=10m` prints the correlation gain, `make wake` prints the time from power-down
 release to READY, and `make sim BENCH=corr CORNER=ss_hot` runs one bench at one corner through
-`signoff sim`. `make layout` draws the core, `make merged` extracts it, and `make pex` runs the
-sign-off command on the three drawn blocks and on the channel. Two records run outside CI: `make
-crossings` writes doc/crossings.md, and `make offset-breakdown` splits one mismatch sample's offset by
-term (the split is in doc/design_review.rst).
+`signoff sim`. `make gates` converts the flow's gate netlist of the sequencer (FLOW_NETLIST, by
+default the stock flow's 6_final.v under build/flow) into the subcircuit glecor_seq_gates in
+build/seq, which the sleep bench includes, and `make seq-yosys` writes a Yosys netlist that can stand
+in for it (`make gates FLOW_NETLIST=build/seq_yosys/glecor_seq.v`). `make layout` draws the core,
+`make merged` extracts it, and `make pex` runs the sign-off command on the three drawn blocks and on
+the channel. Two records run outside CI: `make crossings` writes doc/crossings.md, and `make
+offset-breakdown` splits one mismatch sample's offset by term (the split is in doc/design_review.rst).
 
 ## Layout of the project
 
