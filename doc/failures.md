@@ -56,6 +56,11 @@ All were seen in ngspice on the schematic.
 - **The supply-ramp wake run stopped at 50 fs from nodes held at VDD.** With `.tran 5p` ngspice gave
   "timestep too small" at once, with or without gear integration or looser tolerances. `.tran 0.1n ... 0 5p`
   starts and keeps the 5 ps step limit.
+- **The sequencer's gate netlist stopped at 125 ns in a wake run of its own.** In the kit's cells, with
+  `.tran 20p 360n` and PD falling at 10 ns, ngspice gave "timestep too small" on the clock edge at
+  125 ns, with or without gear integration. A 10 ps step limit (`.tran 10p 360n 0 10p`) runs through,
+  with EN at 35.6 ns and READY at 315.5 ns as in Icarus. The sleep bench holds the logic still and
+  needs no limit.
 
 ## Layout and extraction
 
