@@ -1,9 +1,4 @@
-"""The sequencer's gate netlist as a SPICE subcircuit of the kit's standard cells.
-
-`python -m glecor.gates NETLIST.v OUT.spice` reads the routed netlist of glecor_seq (Verilog with
-sky130_fd_sc_hd instances, as Yosys or OpenROAD write it) and writes the subcircuit glecor_seq_gates.
-Each instance takes its port order from the cell's .subckt line in the kit's SPICE library.
-"""
+"""The sequencer's gate netlist as a subcircuit of the kit's cells: python -m glecor.gates NETLIST.v OUT.spice"""
 
 import os
 import re
@@ -179,7 +174,7 @@ class Expression:
 
 def parse(text, top=TOP):
     """The named module of a gate netlist: ports, widths, instances with their pins, and assigns."""
-    module, inside, found = None, False, False
+    module, inside = None, False
     for words in statements(text):
         kind, value, line = words[0]
         if value == "module":
@@ -187,7 +182,7 @@ def parse(text, top=TOP):
                 raise GatesError(f"line {line}: module inside a module")
             inside = True
             if len(words) > 1 and words[1][1] == top:
-                module, found = Module(), True
+                module = Module()
                 module.ports = [word[1] for word in words[2:] if word[0] in ("name", "escaped")]
             continue
         if value == "endmodule":
@@ -216,7 +211,7 @@ def parse(text, top=TOP):
             raise GatesError(f"line {line}: can't read {value!r}")
     if inside:
         raise GatesError("module without endmodule")
-    if not found:
+    if module is None:
         raise GatesError(f"no module {top} in the netlist")
     return module
 
@@ -248,7 +243,6 @@ def declaration(module, words):
 def instance(module, words):
     """(cell, name, {pin: bits or None}, line) of a cell instance with named connections."""
     _, cell, line = words[0]
-    position = 1
     if len(words) > 1 and words[1][1] == "#":
         raise GatesError(f"line {line}: parameters on an instance of {cell}")
     if len(words) < 4 or words[1][0] not in ("name", "escaped") or words[2][1] != "(" or words[-1][1] != ")":
