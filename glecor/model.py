@@ -208,6 +208,14 @@ def checked(parameters):
     return found
 
 
+def exactly_at(frequencies, values, frequency, what):
+    """The value run at this very frequency, since these figures don't interpolate."""
+    match = np.nonzero(np.isclose(frequencies, frequency, rtol=1e-9))[0]
+    if len(match) == 0:
+        raise ModelError(f"no {what} at {frequency:g} Hz")
+    return values[match[0]]
+
+
 class Model:
     def __init__(self, parameters, window=WINDOW):
         self.parameters = dict(parameters)
@@ -251,10 +259,7 @@ class Model:
         return float(np.interp(frequency, self.eta_frequencies, self.etas))
 
     def steering_coefficient(self, frequency):
-        match = np.nonzero(np.isclose(self.eta_frequencies, frequency, rtol=1e-9))[0]
-        if len(match) == 0:
-            raise ModelError(f"no template run at {frequency:g} Hz, so no phase there")
-        return complex(self.steering_coefficients[match[0]])
+        return complex(exactly_at(self.eta_frequencies, self.steering_coefficients, frequency, "template run"))
 
     def driver_delay(self, frequency):
         """Delay from TPL to the middle of the steering function's phase A, from the template run."""
@@ -285,10 +290,7 @@ class Model:
         return current * self.transimpedance + self.v_os
 
     def noise_density(self, frequency):
-        match = np.nonzero(np.isclose(self.noise_frequencies, frequency, rtol=1e-9))[0]
-        if len(match) == 0:
-            raise ModelError(f"no noise figure at {frequency:g} Hz")
-        return float(self.noise_densities[match[0]])
+        return float(exactly_at(self.noise_frequencies, self.noise_densities, frequency, "noise figure"))
 
     def output_noise(self, frequency):
         """rms at the output after one window correlating at frequency: the template's fundamental picks
