@@ -14,7 +14,7 @@ VTPL tpl 0 0
 RINP inp 0 50
 RINN inn 0 50
 
-.tran 10p 300n
+.tran 50p 300n
 .control
 save i(vdd) i(vseq) v(en) v(rsti) v(ready)
 run

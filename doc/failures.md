@@ -59,8 +59,9 @@ All were seen in ngspice on the schematic.
 - **The sequencer's gate netlist stopped at 125 ns in a wake run of its own.** In the kit's cells, with
   `.tran 20p 360n` and PD falling at 10 ns, ngspice gave "timestep too small" on the clock edge at
   125 ns, with or without gear integration. A 10 ps step limit (`.tran 10p 360n 0 10p`) runs through,
-  with EN at 35.6 ns and READY at 315.5 ns as in Icarus. The sleep bench holds the logic still and
-  needs no limit.
+  with EN at 35.6 ns and READY at 315.5 ns as in Icarus. The sleep bench, with the flow's netlist,
+  stopped the same way at 125 ns at ff_hot with a 20 ps step and ran through at 10, 50 and 100 ps. It
+  runs at 50 ps, 1.7 min against about 6 at 10 ps, and read 2.095 uA against 2.073 uA at 10 ps.
 
 ## Layout and extraction
 
