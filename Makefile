@@ -92,7 +92,7 @@ build/merged/%.spice: build/gds/%.gds signoff/%.toml glecor/merge.py
 
 # DRC in Magic and KLayout, LVS in netgen and extraction of each drawn block, then every bench of the
 # channel on the extracted core
-pex: merged seq
+pex: merged seq gates
 	@status=0; for config in $(ANALOG) signoff/glecor.toml; do signoff run $$config || status=1; done; exit $$status
 
 # records outside CI: each block's shortest bench at the crossings, and one sample's offset by term
