@@ -35,8 +35,8 @@ First review
      - Cin is 2 pF, the O sources are cascoded (leakage tau 530 to 640 ns), every bench carries the
        ADC load and 50 ohm sources. The follower slope is 0.84. The error model carries the
        input divider in Y_D, the follower slope and ADC load in C_eff and the leak in L(T).
-     - corr_gain at every corner, met. model_agreement met at every corner in one `signoff sim`
-       run each, worst +0.52 dB at ff_hot.
+     - corr_gain at every corner, met. model_agreement met at every corner, worst +0.52 dB at
+       ff_hot.
    * - 3
      - X and D nodes budgeted at 150 fF gave 2 to 3 dB of loss at X and flatness near -3 dB.
      - serious
@@ -66,9 +66,9 @@ First review
        sequencer in d_cosim would not see it.
      - serious
      - The RTL gates CLK with the kit's sky130_fd_sc_hd__dlclkp_1 while PD is high.
-     - sleep_current at every corner, met, worst 2.07 uA at ff_hot on the extracted core with the
-       sequencer as a Yosys netlist in the kit's cells, of which the sequencer draws 0.84 uA with
-       CLK at 100 MHz.
+     - sleep_current at every corner, met, worst 2.10 uA at ff_hot on the extracted core with the
+       sequencer as the flow's routed netlist in the kit's cells, of which the sequencer draws
+       0.87 uA with CLK at 100 MHz.
    * - 7
      - At wake-up the sinks come up before the CMFB and pull O and the reference to 0.3 V, below
        an NMOS CMFB pair, so the first window starts in triode.

@@ -34,6 +34,8 @@ SOURCES = {
     "wake": "extracted core, sequencer RTL in d_cosim",
     "ramp": "extracted core, sequencer RTL in d_cosim",
 }
+NO_CORNER = {"logic_bench": "none", "logic_reset": "none", "flow_slack": "slow and fast Liberty",
+             "flow_violations": "none"}
 CORE = "extracted core"
 
 
@@ -150,10 +152,10 @@ def command_log(run, bench, corner):
     raise DatasheetError(f"{folder} holds no command.log or post.log")
 
 
-def revision():
-    """The commit of this checkout, and whether its tree differs from it."""
+def revision(checkout=ROOT):
+    """The commit of the checkout that made the run, and whether its tree differs from it outside doc/."""
     def git(*words):
-        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        return subprocess.run(["git", *words], cwd=checkout, capture_output=True, text=True, check=True).stdout.strip()
     try:
         commit = git("rev-parse", "--short", "HEAD")
         dirty = bool(git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"))
@@ -174,6 +176,7 @@ def performance(configs, run):
                 lines.append((row, None, None, "not measured"))
                 continue
             where, value = worst(row, measured[row["name"]])
+            where = NO_CORNER.get(row["name"], where)
             source = SOURCES.get(bench, CORE) if name == "glecor" else f"extracted {name}"
             lines.append((row, where, value, source))
     return lines
@@ -320,7 +323,7 @@ def collect(run, configs):
     from glecor import model
 
     run = Path(run)
-    data = {"revision": revision(), "verdicts": {Path(config).stem: verdict(run, Path(config).stem) for config in configs}}
+    data = {"revision": revision(run.parent.parent), "verdicts": {Path(config).stem: verdict(run, Path(config).stem) for config in configs}}
     data["rows"] = performance(configs, run)
     data["values"] = values(run / "glecor/spec/values.csv")
     data["model"] = {corner: log_figures(command_log(run, "model", corner), MODEL_NAMES) for corner in CORNERS}
@@ -335,6 +338,7 @@ def collect(run, configs):
         data["points"][corner] = [(1e9, figures["gain_vv"]), (100e6, figures["gain_100m_vv"])]
     data["models"] = corner_models(run)
     data["profiles"] = {corner: (model.PROFILE_DELAYS, model.range_profile(fitted)) for corner, fitted in data["models"].items()}
+    data["sleep"] = log_figures(run / "glecor/spec/sleep/ff_hot/run.log", ("idd_ua", "seq_ua"))
     data["pending"] = pending()
     return data
 
@@ -386,10 +390,11 @@ source followers drive the ADC. A small sequencer wakes the channel from power-d
 once it has settled. The macro draws {power:.2f} mW at 1.8 V and 27 C.
 
 Every figure here comes from one sign-off run (`signoff run` on each configuration in signoff/) of
-commit {data['revision']}, which ended {verdicts}. The transconductor, the quad and the integrator
-are simulated from their extracted layout, the bias, the template drivers and the followers from
-their schematics with estimated wire loads. Each row says whether its figure comes from the model,
-the extracted core or the sequencer's RTL and routed netlist.
+commit {data['revision']}, which ended {verdicts}.
+The transconductor, the quad and the integrator are simulated from their extracted layout, the bias,
+the template drivers and the followers from their schematics with estimated wire loads.
+Each row says whether its figure comes from the model, the extracted core or the sequencer's RTL
+and routed netlist.
 
 ## Pins
 
@@ -436,8 +441,10 @@ With CNT_BIAS = 16 and CNT_CM = 12, READY rose {ready:.1f} ns after PD fell at t
 
 {performance_table(core)}
 
-The noise row is a .noise estimate with the switches held static, since ngspice has no periodic noise
-analysis. It is a stretch row and gates nothing. The offset row is the mean and 3 sigma of 30 fixed-seed
+In power-down the macro drew {data['sleep']['idd_ua']:.2f} uA at ff_hot with CLK running, of which
+{data['sleep']['seq_ua']:.2f} uA went to the sequencer, simulated as its routed netlist in the kit's
+cells. The noise row is a .noise estimate with the switches held static, since ngspice has no periodic
+noise analysis. It is a stretch row and gates nothing. The offset row is the mean and 3 sigma of 30 fixed-seed
 mismatch samples at 0 and 85 C.
 
 The drawn blocks are also signed off alone, from their own extraction, with zero DRC errors in Magic
@@ -447,10 +454,12 @@ and KLayout and an LVS match in netgen.
 
 ## Error model
 
-The model gives the correlation gain as (2/pi) |Y_D| (T / C_eff) eta L(T), where Y_D is the current
-that the quad delivers into the integrator per volt of echo, eta the commutation loss of the template's
-finite edges and L(T) the integrator's leakage over the window. Its parameters come from block
-simulations at the same corner in the model bench.
+The model gives the correlation gain as (2/pi) |Y_D h_D(0) / h_D(f)| (T_w / C_eff) eta L(T_w). Y_D
+is the current that the quad delivers into the integrator per volt of echo, h_D the share of it that
+passes the drain node, C_eff the integrator's capacitance seen at the output, eta the commutation loss
+of the template's finite edges and L the integrator's leakage. T_w is the 20 ns window less the
+reset's release and the followers' delay. The parameters come from block simulations at the same
+corner in the model bench, which also runs the two 1 GHz windows on the transistors.
 
 {corner_table(data)}
 

@@ -23,10 +23,14 @@ IREF -> glecor_bias -> 20 uA to every block, ENB
 PD, CLK, RSTW, CNT_BIAS, CNT_CM -> glecor_seq (RTL, clock gate) -> EN, RSTI, READY
 ```
 
+The datasheet, doc/datasheet.md, gives the pins, the wake-up timing, every row with its worst corner
+and source, the error model, the template delay that peaks the correlation and the main curves. `make
+datasheet` writes it from the last sign-off run.
+
 ## Results
 
-Every figure in the first two tables comes from `signoff run signoff/glecor.toml` on this commit, at the
-four corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ss_hot
+Every figure in the first two tables comes from the CI run of commit 0a9f50f (`.ci/run` on a clean
+clone, `signoff run` on every configuration in signoff/), at the four corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ss_hot
 (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The transconductor, the quad and
 the integrator are simulated from their extracted layout (Magic's extraction with the fingers merged,
 see below). The bias, the template drivers and the followers are not drawn and come from the
@@ -43,20 +47,25 @@ schematic with estimated wire loads, as do the wires between blocks. The worst c
 | First window after READY against settled | at most 5% | 3.89% | ss_hot | extracted core | met |
 | Zero-input output, mean and 3 sigma of 30 samples | within 60 mV | 44.2 mV | tt, 0 C | extracted core | met |
 | Active power | at most 10 mW | 8.61 mW | tt | extracted core | met |
-| Power-down supply current | at most 10 uA | 2.07 uA | ff_hot | extracted core, sequencer in kit cells | met |
+| Power-down supply current | at most 10 uA | 2.10 uA | ff_hot | extracted core, routed sequencer in kit cells | met |
 | Integrator common-mode loop phase margin | at least 45 deg | 65.4 deg | tt | extracted core | met |
 | Transconductor load loop phase margin | at least 45 deg | 98.3 deg | ss_cold | extracted gm and quad | met |
 | Common modes settled after a supply ramp, from either rail | at most 400 ns | 268.3 ns | ss_hot | extracted core | met |
 | Input-referred noise at 500 MHz (stretch) | at most 4 nV/rtHz | 17.1 nV/rtHz | ss_hot | extracted core | missed |
-| Error model against transistors | within 1 dB | +0.52 dB | ff_hot | extracted core | met, from `signoff sim` |
+| Error model against transistors | within 1 dB | +0.52 dB | ff_hot | model and extracted core | met |
+| Sequencer bench against its reference model | 0 mismatches | 0 | none | RTL | met |
+| Sequencer reset test, unknown outputs | 0 | 0 | none | RTL | met |
+| Sequencer flow, worst setup and hold slack, 5% derate | at least 0 ns | 0.156 ns | fast Liberty | routed sequencer | met |
+| Sequencer flow, routing and DRC violations | 0 | 0 | none | routed sequencer | met |
 
-The sequencer's rows (the logic bench, the reset test and the flow) are given under The sequencer below.
+The channel's configuration ends SIGNOFF OPEN, because one planted fault (tail_clamp, below) is not
+caught and stands in signoff/pending. The three drawn blocks end SIGNOFF PASS.
 
 Four rows of our own guard the wake-up measurement, and one the error model.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Error model's correlation gain at 1 GHz | at least 15 V/V | 20.0 V/V | ss_hot | met, from `signoff sim` |
+| Error model's correlation gain at 1 GHz | at least 15 V/V | 20.0 V/V | ss_hot | met |
 | Common modes settled ahead of the READY time of the counts | at least 0 ns | 31.7 ns | ss_hot | met |
 | Third and fourth windows after READY agree | at most 1% | 0.007% | ss_hot | met |
 | O common mode at READY against its settled value | within 10 mV | 5.4 mV | ff_hot | met |
@@ -83,25 +92,23 @@ The corr bench prints the operating points for the review. Just before the first
 X sits at 0.79 V, S at 1.05 V, D at 0.36 V and the O common mode at 0.83 V, with 0.170 V across the
 lower tail device and 0.222 V across the integrator's sinks.
 
-In the sleep bench the sequencer is its gate netlist in the kit's cells (bench/macro_gates.inc), on
-the macro's own supply and with the same kit buffers on its outputs, while CLK runs at 100 MHz, PD is
-high and IREF is 0 A. Its flops start unknown, and PD clears them when it rises at 1 ns. A 0 V source
-in its supply line prints its own share (seq_ua), so idd_ua is still the whole macro's current. The
-figures below are from `signoff sim signoff/glecor.toml sleep --corner CORNER` on the extracted core
-and the synthesised netlist. The flow's netlist had not landed yet, so a plain Yosys netlist of
-glecor_seq stood in (`make seq-yosys`, 59 cells), to which two tap, two fill and two decap cells and
-an assign were added by hand. It has no clock buffers and no wire capacitance.
+In the sleep bench the sequencer is the flow's routed netlist in the kit's cells (`make gates`,
+bench/macro_gates.inc), on the macro's own supply and with the same kit buffers on its outputs, while
+CLK runs at 100 MHz, PD is high and IREF is 0 A. Its flops start unknown, and PD clears them when it
+rises at 1 ns. A 0 V source in its supply line prints its own share (seq_ua), so idd_ua is still the
+whole macro's current. The figures are from the CI run above.
 
 | Corner | Whole macro | Sequencer |
 |---|---|---|
-| tt | 0.72 uA | 0.71 uA |
+| tt | 0.73 uA | 0.72 uA |
 | ss_cold | 0.62 uA | 0.62 uA |
-| ss_hot | 0.67 uA | 0.64 uA |
-| ff_hot | 2.07 uA | 0.84 uA |
+| ss_hot | 0.66 uA | 0.64 uA |
+| ff_hot | 2.10 uA | 0.87 uA |
 
-The sequencer's share follows the supply as the charge of about 3.9 fF at 100 MHz would, so it is
-the clock toggling the input stage of the clock gate. EN, READY and RSTI read 0, 0 and VDD at the end
-of every run. The rest of the macro leaks 1.2 uA at ff_hot and at most 0.03 uA at the other corners.
+The sequencer's share follows the supply as the charge of about 4 fF at 100 MHz would, so it is the
+clock toggling the clock gate, which CLK reaches directly. EN, READY and RSTI read 0, 0
+and VDD at the end of every run. The rest of the macro leaks 1.2 uA at ff_hot and at most 0.02 uA at
+the other corners. The bench steps at 50 ps at most (doc/failures.md has why).
 
 Each block's shortest bench was also run once at the five crossings of the specification's ranges,
 outside CI, on the extracted core (`make crossings`, written to doc/crossings.md). Every figure holds
@@ -110,8 +117,8 @@ high R and C; the lowest compression point is 37.6 mV, with fast devices at 1.62
 transconductor's own row comes within 2% of its 5 mS there (5.10 mS).
 
 The noise figure is a .noise estimate with the switches held static, since ngspice has no periodic
-noise analysis. Every unmet row and every part not built yet is listed, with its reason, in
-signoff/pending, which CI prints.
+noise analysis. Every part of the specification is built. The unmet stretch row and the uncaught
+planted fault are listed, with their reasons, in signoff/pending, which CI prints.
 
 ## The error model
 
@@ -139,8 +146,9 @@ is scaled by h_D(0)/h_D(f). The model also predicts the echo phase that peaks th
 phases of Y_D and of the steering function, and gives it as the template delay that peaks the
 correlation.
 
-These figures come from `signoff sim signoff/glecor.toml model --corner C --out build/model_run/C` at
-each corner. The transistor gain and delay are the two 1 GHz windows of the channel on the extracted
+These figures come from the model bench in the CI run of commit 0a9f50f, which printed the same
+figures as the runs of `signoff sim signoff/glecor.toml model --corner C` made while the model was
+built. The transistor gain and delay are the two 1 GHz windows of the channel on the extracted
 core that the bench runs itself; every other figure is the model's.
 
 | Corner | Model gain | Transistors | Error | Y_D at 1 GHz | h_D(0)/h_D | C_eff | tau | t_reset, t_out | eta | I_os | Noise | Delay, model and transistors |
@@ -204,14 +212,37 @@ gave 26.05 V/V and -1.675 dB on the merged netlist in 49 s, against 26.11 V/V an
 own in 3 min 56 s (`signoff sim signoff/glecor.toml corr --corner tt`, both timed with `time`). The
 blocks' own configurations simulate Magic's extraction as it is.
 
-A planted fault in signoff/glecor_quad.toml (tests/faults/quad_drain.patch) crosses one switch's drain
-in the quad's layout script, and LVS catches it.
-
 On this machine one window run of the channel (20 ns of reset with the template running, then the
 20 ns window) took 17.5 s of CPU time at tt on the previous schematic (`python3 -m glecor.run offset`,
-timed with /usr/bin/time); it was not timed again on the extracted core. The whole CI run (`.ci/run`
-on a clean clone with an empty HOME) took 870 s and 858 s of wall time in two runs on 8 cores, 800 s
-and 785 s of them in the channel's sign-off spec check, with the same figures both times.
+timed with /usr/bin/time); it was not timed again on the extracted core. The CI run of commit 0a9f50f
+(`.ci/run` on a clean clone with an empty HOME) took 1438 s of wall time on 8 cores, 1023 s of it in
+the channel's sign-off spec check and 209 s in its planted faults.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults that the sign-off command applies to a copy of the
+project, rebuilding what it touches, and then reruns the row or check that should catch it. The
+figures are from the CI run of commit 0a9f50f.
+
+| Fault | Slip | Caught by | Figure under the fault |
+|---|---|---|---|
+| quad_drain | one switch's drain crossed in the quad's layout script | LVS of glecor_quad | port DP lacks a source or drain |
+| template_phase | the switches on SN of the quad on the other template phase, in schematic and layout | corr_gain | 0.24 to 1.57 V/V |
+| ready_early | the sequencer's wait counter stops at 2, so READY rises one or two cycles early | logic_bench | 9203 mismatches |
+| tail_clamp | the transconductor's tail mirror without its power-down clamp (XMS1), in schematic and layout | not caught | sleep_current 2.106 uA at ff_hot |
+
+The template phase fault also moves the model. In a run of `signoff run signoff/glecor.toml --only
+faults` on commit df9bfdc, where the fault was held to the model's own row model_gain, the model's gain
+fell to 0.0019, 0.010 and 0.0033 V/V at tt, ss_cold and ss_hot, against 27.0, 24.3 and 20.0 V/V
+without it, and at ff_hot the model's fit stopped because the integrator rails in a held phase. A
+stopped bench is no catch, so the fault is held to the transistors' gain instead.
+
+The tail clamp is not caught, and the case stays in, listed in signoff/pending. With XMS1 left out the
+tail mirror's gate floats up to about 0.3 V in power-down and the tail conducts in subthreshold, but it
+sits under the input pair, whose gates stay at VSS through the clamped reference (XMS2), and under the
+loads, which are clamped off. The macro then drew 0.730, 0.620, 0.658 and 2.106 uA at tt, ss_cold,
+ss_hot and ff_hot, against 0.730, 0.620, 0.657 and 2.095 uA without the fault. The design keeps
+its clamps.
 
 ## The sequencer
 
@@ -263,9 +294,9 @@ synchroniser's input high, and the logic between them.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Logic bench, mismatches against the model | 0 | 0 of 320753 checks | `signoff sim signoff/glecor.toml logic --corner tt` |
+| Logic bench, mismatches against the model | 0 | 0 of 320753 checks | CI run of commit 0a9f50f |
 | Reset test, unknown outputs | 0 | 0 of 7371 samples | same run |
-| Flow, worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.156 ns | `signoff sim signoff/glecor.toml flow --corner tt` |
+| Flow, worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.156 ns | same run |
 | Flow, routing and DRC violations | 0 | 0 | same run |
 
 | Corner | Setup slack | Hold slack |
@@ -280,8 +311,8 @@ least hold slack is between the two synchroniser flops at the fast corner. One p
 ## Using it
 
 The project needs ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, the SKY130 PDK
-under `$PDK_ROOT`, Magic, netgen and KLayout, GNU make, Python 3.11 with numpy, pytest and gdstk, and
-the sign-off command `signoff`. The flow needs OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD,
+under `$PDK_ROOT`, Magic, netgen and KLayout, GNU make, Python 3.11 with numpy, pytest, gdstk and
+matplotlib (`make deps` installs the Python packages), and the sign-off command `signoff`. The flow needs OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD,
 Yosys, OpenSTA (`sta`) and KLayout.
 The last line that `signoff` prints is the verdict, and only SIGNOFF PASS is signed off.
 
@@ -289,16 +320,22 @@ Run the whole macro at typical, waking from power-down and correlating two windo
 
     make typ
 
-Run the tests, the sizing check and the whole sign-off:
+Run the tests, the sizing check and the whole sign-off, and write the datasheet from it:
 
     make test
+
+CI runs exactly this through `.ci/run`, which stays under 30 minutes on 8 cores (1438 s for commit
+0a9f50f).
 
 Other targets: `make tables` sweeps the kit's FETs and the unit inverter into build/tables,
 `python -m glecor.size` sets the sizes in cir/ from gm/ID targets and the template drivers' taper from
 the inverter table, printing the fT of each signal-path device (CI checks that it changes nothing),
 `make corr FREQ=1e9 AMP=10m` prints the correlation gain, `make wake` prints the time from power-down
-release to READY, `make logic` and `make flow` run the sequencer's benches and its flow, and `make sim BENCH=corr CORNER=ss_hot` runs one bench at one corner through
-`signoff sim`. `make gates` converts the flow's gate netlist of the sequencer (FLOW_NETLIST, by
+release to READY, `make logic` and `make flow` run the sequencer's benches and its flow, and `make
+sim BENCH=corr CORNER=ss_hot` runs one bench at one corner through `signoff sim`. `make model`
+(CORNER=tt by default) fits the error model from its own block runs and writes a range profile, and
+`make datasheet` writes doc/datasheet.md and its plots from the last sign-off run, running the
+sign-off first on a fresh checkout. `make gates` converts the flow's gate netlist of the sequencer (FLOW_NETLIST, by
 default the stock flow's 6_final.v under build/flow) into the subcircuit glecor_seq_gates in
 build/seq, which the sleep bench includes, and `make seq-yosys` writes a Yosys netlist that can stand
 in for it (`make gates FLOW_NETLIST=build/seq_yosys/glecor_seq.v`). `make layout` draws the core,
@@ -317,8 +354,8 @@ offset-breakdown` splits one mismatch sample's offset by term (the split is in d
 | bench/ | the ngspice decks that signoff runs, and the sequencer's Icarus benches |
 | glecor/ | tables, sizing, measurements and the command benches, in Python |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review table, the design failures, the crossing runs and the layout pictures |
-| tests/ | pytest cases for the measurement, sizing and netlist code; planted faults in tests/faults |
+| doc/ | the datasheet and its plots, the design review table, the design failures, the crossing runs, the model's pictures and the layout pictures |
+| tests/ | pytest cases for the measurement, model, sizing, netlist, flow and datasheet code; inputs in tests/cases; planted faults in tests/faults |
 
 The specification also names scipy. The error model needs only numpy and matplotlib, so scipy is not
 installed.
