@@ -14,8 +14,6 @@ from pathlib import Path
 
 from glecor import deck, post, spice
 
-LEAVES = ("glecor_bias", "glecor_gm", "glecor_quad", "glecor_tdrv", "glecor_integ", "glecor_obuf")
-DRAWN = ("glecor_gm", "glecor_quad", "glecor_integ")
 OUT = spice.ROOT / "build/crossings"
 TABLE = spice.ROOT / "doc/crossings.md"
 
@@ -31,23 +29,11 @@ BENCHES = {
 COMMANDS = {"compress": "glecor.compress", "startup": "glecor.startup"}
 
 
-def leaves(extracted):
-    lines = []
-    for cell in LEAVES:
-        path = spice.ROOT / "build/merged" / f"{cell}.spice" if extracted and cell in DRAWN else spice.ROOT / "cir" / f"{cell}.spice"
-        if not path.exists():
-            raise spice.SimulationError(f"no netlist {path}: run make merged first")
-        lines.append(f".include {path}")
-    return "\n".join(lines) + "\n"
-
-
 def run_bench(bench, corner, extracted):
     folder = OUT / ("extracted" if extracted else "schematic") / f"{bench}_{corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(spice.models(corner))
-    (folder / "cells.spice").write_text(leaves(extracted))
+    header, cells = deck.corner_inputs(corner, folder, extracted)
     if bench in COMMANDS:
-        environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+        environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells),
                            SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(spice.CORNERS[corner][2]), SIGNOFF_CORNER=corner)
         done = subprocess.run([sys.executable, "-m", COMMANDS[bench]], cwd=spice.ROOT, env=environment,
                               capture_output=True, text=True, timeout=3600)
@@ -58,7 +44,7 @@ def run_bench(bench, corner, extracted):
 
     # the bench's own includes of leaves and of the channel give way to the chosen netlists
     title, body = deck.title_and_body(deck.resolved(spice.ROOT / "bench" / f"{bench}.sp"), drop_leaves=True)
-    composed = f"{title}\n{spice.models(corner)}{leaves(extracted)}{deck.channel_body()}\n{body}\n.end\n"
+    composed = f"{title}\n.include {header}\n.include {cells}\n{deck.channel_body()}\n{body}\n.end\n"
     log = spice.run(composed, folder, "run", minutes=60)
     found = spice.figures(log)
     if bench in post.BENCHES:

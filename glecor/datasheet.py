@@ -11,16 +11,16 @@ import json
 import math
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
-from glecor import spice
+from glecor import deck, model, spice
 
 ROOT = spice.ROOT
 RUN = ROOT / "build/signoff"
 DOC = ROOT / "doc"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-DRAWN = ("glecor_gm", "glecor_quad", "glecor_integ")
 TRIED = re.compile(r"^tried\s+([-+0-9.eE]+)\s*mV:\s*([-+0-9.eE]+)\s*V/V\s*$")
 
 # where each bench's figures come from
@@ -37,6 +37,7 @@ SOURCES = {
 NO_CORNER = {"logic_bench": "none", "logic_reset": "none", "flow_slack": "slow and fast Liberty",
              "flow_violations": "none"}
 CORE = "extracted core"
+GENERATOR = "python -m glecor.datasheet"
 
 
 class DatasheetError(ValueError):
@@ -211,7 +212,7 @@ def plot_compression(curves, path):
     axes.grid(True, lw=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(path, metadata={"Software": "python -m glecor.datasheet (generated)"})
+    figure.savefig(path, metadata={"Software": f"{GENERATOR} (generated)"})
     pyplot.close(figure)
 
 
@@ -240,8 +241,6 @@ WAKE = """| Event | Rising CLK edge after PD falls | Outputs |
 
 def corner_models(run):
     """The error model of each corner, as the model bench fitted it in the sign-off run."""
-    from glecor import model
-
     found = {}
     for corner in CORNERS:
         path = Path(run) / "glecor/spec/model" / corner / "parameters.json"
@@ -250,49 +249,6 @@ def corner_models(run):
         except model.ModelError as error:
             raise DatasheetError(str(error)) from None
     return found
-
-
-def plot_gain(models, points, path):
-    """The model's gain against frequency at each corner, with the corr bench's transistor points."""
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    frequencies = [frequency * 1e6 for frequency in range(100, 1001, 20)]
-    figure, axes = pyplot.subplots(figsize=(5.0, 3.2), dpi=100)
-    for corner, fitted in models.items():
-        drawn = axes.plot([frequency / 1e9 for frequency in frequencies],
-                          [fitted.gain(frequency) for frequency in frequencies], lw=1.2, label=f"{corner} model")
-        measured = points.get(corner, ())
-        if measured:
-            axes.plot([frequency / 1e9 for frequency, _ in measured], [gain for _, gain in measured], "o",
-                      color=drawn[0].get_color(), ms=4)
-    axes.axhline(15, color="grey", lw=0.6, ls=":")
-    axes.set_xlabel("echo frequency, GHz (dots: extracted core)")
-    axes.set_ylabel("correlation gain, V/V")
-    axes.set_ylim(0, None)
-    axes.grid(True, lw=0.3)
-    axes.legend(fontsize=7, ncol=2, loc="lower left")
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Software": "python -m glecor.datasheet (generated)"})
-    pyplot.close(figure)
-
-
-def plot_profiles(profiles, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    figure, axes = pyplot.subplots(figsize=(5.0, 3.2), dpi=100)
-    for corner, (delays, profile) in profiles.items():
-        axes.plot([delay * 1e12 for delay in delays], [value * 1e3 for value in profile], lw=1.0, label=corner)
-    axes.set_xlabel("template delay behind the echo, ps")
-    axes.set_ylabel("window output, mV")
-    axes.grid(True, lw=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Software": "python -m glecor.datasheet (generated)"})
-    pyplot.close(figure)
 
 
 def verdict(run, name):
@@ -320,8 +276,6 @@ MODEL_NAMES = ("gain_vv", "transistor_gain_vv", "error_db", "flatness_db", "c_ef
 
 
 def collect(run, configs):
-    from glecor import model
-
     run = Path(run)
     data = {"revision": revision(run.parent.parent), "verdicts": {Path(config).stem: verdict(run, Path(config).stem) for config in configs}}
     data["rows"] = performance(configs, run)
@@ -354,8 +308,6 @@ def corner_table(data):
 
 
 def delay_table(data):
-    from glecor import model
-
     text = ["| Corner | Peak delay, transistors | Peak delay, model | Range profile peak, model |", "|---|---|---|---|"]
     for corner, figures in data["model"].items():
         where, height = model.peak(*data["profiles"][corner])
@@ -496,16 +448,19 @@ def main(argv):
     parser.add_argument("--run", default=str(RUN))
     parser.add_argument("--out", default=str(DOC))
     args = parser.parse_args(argv)
-    configs = [ROOT / "signoff/glecor.toml"] + [ROOT / f"signoff/{name}.toml" for name in DRAWN]
+    configs = [ROOT / "signoff/glecor.toml"] + [ROOT / f"signoff/{name}.toml" for name in deck.DRAWN]
     data = collect(args.run, configs)
     out = Path(args.out)
-    plot_gain(data["models"], data["points"], out / "datasheet_gain.png")
-    plot_profiles(data["profiles"], out / "datasheet_profile.png")
+    out.mkdir(parents=True, exist_ok=True)
+    frequencies = [frequency * 1e6 for frequency in range(100, 1001, 20)]
+    curves = {corner: (frequencies, [fitted.gain(frequency) for frequency in frequencies], data["points"][corner])
+              for corner, fitted in data["models"].items()}
+    model.plot_gain(curves, out / "datasheet_gain.png", GENERATOR)
+    model.plot_profile(data["profiles"], out / "datasheet_profile.png", GENERATOR)
     plot_compression(data["compression"], out / "datasheet_compression.png")
     (out / "datasheet.md").write_text(document(data))
     print(f"wrote {out / 'datasheet.md'}")
 
 
 if __name__ == "__main__":
-    import sys
     main(sys.argv[1:])

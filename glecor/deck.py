@@ -4,10 +4,13 @@ import os
 import re
 from pathlib import Path
 
+from glecor import spice
 from glecor.spice import ROOT
 
 CHANNEL = ROOT / "cir/glecor_channel.spice"
 WINDOW = ROOT / "bench/window.inc"
+LEAVES = ("glecor_bias", "glecor_gm", "glecor_quad", "glecor_tdrv", "glecor_integ", "glecor_obuf")
+DRAWN = ("glecor_gm", "glecor_quad", "glecor_integ")
 
 
 def resolved(path, root=ROOT):
@@ -45,6 +48,22 @@ def title_and_body(text, drop_leaves=False):
         text = re.sub(r"(?im)^\.include\s+\S*/cir/glecor_\w+\.spice\s*$", "", text)
     lines = text.split("\n")
     return lines[0], "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
+def corner_inputs(corner, folder, extracted=True):
+    """The model header and the leaves' includes of one corner, written into folder as sign-off would give
+    them to a command bench. With extracted the drawn leaves come from build/merged (make merged)."""
+    lines = []
+    for cell in LEAVES:
+        path = ROOT / "build/merged" / f"{cell}.spice" if extracted and cell in DRAWN else ROOT / "cir" / f"{cell}.spice"
+        if not path.exists():
+            raise spice.SimulationError(f"no netlist {path}: run make merged first")
+        lines.append(f".include {path}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(spice.models(corner))
+    (folder / "cells.spice").write_text("\n".join(lines) + "\n")
+    return folder / "header.spice", folder / "cells.spice"
 
 
 def channel_body():

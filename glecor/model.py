@@ -41,8 +41,6 @@ PULSE_SPACING = 4e-9
 PULSE_COUNT = 5
 PROFILE_DELAYS = np.arange(-1500, 1500.1, 5) * 1e-12
 
-LEAVES = ("glecor_bias", "glecor_gm", "glecor_quad", "glecor_tdrv", "glecor_integ", "glecor_obuf")
-DRAWN = ("glecor_gm", "glecor_quad", "glecor_integ")
 OUT = spice.ROOT / "build/model"
 
 
@@ -52,33 +50,9 @@ class ModelError(ValueError):
 
 # parsers
 
-def read_table(path, columns):
-    """A wrdata file as an array of rows, every value finite and every row of the given width."""
-    path = Path(path)
-    if not path.exists():
-        raise spice.SimulationError(f"no data file {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != columns:
-            raise ModelError(f"{path}:{number}: {len(values)} values, not {columns}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise ModelError(f"{path} holds fewer than two rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ModelError(f"{path} holds a value that is not finite")
-    return table
-
-
 def read_complex(path, count):
     """Frequencies and count complex vectors from a wrdata file of an AC run."""
-    table = read_table(path, 3 * count)
+    table = spice.read_wrdata(path, 3 * count)
     frequencies = table[:, 0]
     for index in range(1, count):
         if not np.array_equal(table[:, 3 * index], frequencies):
@@ -88,7 +62,7 @@ def read_complex(path, count):
 
 def read_waveforms(path, count):
     """Time and count real waveforms from a wrdata file of a transient run."""
-    table = read_table(path, 2 * count)
+    table = spice.read_wrdata(path, 2 * count)
     times = table[:, 0]
     if np.any(np.diff(times) <= 0):
         raise ModelError(f"{path}: time does not run forward")
@@ -531,7 +505,7 @@ def fit(header, netlist, folder, eta_frequencies=BENCH_FREQUENCIES):
         raise ModelError("the share was swept on other frequencies than the drive")
     load_frequencies, (impedance,) = read_complex(folder / "load.txt", 1)
     r_out, c_eff, t_out = output_terms(load_frequencies, impedance)
-    noise = read_table(folder / "noise.txt", 2)
+    noise = spice.read_wrdata(folder / "noise.txt", 2)
 
     windows, ramps = [], []
     for phase, inject in ((1, 0.0), (0, 0.0), (1, INJECTED)):
@@ -622,41 +596,47 @@ def show(found):
 
 # plots, with matplotlib loaded only here
 
-def plot_gain(frequencies, gains, path, transistor_points=()):
-    """Model gain against frequency as a line, with (frequency, gain) points of the transistors as markers."""
+def plot_gain(curves, path, generator):
+    """The model's gain against frequency, a line for each label of curves, which maps a label to
+    (frequencies, gains, transistor points); the points are (frequency, gain) markers in the same colour."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
-    axes.plot(np.asarray(frequencies) / 1e9, gains, color="tab:blue", label="model")
-    if len(transistor_points):
-        points = np.asarray(transistor_points, float)
-        axes.plot(points[:, 0] / 1e9, points[:, 1], "o", color="tab:red", label="transistors")
-    axes.axhline(15, color="grey", linestyle=":", label="specification")
-    axes.set_xlabel("echo frequency (GHz)")
+    for label, (frequencies, gains, points) in curves.items():
+        line = axes.plot(np.asarray(frequencies) / 1e9, gains, lw=1.2, label=f"{label} model")
+        if len(points):
+            points = np.asarray(points, float)
+            axes.plot(points[:, 0] / 1e9, points[:, 1], "o", ms=4, color=line[0].get_color())
+    axes.axhline(15, color="grey", lw=0.6, linestyle=":", label="specification")
+    dotted = any(len(points) for _, _, points in curves.values())
+    axes.set_xlabel("echo frequency (GHz)" + (", dots from the extracted core" if dotted else ""))
     axes.set_ylabel("correlation gain (V/V)")
     axes.set_ylim(bottom=0)
     axes.grid(alpha=0.3)
-    axes.legend(loc="lower left", fontsize=8)
+    axes.legend(loc="lower left", fontsize=7, ncol=2)
     figure.tight_layout()
-    figure.savefig(path, metadata={"Software": "python -m glecor.model profile (generated)"})
+    figure.savefig(path, metadata={"Software": f"{generator} (generated)"})
     pyplot.close(figure)
 
 
-def plot_profile(delays, profile, path, corner):
+def plot_profile(profiles, path, generator):
+    """Range profiles, a line for each label of profiles, which maps a label to (delays, outputs)."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
-    axes.plot(np.asarray(delays) * 1e12, np.asarray(profile) * 1e3, color="tab:blue")
-    axes.set_xlabel("template delay (ps)")
+    for label, (delays, profile) in profiles.items():
+        axes.plot(np.asarray(delays) * 1e12, np.asarray(profile) * 1e3, lw=1.0, label=label)
+    axes.set_xlabel("template delay behind the echo (ps)")
     axes.set_ylabel("window output (mV)")
-    axes.set_title(f"{PULSE_COUNT} echoes of 10 mV in one window, model at {corner}", fontsize=9)
+    axes.set_title(f"{PULSE_COUNT} echoes of 10 mV in one window, model", fontsize=9)
     axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(path, metadata={"Software": "python -m glecor.model profile (generated)"})
+    figure.savefig(path, metadata={"Software": f"{generator} (generated)"})
     pyplot.close(figure)
 
 
@@ -664,19 +644,6 @@ def plot_profile(delays, profile, path, corner):
 
 def corner_folder(corner):
     return OUT / corner
-
-
-def write_inputs(corner, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = []
-    for cell in LEAVES:
-        path = spice.ROOT / "build/merged" / f"{cell}.spice" if cell in DRAWN else spice.ROOT / "cir" / f"{cell}.spice"
-        if not path.exists():
-            raise spice.SimulationError(f"no netlist {path}: run make merged first")
-        lines.append(f".include {path}")
-    (folder / "header.spice").write_text(spice.models(corner))
-    (folder / "cells.spice").write_text("\n".join(lines) + "\n")
-    return folder / "header.spice", folder / "cells.spice"
 
 
 def load_parameters(path):
@@ -702,7 +669,7 @@ def bench():
 
 def fit_command(corner):
     folder = corner_folder(corner)
-    header, netlist = write_inputs(corner, folder)
+    header, netlist = deck.corner_inputs(corner, folder)
     frequencies = sorted(set(BENCH_FREQUENCIES) | set(PLOT_FREQUENCIES))
     parameters = fit(header, netlist, folder, frequencies)
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
@@ -726,8 +693,11 @@ def profile_command(corner):
     frequencies = np.linspace(100e6, 1.5e9, 57)
     gains = [model.gain(frequency) for frequency in frequencies]
     place = spice.ROOT / "doc" if corner == "tt" else OUT
-    plot_gain(frequencies, gains, place / ("gain_model.png" if corner == "tt" else f"gain_model_{corner}.png"))
-    plot_profile(delays, profile, place / ("range_profile.png" if corner == "tt" else f"range_profile_{corner}.png"), corner)
+    generator = "python -m glecor.model profile"
+    plot_gain({corner: (frequencies, gains, ())}, place / ("gain_model.png" if corner == "tt" else f"gain_model_{corner}.png"),
+              generator)
+    plot_profile({corner: (delays, profile)},
+                 place / ("range_profile.png" if corner == "tt" else f"range_profile_{corner}.png"), generator)
     print(f"gain_1g_vv = {model.gain(1e9):.4g}")
 
 

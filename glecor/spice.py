@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
@@ -93,3 +95,27 @@ def figures(log, names=()):
     if missing:
         raise SimulationError(f"no value for {', '.join(missing)}")
     return found
+
+
+def read_wrdata(path, columns):
+    """A wrdata file as an array of rows, every value finite and every row of the given width."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no data file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: not a row of numbers") from None
+        if len(values) != columns:
+            raise SimulationError(f"{path}:{number}: {len(values)} values, not {columns}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise SimulationError(f"{path} holds fewer than two rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path} holds a value that is not finite")
+    return table

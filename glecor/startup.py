@@ -11,8 +11,6 @@ import os
 import re
 from pathlib import Path
 
-import numpy as np
-
 from glecor import deck, measure, spice
 
 RELEASE = 100e-9
@@ -74,9 +72,7 @@ wrdata {name}.txt {saves}
 .end
 """
     spice.run(text, folder, name)
-    rows = np.loadtxt(Path(folder) / f"{name}.txt")
-    if rows.ndim != 2 or rows.shape[1] != 2 * 2 * len(PROBES):
-        raise spice.SimulationError(f"{name}.txt has {rows.shape} values, not the probes asked for")
+    rows = spice.read_wrdata(Path(folder) / f"{name}.txt", 2 * 2 * len(PROBES))
     times, columns = rows[:, 0], rows[:, 1::2]
     settled = {}
     for index, block in enumerate(PROBES):

@@ -8,8 +8,6 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from glecor import spice
 
 CORE_LENGTHS_UM = (0.15, 0.18, 0.25, 0.35, 0.5, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
@@ -56,9 +54,7 @@ wrdata sweep.txt {internal}[id] {internal}[gm] {internal}[gds] {internal}[cgg] {
 
 def read_columns(path, count):
     """wrdata writes a sweep value before each vector; keep the sweep once and every vector."""
-    rows = np.loadtxt(path)
-    if rows.ndim != 2 or rows.shape[1] != 2 * count:
-        raise spice.SimulationError(f"{path}: expected {2 * count} columns, found {rows.shape}")
+    rows = spice.read_wrdata(path, 2 * count)
     return rows[:, 0], rows[:, 1::2]
 
 

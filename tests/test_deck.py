@@ -23,3 +23,4 @@ def test_title_and_body_drop_end_and_leaves():
     assert title == "* bench" and ".end" not in body.split("\n") and "glecor_channel" in body
     title, body = deck.title_and_body(text, drop_leaves=True)
     assert "glecor_channel" not in body and ".include window.inc" in body and "V1 a 0 1" in body
+

@@ -276,19 +276,6 @@ def test_read_complex_refuses_two_axes(tmp_path):
         model.read_complex(path, 2)
 
 
-@pytest.mark.parametrize("text", [" 1 2 3\n 2 3\n", " 1 2\n 2 nan\n", " 1 2\n 2 x\n", " 1 2\n", ""])
-def test_read_table_refuses_bad_files(tmp_path, text):
-    path = tmp_path / "bad.txt"
-    path.write_text(text)
-    with pytest.raises(model.ModelError):
-        model.read_table(path, 2)
-
-
-def test_read_table_needs_the_file(tmp_path):
-    with pytest.raises(spice.SimulationError):
-        model.read_table(tmp_path / "none.txt", 2)
-
-
 def test_read_waveforms_needs_rising_time(tmp_path):
     path = tmp_path / "tran.txt"
     path.write_text(" 0 1 0 2\n 1e-12 1 1e-12 2\n 1e-12 1 1e-12 2\n")
@@ -309,7 +296,8 @@ def test_parameters_file_must_be_there_and_readable(tmp_path):
 
 def test_gain_plot_takes_transistor_points(tmp_path):
     frequencies = np.linspace(100e6, 1.5e9, 15)
-    model.plot_gain(frequencies, 30 - 5 * frequencies / 1e9, tmp_path / "gain.png", transistor_points=[(1e9, 26.0), (100e6, 31.5)])
-    model.plot_gain(frequencies, 30 - 5 * frequencies / 1e9, tmp_path / "bare.png")
+    gains = 30 - 5 * frequencies / 1e9
+    model.plot_gain({"tt": (frequencies, gains, [(1e9, 26.0), (100e6, 31.5)])}, tmp_path / "gain.png", "test")
+    model.plot_gain({"tt": (frequencies, gains, ())}, tmp_path / "bare.png", "test")
     assert (tmp_path / "gain.png").stat().st_size > 1000
     assert (tmp_path / "gain.png").read_bytes() != (tmp_path / "bare.png").read_bytes()

@@ -178,7 +178,9 @@ apart (250 MHz repetition) in one window, each a first-derivative Gaussian of 10
 1 GHz, against the sign of the third derivative of the same Gaussian, repeated every 4 ns, for template
 delays of -1.5 to +1.5 ns. Each echo passes through Y_D h_D(0)/h_D and eta, is multiplied by the sign,
 and leaks for the rest of the window. For tt it also writes the two pictures below (generated, with
-their generator in glecor/model.py); `plot_gain` takes transistor points to overlay as markers.
+their generator in glecor/model.py). The pictures are model figures at tt from `make model`'s own
+block runs on the extracted core. The datasheet draws the same plots for the four corners from the
+sign-off run, with the corr bench's transistor points on the gain curves.
 
 <img src="doc/range_profile.png" width="380"> <img src="doc/gain_model.png" width="380">
 
@@ -298,6 +300,8 @@ synchroniser's input high, and the logic between them.
 | Reset test, unknown outputs | 0 | 0 of 7371 samples | same run |
 | Flow, worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.156 ns | same run |
 | Flow, routing and DRC violations | 0 | 0 | same run |
+
+The flow bench in the same run printed these slacks for each corner.
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|

@@ -45,6 +45,9 @@ All were seen in ngspice on the schematic.
 - **Crossing at 23% and then 42% of VDD.** The predriver skew was tuned to 2.5/7 um for a crossing near 35%.
 - **Sequencer stuck at unknown in the benches.** With PD high from time zero, Icarus sees no rising edge, so the flops' asynchronous reset never acts, and the gated clock never runs while PD is high. Every bench raises PD at 1 ns.
 - **Slow macro benches.** The template source ran at 1 GHz through the whole quiet wake, so every edge cost time steps although the drivers held their phase. The first wake run at tt had used 7.5 CPU minutes and was still going when it was stopped. The template now starts at 320 ns, a whole number of periods, and the typ bench at tt fell from about 5 to 2.5 minutes.
+- **RSTI fell before READY in the logic bench (557 mismatches).** The bench changed RSTW in the same
+  time step as PD rose, so RSTI saw the new RSTW while READY was still high for a moment of zero width.
+  PD and RSTW now change in separate steps of the bench. The RTL was right.
 - **Sequencer lost after a simulation reset.** The d_cosim instance does not survive ngspice's `reset`, so the wake bench can't rerun at 90 degrees. A second channel on the same sequencer takes the 90 degree echo in the same run.
 
 - **O common mode 18 mV off at READY at ff_hot.** The wake bench took the settled value 2.5 ns into the
@@ -118,4 +121,15 @@ These were met while building the error model, on the extracted core.
   integrator's AC run.
 - **No noise plot after the AC runs.** After three AC analyses and resets `setplot noise1` found no such
   plot. The noise analysis runs first in the small-signal deck.
+- **The model bench stopped under the template phase fault at ff_hot.** With one switch pair on the
+  other phase, a held template phase puts both sources' current into one drain, the integrator rails
+  and the fit of t_reset left a negative effective window. The sign-off command counts a stopped bench
+  as no catch, so the fault is held to the transistors' corr_gain row, which reads 0.24 to 1.57 V/V
+  under it.
 
+## Planted faults
+
+- **The tail clamp fault is not caught by sleep_current.** Left without XMS1, the tail mirror's gate
+  floats to about 0.3 V in power-down, but the tail sits under the input pair, whose gates stay
+  clamped through REF (XMS2), and the loads are clamped off. The macro drew 2.106 uA against
+  2.095 uA at ff_hot. The clamps stay as they are, and the case is listed in signoff/pending.
