@@ -110,18 +110,24 @@ model: build/model/$(CORNER)/parameters.json
 build/model/%/parameters.json: glecor/model.py glecor/offset.py glecor/deck.py bench/window.inc $(wildcard cir/*.spice) $(patsubst %,build/merged/%.spice,$(DRAWN)) | build/deps.stamp
 	$(PYTHON) -m glecor.model fit --corner $*
 
-# benches outside sign-off
-typ: deps seq
-	$(PYTHON) -m glecor.run typ --corner $(CORNER)
+# the platform's benches at one corner, on the netlists that the sign-off simulates: the drawn
+# leaves from their merged extraction, the others from cir/. signoff's last line names the schematics.
+RUNS := build/run
 
-corr: deps
-	$(PYTHON) -m glecor.run corr --corner $(CORNER) -p freq=$(FREQ) -p amp=$(AMP)
+typ: seq merged
+	@echo "typ at $(CORNER): extracted $(DRAWN) (build/merged), schematic of the other leaves"
+	signoff sim signoff/glecor.toml typ --corner $(CORNER) --out $(RUNS)/typ_$(CORNER)
 
-wake: deps seq
-	$(PYTHON) -m glecor.run wake --corner $(CORNER)
+corr: merged
+	@echo "corr at $(CORNER): extracted $(DRAWN) (build/merged), schematic of the other leaves"
+	signoff sim signoff/glecor.toml corr --corner $(CORNER) --at freq=$(FREQ) --at amp=$(AMP) --out $(RUNS)/corr_$(CORNER)
+
+wake: seq merged
+	@echo "wake at $(CORNER): extracted $(DRAWN) (build/merged), schematic of the other leaves"
+	signoff sim signoff/glecor.toml wake --corner $(CORNER) --out $(RUNS)/wake_$(CORNER)
 
 # one bench at one corner through sign-off
-sim: seq
+sim: seq merged
 	signoff sim signoff/glecor.toml $(BENCH) --corner $(CORNER)
 
 pytest: deps

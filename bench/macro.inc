@@ -1,4 +1,4 @@
-* the whole macro: sequencer in d_cosim, kit buffers on its outputs, and the channel
+* the whole macro: sequencer in d_cosim, kit buffers on its outputs, and both paths
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param cnt_bias=16 cnt_cm=12
 
@@ -14,24 +14,30 @@ VCC3 cc3 0 {vdd*(floor(cnt_cm/8)-2*floor(cnt_cm/16))}
 VCC2 cc2 0 {vdd*(floor(cnt_cm/4)-2*floor(cnt_cm/8))}
 VCC1 cc1 0 {vdd*(floor(cnt_cm/2)-2*floor(cnt_cm/4))}
 VCC0 cc0 0 {vdd*(cnt_cm-2*floor(cnt_cm/2))}
+VQEN qen 0 {qen*vdd}
 
 * sequencer, with real edges on its bridges
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .model seq_logic d_cosim delay=100p simulation="ivlng" sim_args=["$ROOT/build/seq/glecor_seq"]
-aseqin [clk pd rstw cb4 cb3 cb2 cb1 cb0 cc4 cc3 cc2 cc1 cc0] [dclk dpd drstw db4 db3 db2 db1 db0 dc4 dc3 dc2 dc1 dc0] seq_in
-aseq [dclk dpd drstw db4 db3 db2 db1 db0 dc4 dc3 dc2 dc1 dc0] [den drsti dready] seq_logic
-aseqout [den drsti dready] [en_seq rsti_seq ready_seq] seq_out
+aseqin [clk pd rstw qen cb4 cb3 cb2 cb1 cb0 cc4 cc3 cc2 cc1 cc0] [dclk dpd drstw dqen db4 db3 db2 db1 db0 dc4 dc3 dc2 dc1 dc0] seq_in
+aseq [dclk dpd drstw dqen db4 db3 db2 db1 db0 dc4 dc3 dc2 dc1 dc0] [den denq drsti dready] seq_logic
+aseqout [den denq drsti dready] [en_seq enq_seq rsti_seq ready_seq] seq_out
 
 * output drivers of the sequencer
 xbufen en_seq 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbufenq enq_seq 0 0 vdd vdd enq sky130_fd_sc_hd__buf_2
 xbufrst rsti_seq 0 0 vdd vdd rsti sky130_fd_sc_hd__buf_2
 xbufready ready_seq 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 inp inn tpl iref en rsti ready outp outn glecor_channel
+xdut vdd 0 inp inn tpl tplq iref en enq rsti ready outp outn outqp outqn glecor_iq
 
 * ADC sampling network
 RADCP outp adcp 100
 CADCP adcp 0 1p
 RADCN outn adcn 100
 CADCN adcn 0 1p
+RADCQP outqp adcqp 100
+CADCQP adcqp 0 1p
+RADCQN outqn adcqn 100
+CADCQN adcqn 0 1p

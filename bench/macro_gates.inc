@@ -15,21 +15,27 @@ VCC3 cc3 0 {vdd*(floor(cnt_cm/8)-2*floor(cnt_cm/16))}
 VCC2 cc2 0 {vdd*(floor(cnt_cm/4)-2*floor(cnt_cm/8))}
 VCC1 cc1 0 {vdd*(floor(cnt_cm/2)-2*floor(cnt_cm/4))}
 VCC0 cc0 0 {vdd*(cnt_cm-2*floor(cnt_cm/2))}
+VQEN qen 0 {qen*vdd}
 
 * sequencer on the macro's supply. VSEQ reads its share and carries no voltage, so i(vdd) is
 * still the current of the whole macro.
 VSEQ vdd vdd_seq 0
-xseq vdd_seq 0 clk pd rstw cb4 cb3 cb2 cb1 cb0 cc4 cc3 cc2 cc1 cc0 en_seq rsti_seq ready_seq glecor_seq_gates
+xseq vdd_seq 0 clk pd rstw qen cb4 cb3 cb2 cb1 cb0 cc4 cc3 cc2 cc1 cc0 en_seq enq_seq rsti_seq ready_seq glecor_seq_gates
 
 * output drivers of the sequencer
 xbufen en_seq 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbufenq enq_seq 0 0 vdd vdd enq sky130_fd_sc_hd__buf_2
 xbufrst rsti_seq 0 0 vdd vdd rsti sky130_fd_sc_hd__buf_2
 xbufready ready_seq 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 inp inn tpl iref en rsti ready outp outn glecor_channel
+xdut vdd 0 inp inn tpl tplq iref en enq rsti ready outp outn outqp outqn glecor_iq
 
 * ADC sampling network
 RADCP outp adcp 100
 CADCP adcp 0 1p
 RADCN outn adcn 100
 CADCN adcn 0 1p
+RADCQP outqp adcqp 100
+CADCQP adcqp 0 1p
+RADCQN outqn adcqn 100
+CADCQN adcqn 0 1p

@@ -22,13 +22,19 @@ VRSTW rstw 0 pwl(0 {vdd} 340n {vdd} 340.05n 0 360n 0 360.05n {vdd} 365n {vdd} 36
 VTPL tpl_s 0 pulse(0 {vdd} 320n 50p 50p {0.5/freq-50p} {1/freq})
 RTPL tpl_s tpl 50
 
+* Q path asleep: QEN low, TPLQ held low
+.param qen=0
+VTPLQ tplq 0 0
+
 * echo from 50 ohm a side, absent until after READY
 BINP inp_s 0 v = time < 330n ? 0 : amp/2 * sin(2*pi*freq*time + (time > 362.5n ? pi/2 : 0))
 BINN inn_s 0 v = -v(inp_s)
 RINP inp_s inp 50
 RINN inn_s inn 50
 
-.tran 5p 385.1n
+* Steps of at most 25 ps. A 5 ps limit held the quiet wake-up at 5 ps too and took 2.6 times as
+* long, for a gain within 0.15% at tt.
+.tran 5p 385.1n 0 25p
 .control
 save v(outp) v(outn) v(ready) v(half) v(amp_ref) i(vdd)
 run

@@ -273,6 +273,9 @@ def pending():
 
 MODEL_NAMES = ("gain_vv", "transistor_gain_vv", "error_db", "flatness_db", "c_eff_pf", "tau_ns", "i_os_ua",
                "noise_nv", "delay_ps", "transistor_delay_ps")
+NOISE_NAMES = ("noise_source_nv", "noise_gm_nv", "noise_gmq_nv", "noise_quad_nv", "noise_integ_nv", "noise_bias_nv",
+               "noise_tdrv_nv", "noise_obuf_nv", "noise_adc_nv", "noise_front_end_nv", "noise_followers_mv",
+               "window_noise_mv", "window_noise_nv")
 
 
 def collect(run, configs):
@@ -280,7 +283,7 @@ def collect(run, configs):
     data = {"revision": revision(run.parent.parent), "verdicts": {Path(config).stem: verdict(run, Path(config).stem) for config in configs}}
     data["rows"] = performance(configs, run)
     data["values"] = values(run / "glecor/spec/values.csv")
-    data["model"] = {corner: log_figures(command_log(run, "model", corner), MODEL_NAMES) for corner in CORNERS}
+    data["model"] = {corner: log_figures(command_log(run, "model", corner), MODEL_NAMES + NOISE_NAMES) for corner in CORNERS}
     data["compression"] = {}
     for corner in CORNERS:
         path = command_log(run, "compress", corner)
@@ -304,6 +307,21 @@ def corner_table(data):
         text.append(f"| {corner} | {figures['gain_vv']:.1f} V/V | {figures['transistor_gain_vv']:.1f} V/V "
                     f"| {figures['error_db']:+.2f} dB | {figures['flatness_db']:.2f} dB | {figures['c_eff_pf']:.2f} pF "
                     f"| {figures['tau_ns']:.0f} ns | {figures['i_os_ua']:.2f} uA | {figures['noise_nv']:.1f} nV/rtHz |")
+    return "\n".join(text)
+
+
+def noise_table(data):
+    text = ["| Corner | .noise figure | Source | Transconductor | Q transconductor, asleep | Quad | Integrator "
+            "| Bias and drivers | Followers | ADC load | Front end | One window, model | Window, input-referred |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, figures in data["model"].items():
+        bias = math.hypot(figures["noise_bias_nv"], figures["noise_tdrv_nv"])
+        shares = " | ".join(f"{value:.2f}" for value in (
+            figures["noise_source_nv"], figures["noise_gm_nv"], figures["noise_gmq_nv"], figures["noise_quad_nv"],
+            figures["noise_integ_nv"], bias, figures["noise_obuf_nv"], figures["noise_adc_nv"],
+            figures["noise_front_end_nv"]))
+        text.append(f"| {corner} | {row_value(data, 'noise', corner):.1f} | {shares} | {figures['window_noise_mv']:.2f} mV "
+                    f"| {figures['window_noise_nv']:.1f} |")
     return "\n".join(text)
 
 
@@ -395,9 +413,25 @@ With CNT_BIAS = 16 and CNT_CM = 12, READY rose {ready:.1f} ns after PD fell at t
 
 In power-down the macro drew {data['sleep']['idd_ua']:.2f} uA at ff_hot with CLK running, of which
 {data['sleep']['seq_ua']:.2f} uA went to the sequencer, simulated as its routed netlist in the kit's
-cells. The noise row is a .noise estimate with the switches held static, since ngspice has no periodic
-noise analysis. It is a stretch row and gates nothing. The offset row is the mean and 3 sigma of 30 fixed-seed
-mismatch samples at 0 and 85 C.
+cells. The offset row is the mean and 3 sigma of 30 fixed-seed mismatch samples at 0 and 85 C.
+
+## Noise
+
+The noise row is a .noise estimate at 500 MHz with the switches held static, since ngspice has no
+periodic noise analysis. It is a stretch row and gates nothing. The table splits it by block, each
+block's devices added in power and referred to the input, in nV/rtHz, from the model bench's run of the
+noise bench's circuit with a summary of every device. With the switches static the integrator's
+capacitors shunt 500 MHz, so the followers, their sinks and the ADC load's resistors dominate the
+static figure, while the front end (the source's own 50 ohm, the transconductors, the quad and the
+integrator) gives the part that the window correlates.
+
+The model's window estimate takes the front end's density through the window's gain over the square
+root of the 20 ns window, and adds the noise of the followers and the ADC load at the ADC's capacitors
+(a .noise run of the followers alone, integrated from 1 MHz to 50 GHz), sampled once at each end of
+the window. The last column refers that rms back to the input as a density, to set beside the .noise
+figure.
+
+{noise_table(data)}
 
 The drawn blocks are also signed off alone, from their own extraction, with zero DRC errors in Magic
 and KLayout and an LVS match in netgen.

@@ -66,9 +66,13 @@ def corner_inputs(corner, folder, extracted=True):
     return folder / "header.spice", folder / "cells.spice"
 
 
-def channel_body():
-    """The channel's own subcircuit without its leaves, for decks that take the leaves from elsewhere."""
-    return "\n".join(line for line in CHANNEL.read_text().splitlines() if not line.lower().startswith(".include"))
+def channel_body(name="glecor_channel"):
+    """One subcircuit of the channel file without the leaves, for decks that take the leaves from
+    elsewhere: glecor_channel (the I path) or glecor_iq (the whole macro)."""
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", CHANNEL.read_text())
+    if not found:
+        raise spice.SimulationError(f"no subcircuit {name} in {CHANNEL}")
+    return found[0]
 
 
 def window_deck(header, netlist, params, stop="40.1n", start="20n", end="40n"):

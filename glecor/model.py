@@ -43,6 +43,13 @@ PROFILE_DELAYS = np.arange(-1500, 1500.1, 5) * 1e-12
 
 OUT = spice.ROOT / "build/model"
 
+# noise by block: the noise bench's own circuit at 500 MHz, and the followers alone into the ADC load
+NOISE_BENCH = spice.ROOT / "bench/noise.sp"
+BREAKDOWN_FREQUENCY = 500e6
+BLOCKS = ("source", "xbias", "xgm", "xgmq", "xquad", "xtdrv", "xinteg", "xobuf", "adc")
+OUTPUT_BLOCKS = ("xobuf", "adc")
+FOLLOWER_BAND = (1e6, 50e9)
+
 
 class ModelError(ValueError):
     """A parameter or waveform that can't give a figure."""
@@ -104,8 +111,10 @@ def output_terms(frequencies, impedance):
 
 def leakage(window, tau):
     """L(T): what the integrator's own leak leaves of an ideal ramp over the window."""
-    if not window > 0 or not tau > 0:
-        raise ModelError(f"need a positive window and time constant, not {window:g} and {tau:g}")
+    if not window >= 0 or not tau > 0:
+        raise ModelError(f"need a window of zero or more and a positive time constant, not {window:g} and {tau:g}")
+    if window == 0:
+        return 1.0
     return tau / window * -math.expm1(-window / tau)
 
 
@@ -149,7 +158,8 @@ def wrapped(delay, frequency):
 # parameters
 
 REQUIRED = ("frequencies_hz", "y_a_re", "y_a_im", "y_b_re", "y_b_im", "share_re", "share_im", "r_out_ohm", "c_eff_f",
-            "t_out_s", "t_reset_s", "v_os_v", "eta_frequencies_hz", "eta", "steering_re", "steering_im", "noise_frequencies_hz", "noise_v")
+            "t_out_s", "t_reset_s", "v_os_v", "eta_frequencies_hz", "eta", "steering_re", "steering_im", "noise_frequencies_hz", "noise_v",
+            "noise_blocks_v", "follower_rms_v")
 
 
 def checked(parameters):
@@ -173,6 +183,10 @@ def checked(parameters):
         raise ModelError("the commutation lists differ in length")
     if found["noise_frequencies_hz"].shape != found["noise_v"].shape:
         raise ModelError("the noise lists differ in length")
+    if found["noise_blocks_v"].shape != (len(BLOCKS),) or np.any(found["noise_blocks_v"] < 0):
+        raise ModelError(f"the noise breakdown needs one density of zero or more for each of {', '.join(BLOCKS)}")
+    if not found["follower_rms_v"] >= 0:
+        raise ModelError("the followers' noise must be zero or more")
     if np.any(np.diff(found["frequencies_hz"]) <= 0) or np.any(np.diff(found["eta_frequencies_hz"]) <= 0):
         raise ModelError("frequencies must rise")
     if found["frequencies_hz"][0] != 0:
@@ -205,10 +219,14 @@ class Model:
         self.eta_frequencies, self.etas = found["eta_frequencies_hz"], found["eta"]
         self.steering_coefficients = found["steering_re"] + 1j * found["steering_im"]
         self.noise_frequencies, self.noise_densities = found["noise_frequencies_hz"], found["noise_v"]
+        self.noise_blocks = dict(zip(BLOCKS, found["noise_blocks_v"].tolist()))
+        self.follower_rms = float(found["follower_rms_v"])
         if not self.c_eff > 0 or not self.r_out > 0:
             raise ModelError("C_eff and R_out must be positive")
         self.tau = self.c_eff * self.r_out
-        self.effective_window = window - self.t_reset - self.t_out
+        # A railed integrator shows no ramp for the injected current, and the fit then puts the start
+        # of integration outside the window. Such a window integrates nothing, so it is closed at zero.
+        self.effective_window = min(window, max(0.0, window - self.t_reset - self.t_out))
         self.leak = leakage(self.effective_window, self.tau)
 
     def transconductance(self, frequency):
@@ -242,6 +260,8 @@ class Model:
 
     @property
     def i_os(self):
+        if self.effective_window == 0:
+            raise ModelError("a closed window gives no offset current")
         return self.v_os * self.c_eff / (self.effective_window * self.leak)
 
     @property
@@ -270,6 +290,24 @@ class Model:
         """rms at the output after one window correlating at frequency: the template's fundamental picks
         the input noise density near its frequency, so the variance is G^2 S / T."""
         return self.gain(frequency) * self.noise_density(frequency) / math.sqrt(self.window)
+
+
+    def front_end_density(self):
+        """Input-referred density at 500 MHz of every block ahead of the followers."""
+        return math.sqrt(sum(value ** 2 for block, value in self.noise_blocks.items() if block not in OUTPUT_BLOCKS))
+
+    def window_noise(self):
+        """rms of one window's output: the front end through the window's gain over the square root of
+        the window, and the followers' and ADC load's noise sampled at the window's start and end."""
+        front = self.gain(BREAKDOWN_FREQUENCY) * self.front_end_density() / math.sqrt(self.window)
+        return math.hypot(front, math.sqrt(2) * self.follower_rms)
+
+    def window_noise_density(self):
+        """The window's output noise referred back to the input as a density, to set beside the .noise figure."""
+        gain = self.gain(BREAKDOWN_FREQUENCY)
+        if gain == 0:
+            raise ModelError("a window with no gain has no input-referred noise")
+        return self.window_noise() * math.sqrt(self.window) / gain
 
 
 # range profiles
@@ -460,6 +498,88 @@ wrdata {name}.txt vo
 """
 
 
+def breakdown_deck(header, netlist):
+    """The noise bench with a summary of every device's share at 500 MHz."""
+    title, body = deck.title_and_body(deck.resolved(NOISE_BENCH), drop_leaves=True)
+    control = f""".control
+noise v(outp,outn) vns lin 1 {BREAKDOWN_FREQUENCY:g} {BREAKDOWN_FREQUENCY:g} 1
+setplot noise1
+print all > noise_parts.txt
+.endc"""
+    body, count = re.subn(r"(?s)^\.control.*?^\.endc", control, body, flags=re.M)
+    if count != 1:
+        raise spice.SimulationError("the noise bench has no single .control block")
+    return f"{title}\n{includes(header, netlist)}{deck.channel_body()}\n{body}\n.end\n"
+
+
+def block_of(device):
+    """The channel's block that a noise source of the breakdown belongs to."""
+    if device in ("rinp", "rinn"):
+        return "source"
+    if device in ("radcp", "radcn"):
+        return "adc"
+    match = re.match(r"[a-z]\.xdut\.(x\w+)\.", device)
+    if not match or match[1] not in BLOCKS:
+        raise ModelError(f"noise source {device} belongs to no block of the channel")
+    return match[1]
+
+
+def noise_by_block(text):
+    """Input-referred density of each block from the breakdown's printout: the devices' output shares
+    added in power, over the gain from input to output."""
+    values = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                raise ModelError(f"garbled noise line {line!r}") from None
+    for key in ("onoise_spectrum", "inoise_spectrum"):
+        if not values.get(key, 0) > 0:
+            raise ModelError(f"the breakdown gives no {key}")
+    sources = {name[7:]: value for name, value in values.items()
+               if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"}
+    # a device's total is followed by its own parts (name.id, name_thermal ...), which are left out
+    totals = {name: value for name, value in sources.items()
+              if not any(name != other and name.startswith((other + ".", other + "_")) for other in sources)}
+    if not totals:
+        raise ModelError("the breakdown lists no device")
+    output = values["onoise_spectrum"]
+    if not math.isclose(math.sqrt(sum(value ** 2 for value in totals.values())), output, rel_tol=0.01):
+        raise ModelError("the devices' shares do not add up to the output noise")
+    power = dict.fromkeys(BLOCKS, 0.0)
+    for name, value in totals.items():
+        power[block_of(name)] += value ** 2
+    gain = output / values["inoise_spectrum"]
+    return {block: math.sqrt(share) / gain for block, share in power.items()}
+
+
+def follower_deck(header, netlist):
+    """The followers and their sinks alone, their gates held at the O common mode, into the ADC load."""
+    low, high = FOLLOWER_BAND
+    return f"""* error model: noise of the followers and the ADC load at the ADC's capacitors
+{includes(header, netlist)}VDD vdd 0 {{vdd}}
+IREF vdd iref 20u
+VEN en 0 {{vdd}}
+xbias vdd 0 iref en enb ibg ibq ibin ibip ibo 0 enqb ibgq ibqq ibinq ibipq iboq glecor_bias
+VOP op 0 dc {{vdd/2+0.05}} ac 1
+VON on 0 {{vdd/2+0.05}}
+xobuf vdd 0 op on outp outn ibo en enb glecor_obuf
+RADCP outp adcp 100
+CADCP adcp 0 1p
+RADCN outn adcn 100
+CADCN adcn 0 1p
+.control
+noise v(adcp,adcn) vop dec 20 {low:g} {high:g}
+setplot noise2
+let follower_rms_v = onoise_total
+echo "follower_rms_v = $&follower_rms_v"
+.endc
+.end
+"""
+
+
 def integration_start(times, steady, injected, start=WINDOW_START + 5e-9, end=WINDOW_END - 2e-9):
     """When the O nodes begin to integrate an injected current: the ramp that the injection adds, fitted
     between start and end and taken back to zero."""
@@ -506,6 +626,13 @@ def fit(header, netlist, folder, eta_frequencies=BENCH_FREQUENCIES):
     load_frequencies, (impedance,) = read_complex(folder / "load.txt", 1)
     r_out, c_eff, t_out = output_terms(load_frequencies, impedance)
     noise = spice.read_wrdata(folder / "noise.txt", 2)
+    spice.run(breakdown_deck(header, netlist), folder, "noise_breakdown")
+    path = folder / "noise_parts.txt"
+    if not path.exists():
+        raise ModelError("the noise breakdown wrote no summary")
+    blocks = noise_by_block(path.read_text())
+    log = spice.run(follower_deck(header, netlist), folder, "follower_noise")
+    follower_rms = spice.figures(log, ("follower_rms_v",))["follower_rms_v"]
 
     windows, ramps = [], []
     for phase, inject in ((1, 0.0), (0, 0.0), (1, INJECTED)):
@@ -537,6 +664,7 @@ def fit(header, netlist, folder, eta_frequencies=BENCH_FREQUENCIES):
         "eta_frequencies_hz": sorted(eta_frequencies), "eta": etas,
         "steering_re": [value.real for value in coefficients], "steering_im": [value.imag for value in coefficients],
         "noise_frequencies_hz": noise[:, 0].tolist(), "noise_v": noise[:, 1].tolist(),
+        "noise_blocks_v": [blocks[block] for block in BLOCKS], "follower_rms_v": follower_rms,
     }
 
 
@@ -553,12 +681,13 @@ def transistor_windows(header, netlist, folder, frequency=1e9):
 
 def model_figures(model, frequency=1e9, low=100e6):
     v0, v90 = (model.window_output(frequency, AMPLITUDE, phase) for phase in (0, 90))
-    high = model.gain(frequency)
+    high, low_gain = model.gain(frequency), model.gain(low)
+    flatness = {"flatness_db": measure.flatness_db(high, low_gain)} if high > 0 and low_gain > 0 else {}
     return {
         "gain_vv": high,
         "window_gain_vv": measure.correlation_gain(v0, v90, AMPLITUDE),
-        "gain_100m_vv": model.gain(low),
-        "flatness_db": measure.flatness_db(high, model.gain(low)),
+        "gain_100m_vv": low_gain,
+        **flatness,
         "gm_eff_ms": abs(model.transconductance(frequency)) * 1e3,
         "share_ratio": model.share_ratio(frequency),
         "eta": model.eta(frequency),
@@ -569,9 +698,15 @@ def model_figures(model, frequency=1e9, low=100e6):
         "t_out_ns": model.t_out * 1e9,
         "t_reset_ns": model.t_reset * 1e9,
         "leakage": model.leak,
-        "i_os_ua": model.i_os * 1e6,
+        "window_ns": model.effective_window * 1e9,
+        **({"i_os_ua": model.i_os * 1e6} if model.effective_window > 0 else {}),
         "noise_nv": model.noise_density(500e6) * 1e9,
         "noise_out_mv": model.output_noise(500e6) * 1e3,
+        **{f"noise_{block.removeprefix('x')}_nv": value * 1e9 for block, value in model.noise_blocks.items()},
+        "noise_front_end_nv": model.front_end_density() * 1e9,
+        "noise_followers_mv": math.sqrt(2) * model.follower_rms * 1e3,
+        "window_noise_mv": model.window_noise() * 1e3,
+        **({"window_noise_nv": model.window_noise_density() * 1e9} if model.gain(BREAKDOWN_FREQUENCY) > 0 else {}),
         "delay_ps": wrapped(model.peak_phase_deg(frequency) / 360 / frequency, frequency) * 1e12,
     }
 
@@ -584,8 +719,9 @@ def comparison(model, v0, v90, frequency=1e9):
     found |= {
         "transistor_gain_vv": transistors,
         "transistor_delay_ps": wrapped(phase / 360 / frequency, frequency) * 1e12,
-        "error_db": 20 * math.log10(found["window_gain_vv"] / transistors),
     }
+    if found["window_gain_vv"] > 0:
+        found["error_db"] = 20 * math.log10(found["window_gain_vv"] / transistors)
     return found
 
 

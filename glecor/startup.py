@@ -38,16 +38,11 @@ def body(header, netlist):
     return f".include {header}\n.include {netlist}\n{deck.channel_body()}\n{STIMULUS.read_text()}\n"
 
 
-def node_names(header, netlist, folder):
-    """Every node of the powered-up channel, from an operating point."""
+def node_names(header, netlist, folder, circuit=None):
+    """Every node of the powered-up channel, or of the circuit given, from an operating point."""
+    circuit = circuit or f"{body(header, netlist)}\n.control\nalterparam release=0\nreset\nop\nprint all\n.endc"
     text = f"""* node list
-{body(header, netlist)}
-.control
-alterparam release=0
-reset
-op
-print all
-.endc
+{circuit}
 .end
 """
     log = spice.run(text, folder, "nodes")

@@ -4,14 +4,17 @@
 // (EN and READY low, RSTI high) and stops the flops' clock at a kit clock gate.
 // After PD falls, a two-flop synchroniser releases the state, EN rises, we wait
 // CNT_BIAS cycles for the bias lines and then CNT_CM cycles with the integrator
-// held in reset, and raise READY. From then on RSTI follows the window reset RSTW.
+// held in reset, and raise READY. From then on RSTI follows the window reset RSTW. QEN is
+// sampled on the edge that raises EN, and ENQ then wakes the quadrature path with EN.
 module glecor_seq (
     input  logic       CLK,
     input  logic       PD,
     input  logic       RSTW,
+    input  logic       QEN,
     input  logic [4:0] CNT_BIAS,
     input  logic [4:0] CNT_CM,
     output logic       EN,
+    output logic       ENQ,
     output logic       RSTI,
     output logic       READY
 );
@@ -38,12 +41,14 @@ module glecor_seq (
     always_ff @(posedge gated_clk or posedge PD)
         if (PD) begin
             EN          <= 1'b0;
+            ENQ         <= 1'b0;
             READY       <= 1'b0;
             common_mode <= 1'b0;
             count       <= 5'd0;
         end else if (!EN) begin
             if (sync[1]) begin
                 EN    <= 1'b1;
+                ENQ   <= QEN;
                 count <= CNT_BIAS;
             end
         end else if (!READY) begin

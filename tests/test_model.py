@@ -23,6 +23,7 @@ def ideal(y=5e-3, c=3e-12, r=1e15, t_out=0.0, t_reset=0.0, eta=1.0, driver=0.0, 
         "eta_frequencies_hz": sign_frequencies, "eta": [eta] * 3,
         "steering_re": [value.real for value in coefficients], "steering_im": [value.imag for value in coefficients],
         "noise_frequencies_hz": [500e6], "noise_v": [10e-9],
+        "noise_blocks_v": [0.0] * len(model.BLOCKS), "follower_rms_v": 0.0,
     }
 
 
@@ -92,8 +93,23 @@ def test_share_must_start_at_dc():
 def test_leakage_known_answers():
     assert model.leakage(20e-9, 20e-9) == pytest.approx(1 - math.exp(-1))
     assert model.leakage(20e-9, 1e-3) == pytest.approx(1 - 10e-6, rel=1e-6)
+    assert model.leakage(0.0, 20e-9) == 1.0
+    for window, tau in ((20e-9, -1.0), (-1e-9, 20e-9), (float("nan"), 20e-9)):
+        with pytest.raises(model.ModelError):
+            model.leakage(window, tau)
+
+
+def test_railed_integrator_closes_the_window():
+    # a start of integration fitted past the window's end, as a railed integrator gives
+    late = model.Model(ideal(t_reset=300e-9, c=3e-12))
+    assert late.effective_window == 0 and late.gain(1e9) == 0
+    figures = model.model_figures(late)
+    assert figures["gain_vv"] == 0 and figures["window_ns"] == 0 and "i_os_ua" not in figures
     with pytest.raises(model.ModelError):
-        model.leakage(20e-9, -1.0)
+        late.i_os
+    early = model.Model(ideal(t_reset=-300e-9))
+    assert early.effective_window == pytest.approx(model.WINDOW)
+    assert early.gain(1e9) == pytest.approx(model.Model(ideal()).gain(1e9))
 
 
 def test_windows_give_the_gain_and_peak_where_the_phase_says():
@@ -301,3 +317,48 @@ def test_gain_plot_takes_transistor_points(tmp_path):
     model.plot_gain({"tt": (frequencies, gains, ())}, tmp_path / "bare.png", "test")
     assert (tmp_path / "gain.png").stat().st_size > 1000
     assert (tmp_path / "gain.png").read_bytes() != (tmp_path / "bare.png").read_bytes()
+
+
+# noise by block
+
+PARTS = """frequency = 5.0e+08
+inoise_spectrum = 2.0e-09
+onoise_spectrum = 5.0e-09
+onoise.m.xdut.xgm.x1.msky130_fd_pr__nfet_01v8 = 3.0e-09
+onoise.m.xdut.xgm.x1.msky130_fd_pr__nfet_01v8.id = 2.9e-09
+onoise.m.xdut.xgm.x1.msky130_fd_pr__nfet_01v8.1overf = 1.0e-10
+onoise_r.xdut.xobuf.x2.rbody = 4.0e-09
+onoise_r.xdut.xobuf.x2.rbody_thermal = 4.0e-09
+onoise_radcp = 0.0
+"""
+
+
+def test_noise_by_block_refers_each_block_to_the_input():
+    blocks = model.noise_by_block(PARTS)
+    # output 5 nV over input 2 nV is a gain of 2.5
+    assert blocks["xgm"] == pytest.approx(1.2e-9) and blocks["xobuf"] == pytest.approx(1.6e-9)
+    assert blocks["adc"] == 0 and blocks["xquad"] == 0 and set(blocks) == set(model.BLOCKS)
+
+
+@pytest.mark.parametrize("change", [
+    ("onoise_spectrum = 5.0e-09", "onoise_spectrum = 9.0e-09"),
+    ("inoise_spectrum = 2.0e-09\n", ""),
+    ("onoise.m.xdut.xgm.", "onoise.m.xdut.xnew."),
+    ("= 3.0e-09", "= three"),
+])
+def test_noise_by_block_refuses_a_bad_summary(change):
+    with pytest.raises(model.ModelError):
+        model.noise_by_block(PARTS.replace(*change))
+
+
+def test_window_noise_known_answer():
+    parameters = ideal(c=3e-12)
+    blocks = dict.fromkeys(model.BLOCKS, 0.0) | {"xgm": 3e-9, "xinteg": 4e-9, "xobuf": 100e-9}
+    parameters |= {"noise_blocks_v": [blocks[block] for block in model.BLOCKS], "follower_rms_v": 1e-3}
+    found = model.Model(parameters)
+    assert found.front_end_density() == pytest.approx(5e-9)
+    front = found.gain(500e6) * 5e-9 / math.sqrt(model.WINDOW)
+    assert found.window_noise() == pytest.approx(math.hypot(front, math.sqrt(2) * 1e-3))
+    assert found.window_noise_density() == pytest.approx(found.window_noise() * math.sqrt(model.WINDOW) / found.gain(500e6))
+    figures = model.model_figures(found)
+    assert figures["noise_gm_nv"] == pytest.approx(3) and figures["noise_followers_mv"] == pytest.approx(1.41421, rel=1e-4)

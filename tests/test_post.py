@@ -43,3 +43,24 @@ def test_garbled_value_fails(garbled):
 def test_zero_amplitude_fails():
     with pytest.raises(measure.MeasureError):
         post.figures("typ", log(amp_v=0.0, v0=0.1, v90=0.0))
+
+
+def sleep_log(**changes):
+    values = {"supply_v": 1.8} | {f"low_{line}": 0.0 for line in post.HELD_LOW}
+    values |= {f"high_{line}": 1.8 for line in post.HELD_HIGH}
+    return log(**(values | changes))
+
+
+def test_sleep_clamp_known_answers():
+    assert post.figures("sleep", sleep_log())["clamp_mv"] == 0
+    # a gate left at 0.3 V, and one 20 mV under VDD, in both orders of size
+    assert post.figures("sleep", sleep_log(low_ibg=0.3, high_vbpq=1.78))["clamp_mv"] == pytest.approx(300)
+    assert post.figures("sleep", sleep_log(low_ibg=0.02, high_vbpq=1.5))["clamp_mv"] == pytest.approx(300)
+    # a line below VSS counts as far as one above it
+    assert post.figures("sleep", sleep_log(low_refq=-0.06))["clamp_mv"] == pytest.approx(60)
+
+
+def test_sleep_clamp_needs_every_line():
+    text = "\n".join(line for line in sleep_log().split("\n") if not line.startswith("high_pcasq"))
+    with pytest.raises(spice.SimulationError):
+        post.figures("sleep", text)
