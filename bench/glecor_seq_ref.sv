@@ -6,9 +6,11 @@ module glecor_seq_ref (
     input  logic       CLK,
     input  logic       PD,
     input  logic       RSTW,
+    input  logic       QEN,
     input  logic [4:0] CNT_BIAS,
     input  logic [4:0] CNT_CM,
     output logic       EN,
+    output logic       ENQ,
     output logic       RSTI,
     output logic       READY
 );
@@ -17,20 +19,27 @@ module glecor_seq_ref (
     localparam int EN_EDGE = 3;
     localparam int LAST_EDGE = 1000;
 
-    int edges = 0;
+    int   edges = 0;
+    logic quadrature = 1'b0;
 
     function automatic int cycles(input logic [4:0] count);
         return (count == 0) ? 1 : count;
     endfunction
 
     always @(posedge CLK or posedge PD)
-        if (PD)
-            edges <= 0;
-        else if (edges < LAST_EDGE)
-            edges <= edges + 1;
+        if (PD) begin
+            edges      <= 0;
+            quadrature <= 1'b0;
+        end else begin
+            if (edges == EN_EDGE - 1)
+                quadrature <= QEN;
+            if (edges < LAST_EDGE)
+                edges <= edges + 1;
+        end
 
     always_comb begin
         EN    = !PD && edges >= EN_EDGE;
+        ENQ   = EN && quadrature;
         READY = !PD && edges >= EN_EDGE + cycles(CNT_BIAS) + cycles(CNT_CM);
         RSTI  = !READY || RSTW;
     end

@@ -7,31 +7,35 @@ module glecor_seq_tb;
     localparam int WAKE_CYCLES = 70;
     localparam int SHOWN = 20;
     localparam int RANDOM_PAIRS = 24;
+    localparam int EN_EDGE = 3;
 
     logic       CLK = 1'b0;
     logic       PD = 1'b0;
     logic       RSTW = 1'b0;
+    logic       QEN = 1'b0;
     logic [4:0] CNT_BIAS = 5'd0;
     logic [4:0] CNT_CM = 5'd0;
 
-    logic EN, RSTI, READY;
-    logic ref_en, ref_rsti, ref_ready;
+    logic EN, ENQ, RSTI, READY;
+    logic ref_en, ref_enq, ref_rsti, ref_ready;
 
     integer seed = 7;
     int checks = 0;
     int failures = 0;
     int gated_edges = 0;
+    int wakes_i = 0;
+    int wakes_iq = 0;
     bit checking = 1'b0;
     realtime pd_rise = 0;
 
     glecor_seq dut (
-        .CLK, .PD, .RSTW, .CNT_BIAS, .CNT_CM,
-        .EN, .RSTI, .READY
+        .CLK, .PD, .RSTW, .QEN, .CNT_BIAS, .CNT_CM,
+        .EN, .ENQ, .RSTI, .READY
     );
 
     glecor_seq_ref model (
-        .CLK, .PD, .RSTW, .CNT_BIAS, .CNT_CM,
-        .EN(ref_en), .RSTI(ref_rsti), .READY(ref_ready)
+        .CLK, .PD, .RSTW, .QEN, .CNT_BIAS, .CNT_CM,
+        .EN(ref_en), .ENQ(ref_enq), .RSTI(ref_rsti), .READY(ref_ready)
     );
 
     always #(PERIOD / 2) CLK = ~CLK;
@@ -40,22 +44,42 @@ module glecor_seq_tb;
     task automatic fail(input string what);
         failures++;
         if (failures <= SHOWN)
-            $display("mismatch at %0.1f ns, CNT_BIAS %0d CNT_CM %0d PD %b RSTW %b: %s",
-                     $realtime, CNT_BIAS, CNT_CM, PD, RSTW, what);
+            $display("mismatch at %0.1f ns, CNT_BIAS %0d CNT_CM %0d PD %b RSTW %b QEN %b: %s",
+                     $realtime, CNT_BIAS, CNT_CM, PD, RSTW, QEN, what);
     endtask
 
     task automatic compare;
         checks++;
-        if ({EN, RSTI, READY} !== {ref_en, ref_rsti, ref_ready})
-            fail($sformatf("EN RSTI READY %b%b%b, model %b%b%b", EN, RSTI, READY, ref_en, ref_rsti, ref_ready));
+        if ({EN, ENQ, RSTI, READY} !== {ref_en, ref_enq, ref_rsti, ref_ready})
+            fail($sformatf("EN ENQ RSTI READY %b%b%b%b, model %b%b%b%b",
+                           EN, ENQ, RSTI, READY, ref_en, ref_enq, ref_rsti, ref_ready));
+    endtask
+
+    task automatic check_enq;
+        checks++;
+        if (ENQ !== 1'b0 && (PD !== 1'b0 || EN !== 1'b1))
+            fail($sformatf("ENQ %b with PD %b and EN %b", ENQ, PD, EN));
     endtask
 
     // strobes, 0.5 ns before each clock edge
     // Inputs move 2.5 or 7 ns after the rising edge, so every strobe sees them settled.
     always @(posedge CLK) begin
-        #4.5 if (checking) compare();
-        #5.0 if (checking) compare();
+        #4.5 if (checking) begin compare(); check_enq(); end
+        #5.0 if (checking) begin compare(); check_enq(); end
     end
+
+    // ENQ only with EN up and PD down, also between the strobes
+    // We look 0.1 ns after each change, once the flops have settled in that time step.
+    always @(PD or EN or ENQ)
+        if (checking) #0.1 check_enq();
+
+    // wakes in each mode
+    always @(posedge ref_en)
+        if (checking) begin
+            #0.1;
+            if (ref_enq) wakes_iq++;
+            else         wakes_i++;
+        end
 
     // RSTI must never fall before READY
     always @(negedge RSTI)
@@ -77,11 +101,14 @@ module glecor_seq_tb;
         return ($random(seed) & 1) ? 2.5 : 7.0;
     endfunction
 
-    task automatic cycles(input int count);
-        repeat (count) begin
+    // QEN moves at random from cycle qen_from on, the first edge after PD falls being cycle 1 (0 keeps it).
+    task automatic cycles(input int count, input int qen_from = 0);
+        for (int cycle = 1; cycle <= count; cycle++) begin
             @(posedge CLK);
             #(offset());
             RSTW = $random(seed);
+            if (qen_from > 0 && cycle >= qen_from)
+                QEN = $random(seed);
         end
     endtask
 
@@ -91,29 +118,34 @@ module glecor_seq_tb;
         PD = level;
     endtask
 
-    // Sleep with new counts, wake, and raise PD again after the given number of cycles.
-    task automatic wake(input logic [4:0] bias, input logic [4:0] cm, input int awake);
+    // Sleep with new counts and mode, wake, and raise PD again after the given number of cycles.
+    task automatic wake(input logic [4:0] bias, input logic [4:0] cm, input logic qen, input int awake,
+                        input int qen_from);
         CNT_BIAS = bias;
         CNT_CM = cm;
+        QEN = qen;
         cycles(1 + ($random(seed) & 3));
         set_pd(1'b0);
-        cycles(awake);
+        cycles(awake, qen_from);
         set_pd(1'b1);
     endtask
 
     initial begin
-        int bias, cm, awake, pair;
+        int bias, cm, awake, pair, mode;
         logic [4:0] pair_bias, pair_cm;
 
         #1 PD = 1'b1;
         #1 checking = 1'b1;
 
-        // every pair of counts, through READY
-        for (bias = 0; bias < 32; bias++)
-            for (cm = 0; cm < 32; cm++)
-                wake(bias, cm, WAKE_CYCLES);
+        // every pair of counts in each mode, through READY
+        // QEN moves just after the edge that raises EN, and must not reach ENQ.
+        for (mode = 0; mode < 2; mode++)
+            for (bias = 0; bias < 32; bias++)
+                for (cm = 0; cm < 32; cm++)
+                    wake(bias, cm, mode, WAKE_CYCLES, EN_EDGE);
 
         // PD at every cycle of the wake, for the extreme counts and for seeded pairs
+        // QEN moves on every cycle here, so ENQ must take the value it had at the edge that raises EN.
         for (pair = 0; pair < 6 + RANDOM_PAIRS; pair++) begin
             case (pair)
                 0: {pair_bias, pair_cm} = {5'd0, 5'd0};
@@ -125,13 +157,15 @@ module glecor_seq_tb;
                 default: {pair_bias, pair_cm} = $random(seed);
             endcase
             for (awake = 0; awake <= WAKE_CYCLES; awake++)
-                wake(pair_bias, pair_cm, awake);
+                wake(pair_bias, pair_cm, $random(seed), awake, 1);
         end
 
         cycles(4);
         checking = 1'b0;
         $display("checks = %0d", checks);
         $display("gated_clock_edges = %0d", gated_edges);
+        $display("wakes_i = %0d", wakes_i);
+        $display("wakes_iq = %0d", wakes_iq);
         $display("failures = %0d", failures);
         $finish;
     end

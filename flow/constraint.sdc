@@ -10,8 +10,8 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # ports
-set_input_delay $port_delay -clock clk [get_ports {RSTW CNT_BIAS[*] CNT_CM[*]}]
-set_output_delay $port_delay -clock clk [get_ports {EN RSTI READY}]
+set_input_delay $port_delay -clock clk [get_ports {RSTW QEN CNT_BIAS[*] CNT_CM[*]}]
+set_output_delay $port_delay -clock clk [get_ports {EN ENQ RSTI READY}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 

@@ -12,8 +12,8 @@ BLACKBOX = KIT_CELLS / "verilog/sky130_fd_sc_hd__blackbox.v"
 TOP = "glecor_seq"
 NAME = "glecor_seq_gates"
 BUSES = {"CNT_BIAS": "CB", "CNT_CM": "CC"}
-PORTS = ("VDD", "VSS", "CLK", "PD", "RSTW", "CB4", "CB3", "CB2", "CB1", "CB0",
-         "CC4", "CC3", "CC2", "CC1", "CC0", "EN", "RSTI", "READY")
+PORTS = ("VDD", "VSS", "CLK", "PD", "RSTW", "QEN", "CB4", "CB3", "CB2", "CB1", "CB0",
+         "CC4", "CC3", "CC2", "CC1", "CC0", "EN", "ENQ", "RSTI", "READY")
 
 # supply pins of the kit's cells and the nets that a netlist with power pins may tie them to
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
@@ -323,7 +323,7 @@ class Nets:
 
 def port_bits(module):
     """The SPICE port of each Verilog bit of the module's own ports."""
-    wanted = {"CLK", "PD", "RSTW", "CNT_BIAS", "CNT_CM", "EN", "RSTI", "READY"}
+    wanted = {"CLK", "PD", "RSTW", "QEN", "CNT_BIAS", "CNT_CM", "EN", "ENQ", "RSTI", "READY"}
     given = set(module.ports) - {"VPWR", "VGND", "VDD", "VSS"}
     if given != wanted:
         missing, extra = sorted(wanted - given), sorted(given - wanted)

@@ -14,11 +14,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 RTL = ROOT / "rtl" / "glecor_seq.sv"
 
-# top, sources besides the RTL, summary lines, and the one that must be positive
+# top, sources besides the RTL, summary lines, and those that must be positive
 BENCHES = {
     "glecor_seq_tb": (["bench/glecor_seq_tb.sv", "bench/glecor_seq_ref.sv"],
-                      ("checks", "gated_clock_edges", "failures"), "checks"),
-    "glecor_seq_reset_tb": (["bench/glecor_seq_reset_tb.sv"], ("samples", "unknown_outputs"), "samples"),
+                      ("checks", "gated_clock_edges", "wakes_i", "wakes_iq", "failures"),
+                      ("checks", "wakes_i", "wakes_iq")),
+    "glecor_seq_reset_tb": (["bench/glecor_seq_reset_tb.sv"], ("samples", "unknown_outputs"), ("samples",)),
 }
 
 
@@ -26,7 +27,7 @@ class BenchError(Exception):
     pass
 
 
-def summary(text, names, positive):
+def summary(text, names, positives):
     """Counts from a bench's summary lines, each present exactly once as 'name = N'."""
     found = {}
     for line in text.splitlines():
@@ -42,13 +43,14 @@ def summary(text, names, positive):
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"no summary line for {', '.join(missing)}")
-    if found[positive] == 0:
-        raise BenchError(f"{positive} = 0, the bench checked nothing")
+    for name in positives:
+        if found[name] == 0:
+            raise BenchError(f"{name} = 0, the bench checked nothing")
     return found
 
 
 def run(top, folder):
-    sources, names, positive = BENCHES[top]
+    sources, names, positives = BENCHES[top]
     image = folder / f"{top}.vvp"
     compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", top, "-o", str(image),
                        *(str(ROOT / source) for source in sources), str(RTL),
@@ -61,7 +63,7 @@ def run(top, folder):
         (folder / f"{top}.{step}.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             raise BenchError(f"{step} failed on {top}:\n{done.stdout}{done.stderr}")
-    return done.stdout, summary(done.stdout, names, positive)
+    return done.stdout, summary(done.stdout, names, positives)
 
 
 def main(argv):

@@ -28,8 +28,11 @@ def test_buses_constants_ties_and_physical_cells():
     assert found["x_06_"][:5] == ["VSS", "VSS", "VDD", "VDD", "one"]
     assert found["xTAP_TAPCELL_ROW_0_0"] == ["VSS", "VDD", "sky130_fd_sc_hd__tapvpwrvgnd_1"]
     assert found["xFILLER_0_1"] == ["VSS", "VSS", "VDD", "VDD", "sky130_fd_sc_hd__decap_4"]
-    assert ".subckt glecor_seq_gates VDD VSS CLK PD RSTW CB4 CB3 CB2 CB1 CB0 CC4 CC3 CC2 CC1 CC0 EN RSTI READY" in text
-    assert len(found) == 11
+    assert found["x_10_"][:2] == ["QEN", "EN"]
+    assert found["x_10_"][-2:] == ["ENQ", "sky130_fd_sc_hd__and2_1"]
+    assert (".subckt glecor_seq_gates VDD VSS CLK PD RSTW QEN CB4 CB3 CB2 CB1 CB0 CC4 CC3 CC2 CC1 CC0 "
+            "EN ENQ RSTI READY\n") in text
+    assert len(found) == 12
 
 
 def test_order_comes_from_the_library(tmp_path):
@@ -66,6 +69,8 @@ def test_names_differing_in_case_stay_apart():
     ((".B(1'b0)", ".B(1'bx)"), "undefined constant"),
     ((" assign EN = \\sync[0] ;", " assign EN = RSTW;"), "joins EN and RSTW"),
     (("    RSTW,\n", ""), "missing \\['RSTW'\\]"),
+    (("    QEN,\n", ""), "missing \\['QEN'\\]"),
+    (("    ENQ,\n", ""), "missing \\['ENQ'\\]"),
     ((".A(CLK),", "CLK,"), "not by name"),
     (("module glecor_seq ", "module other_seq "), "no module glecor_seq"),
 ])

@@ -1,7 +1,9 @@
 // A small gate netlist in the form of the flow's 6_final.v, written by hand for the converter's tests
 module glecor_seq (CLK,
     EN,
+    ENQ,
     PD,
+    QEN,
     READY,
     RSTI,
     RSTW,
@@ -9,7 +11,9 @@ module glecor_seq (CLK,
     CNT_CM);
  input CLK;
  output EN;
+ output ENQ;
  input PD;
+ input QEN;
  output READY;
  output RSTI;
  input RSTW;
@@ -42,6 +46,9 @@ module glecor_seq (CLK,
  sky130_fd_sc_hd__or2_1 _09_ (.A(RSTW),
     .B(1'b0),
     .X(RSTI));
+ sky130_fd_sc_hd__and2_1 _10_ (.A(QEN),
+    .B(\sync[0] ),
+    .X(ENQ));
  sky130_fd_sc_hd__buf_1 output1 (.A(net1),
     .X(READY));
  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_TAPCELL_ROW_0_0 ();
