@@ -1,10 +1,12 @@
 * glecor bias: cascoded 20 uA mirrors with power-down clamps
 * w, l and nf of the devices listed in glecor.size, and ad, as, pd and ps of every MOSFET, are set by python -m glecor.size
-.subckt glecor_bias VDD VSS IREF EN ENB IBG IBQ IBIN IBIP IBO
+.subckt glecor_bias VDD VSS IREF EN ENB IBG IBQ IBIN IBIP IBO ENQ ENQB IBGQ IBQQ IBINQ IBIPQ IBOQ
 
 * enable inverter
 XMEN1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives ENB of every block
 XMEN2 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
+XMENQ1 ENQB ENQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives ENB of the Q path
+XMENQ2 ENQB ENQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
 
 * reference diode
 * IREF itself is the NMOS mirror gate, so the pin sits one VGS above VSS.
@@ -41,6 +43,25 @@ XMNQ1 SNQ IREF VSS VSS sky130_fd_pr__nfet_01v8 w=11.7 l=1 nf=2 ad=1.696 as=3.393
 XMNIP2 IBIP VCN SNIP VSS sky130_fd_pr__nfet_01v8 w=5.98 l=0.5 nf=1 ad=1.734 as=1.734 pd=12.54 ps=12.54 $ cascode unit, gm/ID 15
 XMNIP1 SNIP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=11.7 l=1 nf=2 ad=1.696 as=3.393 pd=12.28 ps=24.56 $ mirror unit, gm/ID 15
 
+* Q path outputs
+* Each is a copy of its I branch with a series switch that ENQ closes. With ENQ low the Q blocks'
+* own clamps hold the lines, as in sleep.
+XMPGQ1 SPGQ PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1 nf=2 ad=1.711 as=3.422 pd=12.38 ps=24.76 $ mirror unit, gm/ID 7
+XMPGQ2 SWGQ VCP SPGQ VDD sky130_fd_pr__pfet_01v8_lvt w=23 l=1 nf=4 ad=3.335 as=5.003 pd=24.16 ps=36.24 $ cascode unit, gm/ID 10
+XMPGQS IBGQ ENQB SWGQ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, a few mV at 20 uA
+XMPINQ1 SPINQ PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1 nf=2 ad=1.711 as=3.422 pd=12.38 ps=24.76 $ mirror unit, gm/ID 7
+XMPINQ2 SWINQ VCP SPINQ VDD sky130_fd_pr__pfet_01v8_lvt w=23 l=1 nf=4 ad=3.335 as=5.003 pd=24.16 ps=36.24 $ cascode unit, gm/ID 10
+XMPINQS IBINQ ENQB SWINQ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, a few mV at 20 uA
+XMPOQ1 SPOQ PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1 nf=2 ad=1.711 as=3.422 pd=12.38 ps=24.76 $ mirror unit, gm/ID 7
+XMPOQ2 SWOQ VCP SPOQ VDD sky130_fd_pr__pfet_01v8_lvt w=23 l=1 nf=4 ad=3.335 as=5.003 pd=24.16 ps=36.24 $ cascode unit, gm/ID 10
+XMPOQS IBOQ ENQB SWOQ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, a few mV at 20 uA
+XMNQQ2 SWQQ VCN SNQQ VSS sky130_fd_pr__nfet_01v8 w=5.98 l=0.5 nf=1 ad=1.734 as=1.734 pd=12.54 ps=12.54 $ cascode unit, gm/ID 15
+XMNQQ1 SNQQ IREF VSS VSS sky130_fd_pr__nfet_01v8 w=11.7 l=1 nf=2 ad=1.696 as=3.393 pd=12.28 ps=24.56 $ mirror unit, gm/ID 15
+XMNQQS IBQQ ENQ SWQQ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, a few mV at 20 uA
+XMNIPQ2 SWIPQ VCN SNIPQ VSS sky130_fd_pr__nfet_01v8 w=5.98 l=0.5 nf=1 ad=1.734 as=1.734 pd=12.54 ps=12.54 $ cascode unit, gm/ID 15
+XMNIPQ1 SNIPQ IREF VSS VSS sky130_fd_pr__nfet_01v8 w=11.7 l=1 nf=2 ad=1.696 as=3.393 pd=12.28 ps=24.56 $ mirror unit, gm/ID 15
+XMNIPQS IBIPQ ENQ SWIPQ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, a few mV at 20 uA
+
 * power-down clamps
 XMCL1 IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down clamp
 XMCL2 VCN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down clamp
@@ -53,4 +74,5 @@ CW2 VCN VSS 15f
 CW3 PG VSS 20f
 CW4 VCP VSS 15f
 CW5 ENB VSS 10f
+CW6 ENQB VSS 10f
 .ends glecor_bias

@@ -265,8 +265,8 @@ def main():
         "load": split("XM7", 2), "common_mode": split("XM9", 2),
         "pair_dummy": mos("XM1", 2), "cascode_dummy": mos("XM3", 2), "tail_dummy": mos("XM5", 2),
         "load_dummy": mos("XM7", 2),
-        "reference_load": split("XMP0", 1), "reference_cascode": split("XMC0", 1),
-        "reference_tail": split("XMT0", 1), "replica": split("XMR", 1),
+        "reference_load": split("XMP0", 1), "reference_cascode": split("XMC0", 2),
+        "reference_tail": split("XMT0", 2), "replica": split("XMR", 1),
         "clamp_n": split("XMS1", 1), "clamp_p": split("XMS3", 1),
         "degeneration": resistor("XRD1"), "sense": resistor("XRSP"), "gate_bias": resistor("XRBP"),
         "tail_resistor": resistor("XRT"), "input": capacitor("XCIP1"), "cross": capacitor("XCNP"),
@@ -329,12 +329,20 @@ def main():
     reference = Row(layout, [(device["reference_load"], {"S": "VDD", "D": "VBP", "G": "VBP"})]
                     + [(device["reference_load"], {"S": "VDD", "D": "REF", "G": "VBP"})] * 5,
                     x_reference + 6.5, y_cm)
-    cascodes = Row(layout, [(device["reference_cascode"], {"S": "TR", "D": "IBG", "G": "IBG"}),
-                            (device["reference_cascode"], {"S": "TB", "D": "VBP", "G": "IBG"})],
-                   x_reference, y_upper)
-    tails = Row(layout, [(device["reference_tail"], {"S": "VSS", "D": "TR", "G": "IBG"}),
-                         (device["reference_tail"], {"S": "VSS", "D": "TB", "G": "IBG"})],
-                x_reference, y_upper - 7.5)
+
+    # Tail references, two units each: the cascodes as ABBA and the long tail units as a 2 x 2 cross,
+    # so both references share one centroid. Every row ends in a dummy unit.
+    def flanked(name, order):
+        end = (device[name], {"S": "VSS", "D": "VSS", "G": "VSS", "dummy": True})
+        return [end] + [(device[name], nets) for nets in order] + [end]
+
+    x_block = x_reference - 4.8
+    tr, tb = {"S": "VSS", "D": "TR", "G": "IBG"}, {"S": "VSS", "D": "TB", "G": "IBG"}
+    cr, cb = {"S": "TR", "D": "IBG", "G": "IBG"}, {"S": "TB", "D": "VBP", "G": "IBG"}
+    cascodes = Row(layout, flanked("reference_cascode", (cr, cb, cb, cr)), x_block, y_upper)
+    tail_pitch = 2 * half["reference_tail"] + 1.0
+    tails = [Row(layout, flanked("reference_tail", order), x_block, y_upper - 7.5 - index * tail_pitch)
+             for index, order in enumerate(((tr, tb), (tb, tr)))]
     replica = Row(layout, [(device["replica"], {"S": "RT", "D": "REF", "G": "REF"})], -x_reference + 2.5, y_upper)
     x_ibg, x_vbp = x_reference - 2.5, x_reference + 2.5
 
@@ -346,7 +354,8 @@ def main():
     pair.gates()
     reference.bars("VBP", reach=(x_vbp - 0.3, x_vbp + 0.3))
     cascodes.bars("IBG", reach=(x_ibg - 0.5, x_ibg + 0.5))
-    tails.bars("IBG", reach=(x_ibg - 0.5, x_ibg + 0.5))
+    for row in tails:
+        row.bars("IBG", reach=(x_ibg - 0.5, x_ibg + 0.5))
     replica.bars("REF", reach=(replica.x - 0.4, replica.x + 0.4))
 
     # source and drain straps; the supply straps run out to the rails
@@ -372,10 +381,11 @@ def main():
     tail.straps("TN", 0.0, height=0.4)
     tail.straps("VSS", -0.6, height=0.4, x0=-edge, x1=edge)
     for net, dy in (("IBG", 2.25), ("VBP", 0.75), ("TR", -0.75), ("TB", -2.25)):
-        cascodes.straps(net, dy, x0=x_ibg - 0.5, x1=x_vbp + 0.5)
-    tails.straps("TR", 0.6, height=0.4, x0=x_ibg - 0.5, x1=x_vbp + 0.5)
-    tails.straps("TB", 0.0, height=0.4, x0=x_ibg - 0.5, x1=x_vbp + 0.5)
-    tails.straps("VSS", -0.6, height=0.4, x0=-edge, x1=x_vbp + 0.5)
+        cascodes.straps(net, dy, x1=x_vbp + 0.5)
+    for row in tails:
+        row.straps("TR", 0.6, height=0.4)
+        row.straps("TB", 0.0, height=0.4)
+        row.straps("VSS", -0.6, height=0.4, x0=-edge)
     replica.straps("REF", 1.0, x1=x_bias + 0.3)
     replica.straps("RT", -1.0, x1=-x_reference + 8.3)
 
@@ -430,7 +440,7 @@ def main():
                               {"S": "VDD", "D": "VBP", "G": "EN"}, drop=1.5)
     tie4, drain4, gate4 = clamp(layout, device["clamp_p"], cm.right + 3.1, cm.bar[1][1] + 0.25, True,
                                    {"S": "VDD", "D": "G", "G": "EN"})
-    tie1, drain1, gate1 = clamp(layout, device["clamp_n"], x_reference, y_upper - 14.0, True,
+    tie1, drain1, gate1 = clamp(layout, device["clamp_n"], x_reference, tails[-1].ring[1] - 3.5, True,
                                    {"S": "VSS", "D": "IBG", "G": "ENB"}, reach=2.5)
     tie2, drain2, gate2 = clamp(layout, device["clamp_n"], replica.x - 3.0, y_upper - 12.0, False,
                                    {"S": "VSS", "D": "REF", "G": "ENB"})
@@ -459,8 +469,8 @@ def main():
     layout.riser("RT", resistor_unit.x, upper[1] + 0.5, replica.y - 0.75)
     rail(layout, (lower[0], lower[1] + 0.55, lower[2], lower[1] + 1.35), rail_x)
     rail(layout, ties(layout, [resistor_unit], sides=(0,))[0], rail_x)
-    layout.riser("TR", x_reference - 0.8, tails.y + 0.4, cascodes.y - 0.5)
-    layout.riser("TB", x_reference + 0.8, tails.y - 0.2, cascodes.y - 2.0)
+    layout.riser("TR", x_reference - 0.8, tails[-1].y + 0.4, cascodes.y - 0.5)
+    layout.riser("TB", x_reference + 0.8, tails[-1].y - 0.2, cascodes.y - 2.0)
 
     # input capacitors, a 2 x 2 cross with the bottom plate contacts outwards. The gates go on the
     # top plates, so the bottom plates' capacitance to the substrate loads the 50 ohm source and not
@@ -512,7 +522,7 @@ def main():
         layout.rect("met1", x - 0.145, cascode.ties[1][1], x + 0.145, pair.ties[0][3])
     for span in reference.ties:
         layout.rect("met1", span[2], span[1], cm.ties[0][0], span[3])
-    for span in tail.ties + cascodes.ties + tails.ties + [tie1, tie3]:
+    for span in tail.ties + cascodes.ties + tails[0].ties + tails[1].ties + [tie1, tie3]:
         rail(layout, span, -rail_x)
     for span in tail.ties + replica.ties + [tie2, tie4]:
         rail(layout, span, rail_x)

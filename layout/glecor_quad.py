@@ -248,8 +248,9 @@ def sources(top, cells, bottom):
 
     # Met2 bars. SP is reached at the top end of the stripes, where xm2 and the diode show only
     # VDD, and each xm2 unit has its own SN bar at the bottom end, joined through the quad, so SP
-    # and SN never run side by side. The VDD stripes at the top end go straight up to the ring.
-    sp, upper, lower, stubs = [], [], [], []
+    # and SN run side by side only over the diode, half the stripe apart. The VDD stripes at the
+    # top end go straight up to the ring.
+    sp, upper, lower, inner, stubs = [], [], [], [], []
     for index, (key, placed) in enumerate(row):
         even, odd = placed.stripes()[0::2], placed.stripes()[1::2]
         if key == "xm1":
@@ -261,21 +262,27 @@ def sources(top, cells, bottom):
             upper += even
         if key == "xm2":
             lower.append(odd)
+            inner.append(odd)
         if key in ("xm2", "xm0"):
             stubs += even
     bars = {"SP": at(upper, 0.2), "SN": at([stripe for group in lower for stripe in group], 0.5)}
     bar(top, sp, *bars["SP"])
     for group in lower:
-        bar(top, group, *bars["SN"])
+        extent = bar(top, group, *bars["SN"])
+        # The long diode parts the xm2 units, so their bars run in over it to the SN risers.
+        if group in inner:
+            side = 1 if extent[0] > 0 else -1
+            kit.rect(top, "met2", side * (SN_RISER - RISER_HALF), bars["SN"][0], extent[2 if side < 0 else 0],
+                     bars["SN"][1])
 
     # gate bars on IBQ, from the first source finger to the last
     gated = [placed for key, placed in row if key != "dummy"]
     gate_bars = {side: kit.rect(top, "met1", *span([pad for placed in gated for pad in placed.pads(side)]))
                  for side in (1, -1)}
 
-    # diode: drain down to the gate bar
-    drain = dict(row)["xm0"].stripes()[1]
-    kit.rect(top, "met1", drain[0], gate_bars[-1][3] - 0.05, drain[2], drain[1] + 0.1)
+    # diode: drains down to the gate bar
+    for drain in dict(row)["xm0"].stripes()[1::2]:
+        kit.rect(top, "met1", drain[0], gate_bars[-1][3] - 0.05, drain[2], drain[1] + 0.1)
 
     edges = {side: kit.via(top, "li", *span([placed.ring(side) for _, placed in row])) for side in (1, -1)}
     for stripe in stubs:

@@ -139,3 +139,15 @@ def test_garbled_or_missing_inverter_table(tmp_path):
     other.write_text("corner,fanout,tf_ps,tr_ps,cin_ff\ntt,1,1,2,3\ntt,2,3,4,3\n")
     with pytest.raises(size.SizeError):
         size.load_inverter(other)
+
+
+def test_q_branches_copy_their_i_branches():
+    bias = size.TARGETS["glecor_bias"]
+    for first, second in (("xmpg1", "xmpgq1"), ("xmpg2", "xmpgq2"), ("xmpin1", "xmpinq1"), ("xmpo1", "xmpoq1"),
+                          ("xmnq1", "xmnqq1"), ("xmnq2", "xmnqq2"), ("xmnip1", "xmnipq1"), ("xmnip2", "xmnipq2")):
+        assert bias[first] == bias[second], first
+    # every mirror copy on IREF takes the master's unit, so the lines' ratios hold at every corner
+    assert all(bias[name] == size.Follow("xmnr1", bias["xmnr1"].fingers)
+               for name in ("xmni1", "xmnp1", "xmnq1", "xmnip1", "xmnqq1", "xmnipq1"))
+    gm = size.TARGETS["glecor_gm"]
+    assert gm["xmt1"] == size.Follow("xmt0", gm["xmt0"].fingers) and gm["xmc0"] == gm["xmc1"]
