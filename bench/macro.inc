@@ -1,6 +1,6 @@
 * the whole macro: sequencer in d_cosim, kit buffers on its outputs, and both paths
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param cnt_bias=16 cnt_cm=12
+.param cnt_bias=24 cnt_cm=12
 
 * sequencer clock and static counts
 VCLK clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)

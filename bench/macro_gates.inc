@@ -1,7 +1,7 @@
 * the whole macro with the sequencer as the kit's cells from its gate netlist (make gates)
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/seq/glecor_seq_gates.spice
-.param cnt_bias=16 cnt_cm=12
+.param cnt_bias=24 cnt_cm=12
 
 * sequencer clock at 100 MHz and static counts
 VCLK clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)

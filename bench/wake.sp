@@ -2,8 +2,8 @@
 .include ../cir/glecor_channel.spice
 .include macro.inc
 
-* From the power-down operating point PD falls at 10 ns and READY follows near 316 ns. Four windows
-* follow, starting at 340, 365, 390 and 415 ns, each 20 ns long. The settled gain comes from the fourth
+* From the power-down operating point PD falls at 10 ns and READY follows near 396 ns. Four windows
+* follow, starting at 420, 445, 470 and 495 ns, each 20 ns long. The settled gain comes from the fourth
 * window, once the third agrees with it. A 30 ns reset closes the run and gives the settled O common
 * mode, since 5 ns between windows is too short for it to recover. The sequencer can't survive a reset
 * of the simulation, so a second channel on the same sequencer takes the echo at 90 degrees in the same
@@ -16,14 +16,14 @@ VHALF half 0 {vdd/2}
 RHALF half 0 1meg
 
 * platform: supply, power-down, reference, window reset, and the template, static until
-* 320 ns (a whole number of periods) so the quiet wake costs few time steps
+* 400 ns (a whole number of periods) so the quiet wake costs few time steps
 VDD vdd 0 {vdd}
 VPD pd 0 pwl(0 0 1n 0 1.1n {vdd} 10n {vdd} 10.1n 0)
 IREF vdd iref pwl(0 0 10n 0 11n 20u)
 IREF90 vdd iref90 pwl(0 0 10n 0 11n 20u)
-VRSTW rstw 0 pwl(0 {vdd} 340n {vdd} 340.05n 0 360n 0 360.05n {vdd} 365n {vdd} 365.05n 0 385n 0 385.05n {vdd}
-+ 390n {vdd} 390.05n 0 410n 0 410.05n {vdd} 415n {vdd} 415.05n 0 435n 0 435.05n {vdd})
-VTPL tpl_s 0 pulse(0 {vdd} 320n 50p 50p {0.5/freq-50p} {1/freq})
+VRSTW rstw 0 pwl(0 {vdd} 420n {vdd} 420.05n 0 440n 0 440.05n {vdd} 445n {vdd} 445.05n 0 465n 0 465.05n {vdd}
++ 470n {vdd} 470.05n 0 490n 0 490.05n {vdd} 495n {vdd} 495.05n 0 515n 0 515.05n {vdd})
+VTPL tpl_s 0 pulse(0 {vdd} 400n 50p 50p {0.5/freq-50p} {1/freq})
 RTPL tpl_s tpl 50
 
 * Q path asleep: QEN low, TPLQ held low
@@ -31,11 +31,11 @@ RTPL tpl_s tpl 50
 VTPLQ tplq 0 0
 
 * echo from 50 ohm a side, absent until after READY
-BINP inp_s 0 v = time < 330n ? 0 : amp/2 * sin(2*pi*freq*time)
+BINP inp_s 0 v = time < 410n ? 0 : amp/2 * sin(2*pi*freq*time)
 BINN inn_s 0 v = -v(inp_s)
 RINP inp_s inp 50
 RINN inn_s inn 50
-BINP90 inp90_s 0 v = time < 330n ? 0 : amp/2 * sin(2*pi*freq*time + pi/2)
+BINP90 inp90_s 0 v = time < 410n ? 0 : amp/2 * sin(2*pi*freq*time + pi/2)
 BINN90 inn90_s 0 v = -v(inp90_s)
 RINP90 inp90_s inp90 50
 RINN90 inn90_s inn90 50
@@ -52,7 +52,7 @@ CADCN90 adcn90 0 1p
 
 * Steps of at most 25 ps. A 5 ps limit held the quiet wake-up at 5 ps too and took 2.6 times as
 * long, for a gain within 0.15% at tt.
-.tran 5p 465n 0 25p
+.tran 5p 545n 0 25p
 .control
 save v(outp) v(outn) v(outp90) v(outn90) v(ready) v(half) v(amp_ref) v(xdut.op) v(xdut.on)
 run
@@ -65,17 +65,17 @@ echo "ready_ns = $&ready_ns"
 * O common mode at READY against its mean over the last 5 ns of the closing reset
 let ocm = (v(xdut.op) + v(xdut.on)) / 2
 meas tran ocm_ready find ocm when v(ready)=v(half) rise=1
-meas tran ocm_settled avg ocm from=460n to=465n
+meas tran ocm_settled avg ocm from=540n to=545n
 let ocm_error_mv = (ocm_ready - ocm_settled) * 1000
 echo "ocm_error_mv = $&ocm_error_mv"
 
 let vd = v(outp) - v(outn)
-meas tran s1 find vd at=340n
-meas tran e1 find vd at=360n
-meas tran s3 find vd at=390n
-meas tran e3 find vd at=410n
-meas tran s4 find vd at=415n
-meas tran e4 find vd at=435n
+meas tran s1 find vd at=420n
+meas tran e1 find vd at=440n
+meas tran s3 find vd at=470n
+meas tran e3 find vd at=490n
+meas tran s4 find vd at=495n
+meas tran e4 find vd at=515n
 let v0_w1 = e1 - s1
 let v0_w3 = e3 - s3
 let v0_w4 = e4 - s4
@@ -84,12 +84,12 @@ echo "v0_w3 = $&v0_w3"
 echo "v0_w4 = $&v0_w4"
 
 let vq = v(outp90) - v(outn90)
-meas tran q1 find vq at=340n
-meas tran f1 find vq at=360n
-meas tran q3 find vq at=390n
-meas tran f3 find vq at=410n
-meas tran q4 find vq at=415n
-meas tran f4 find vq at=435n
+meas tran q1 find vq at=420n
+meas tran f1 find vq at=440n
+meas tran q3 find vq at=470n
+meas tran f3 find vq at=490n
+meas tran q4 find vq at=495n
+meas tran f4 find vq at=515n
 let v90_w1 = f1 - q1
 let v90_w3 = f3 - q3
 let v90_w4 = f4 - q4

@@ -15,7 +15,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from glecor import deck, model, spice
+from glecor import deck, model, spice, startup
 
 ROOT = spice.ROOT
 RUN = ROOT / "build/signoff"
@@ -346,6 +346,7 @@ def document(data):
     core = [line for line in data["rows"] if not line[3].startswith("extracted glecor_")]
     blocks = [line for line in data["rows"] if line[3].startswith("extracted glecor_")]
     ready = row_value(data, "wake_time", "tt")
+    counts = startup.wake_counts()
     power = row_value(data, "active_power", "tt")
     open_items = "\n".join(f"- {key}: {reason}" for key, reason in data["pending"]) or "- none"
     return f"""# glecor datasheet
@@ -405,7 +406,7 @@ stops its flops. After PD falls, the events follow the rising edges of CLK.
 
 {WAKE}
 
-With CNT_BIAS = 16 and CNT_CM = 12, READY rose {ready:.1f} ns after PD fell at tt, with CLK at 100 MHz.
+With CNT_BIAS = {counts[0]} and CNT_CM = {counts[1]}, READY rose {ready:.1f} ns after PD fell at tt, with CLK at 100 MHz.
 
 ## Performance
 

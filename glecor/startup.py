@@ -22,12 +22,17 @@ CLOCK_PERIOD = 10e-9
 SYNC_CYCLES = 2
 
 
-def ready_after_release(macro=spice.ROOT / "bench/macro.inc"):
-    """READY's time after PD falls, from the wake-up counts that the macro benches give the sequencer."""
+def wake_counts(macro=spice.ROOT / "bench/macro.inc"):
+    """CNT_BIAS and CNT_CM as the macro benches give them to the sequencer."""
     match = re.search(r"(?m)^\.param\s+cnt_bias=(\d+)\s+cnt_cm=(\d+)\s*$", Path(macro).read_text())
     if not match:
         raise spice.SimulationError(f"{macro} gives no cnt_bias and cnt_cm")
-    return (SYNC_CYCLES + int(match[1]) + int(match[2])) * CLOCK_PERIOD
+    return int(match[1]), int(match[2])
+
+
+def ready_after_release(macro=spice.ROOT / "bench/macro.inc"):
+    """READY's time after PD falls, from the wake-up counts that the macro benches give the sequencer."""
+    return (SYNC_CYCLES + sum(wake_counts(macro))) * CLOCK_PERIOD
 
 
 PROBES = {"gm": ("xdut.xp", "xdut.xn"), "integ": ("xdut.op", "xdut.on")}

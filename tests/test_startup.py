@@ -4,10 +4,11 @@ from glecor import spice, startup
 
 
 def test_ready_time_from_counts(tmp_path):
-    assert startup.ready_after_release() == pytest.approx(300e-9)
+    assert startup.ready_after_release() == pytest.approx(380e-9)
     other = tmp_path / "macro.inc"
     other.write_text("* macro\n.param cnt_bias=4 cnt_cm=20\n")
     assert startup.ready_after_release(other) == pytest.approx(260e-9)
+    assert startup.wake_counts(other) == (4, 20)
     other.write_text("* macro\n.param counts=4\n")
     with pytest.raises(spice.SimulationError):
         startup.ready_after_release(other)

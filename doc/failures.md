@@ -124,12 +124,28 @@ These were met while building the error model, on the extracted core.
 - **The model bench stopped under the template phase fault at ff_hot.** With one switch pair on the
   other phase, a held template phase puts both sources' current into one drain, the integrator rails
   and the fit of t_reset left a negative effective window. The sign-off command counts a stopped bench
-  as no catch, so the fault is held to the transistors' corr_gain row, which reads 0.24 to 1.57 V/V
-  under it.
+  as no catch. A railed integrator shows no ramp for the injected current, so the model now closes
+  such a window at zero and reports a gain of zero, and fails only where a run gives no figure. Under
+  the fault the model bench then gave 0 V/V at ff_hot and 1e-13 V/V at tt (schematic, `signoff sim
+  ... model --schematic` on a patched copy), and the fault is held to model_gain as well as corr_gain.
+
+## Quadrature mode
+
+- **Long bias mirror units pushed start-up past READY.** For the paths' current ratio the bias units
+  were tried at L 2.5 (XMNR1 and its copies) and L 3 (XMPG1 and XMPGQ1), which put about 3 pF more on
+  IREF and PG. At ss_hot the common modes then settled 60 ns after READY (startup bench). The bias units
+  went back to L 1, so the bias lines' ratio stays near 2% sigma (20 fixed seeds of a bias with two
+  transconductors and two quads at tt).
+- **The long tail reference slowed the O common mode at wake.** With XMT0 at L 3 in the Sooch loop the
+  wake bench read the O common mode 21 to 28 mV off its settled value at READY at ss_hot, against
+  10 mV. CNT_BIAS went from 16 to 24, which moves READY from about 316 to 396 ns after PD falls.
 
 ## Planted faults
 
 - **The tail clamp fault is not caught by sleep_current.** Left without XMS1, the tail mirror's gate
   floats to about 0.3 V in power-down, but the tail sits under the input pair, whose gates stay
   clamped through REF (XMS2), and the loads are clamped off. The macro drew 2.106 uA against
-  2.095 uA at ff_hot. The clamps stay as they are, and the case is listed in signoff/pending.
+  2.095 uA at ff_hot. The clamps stay as they are. The clamp exists so that no bias gate floats in
+  power-down, so our own row sleep_clamp now holds every clamped bias line of both paths within
+  50 mV of its rail, and the fault is held to it. On a patched copy (schematic) IBG sat at 202 mV at
+  tt and 321 mV at ff_hot.
