@@ -1,5 +1,6 @@
 """Figures of the channel from simulated values."""
 
+import cmath
 import math
 
 import numpy as np
@@ -132,3 +133,50 @@ def compression_point(gain_at, low, high, small_gain, steps=5, drop_db=1.0):
         raise MeasureError(f"the gain at {high} is not positive")
     share = math.log(bottom / target) / math.log(bottom / top)
     return math.exp(math.log(low) + share * math.log(high / low)), tried, False
+
+
+def _response(value):
+    if not isinstance(value, complex):
+        raise MeasureError(f"a path's response is complex, not {value!r}")
+    _finite(value.real, value.imag)
+    if value == 0:
+        raise MeasureError("a path's response is zero, so it has no gain or phase")
+    return value
+
+
+def path_response(v0, v90, zero):
+    """One path's V(0) + jV(90), each window less the zero-input window of the same template setting."""
+    _finite(v0, v90, zero)
+    return _response(complex(v0 - zero, v90 - zero))
+
+
+def wrap_deg(angle):
+    """An angle in degrees brought into (-180, 180]."""
+    _finite(angle)
+    return -((180 - angle) % 360 - 180)
+
+
+def path_match(reference, other):
+    """The other path's complex gain over the reference path's, as (dB, degrees)."""
+    ratio = _response(other) / _response(reference)
+    return 20 * math.log10(abs(ratio)), wrap_deg(math.degrees(cmath.phase(ratio)))
+
+
+def quadrature_error_deg(in_phase, quadrature):
+    """phase(I) - phase(Q) - 90 degrees, so a Q template exactly a quarter period late reads 0."""
+    difference = cmath.phase(_response(in_phase)) - cmath.phase(_response(quadrature))
+    return wrap_deg(math.degrees(difference) - 90)
+
+
+def one_window_error_pct(first, settled, settled_90):
+    """First window against settled, from one window each with the echo near the settled peak.
+
+    first and settled have the echo at the same phase, settled_90 at 90 degrees on. Returns the error in
+    percent (signed) and how far the settled peak lies from that phase, in degrees. Near the peak the
+    ratio of the two windows is the gain ratio to second order in any phase the first window moved by.
+    """
+    _finite(first, settled, settled_90)
+    alignment = phase_deg(settled, settled_90)
+    if abs(alignment) > 45:
+        raise MeasureError(f"the echo is {alignment:.1f} degrees from the settled peak")
+    return 100 * (first / settled - 1), alignment

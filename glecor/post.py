@@ -33,10 +33,57 @@ def wake(values):
             "settled_drift_pct": measure.windows_agree_pct(before, settled)}
 
 
+# bias lines that a power-down clamp holds, in both paths, as the sleep bench prints them
+HELD_LOW = ("iref", "vcn", *(f"{line}{path}" for path in ("", "q")
+                             for line in ("ibg", "ref", "ibin", "ibo", "nbias", "ncas", "cgate", "cmfb", "foldp")))
+HELD_HIGH = ("pg", "vcp", *(f"{line}{path}" for path in ("", "q") for line in ("vbp", "g", "ibq", "ibip", "pbias", "pcas")))
+
+
+def sleep(values):
+    """The clamped line farthest from its rail in power-down, in mV."""
+    supply = values["supply_v"]
+    distances = {f"low_{line}": abs(values[f"low_{line}"]) for line in HELD_LOW}
+    distances |= {f"high_{line}": abs(supply - values[f"high_{line}"]) for line in HELD_HIGH}
+    return {"clamp_mv": 1000 * max(distances.values())}
+
+
+def _paths(values, setting, band):
+    return {path: measure.path_response(values[f"{path}_{setting}_0_{band}"], values[f"{path}_{setting}_90_{band}"],
+                                        values[f"{path}_{setting}_zero_{band}"]) for path in "iq"}
+
+
+def iq(values):
+    amplitude = values["amp_v"]
+    quadrature = _paths(values, "quad", "hi")
+    found = {f"gain_{path}_vv": measure.correlation_gain(response.real, response.imag, amplitude)
+             for path, response in quadrature.items()}
+    for band, name in (("hi", "1g"), ("lo", "100m")):
+        same = _paths(values, "match", band)
+        found[f"match_db_{name}"], found[f"match_deg_{name}"] = measure.path_match(same["i"], same["q"])
+    found["quad_error_deg"] = measure.quadrature_error_deg(quadrature["i"], quadrature["q"])
+    low = _paths(values, "quad", "lo")
+    found["quad_error_100m_deg"] = measure.quadrature_error_deg(low["i"], low["q"])
+    return found
+
+
+def iq_mismatch(values):
+    same = _paths(values, "match", "hi")
+    decibels, degrees = measure.path_match(same["i"], same["q"])
+    return {"match_db_1g": decibels, "match_deg_1g": degrees}
+
+
+def _windows(settings, bands):
+    return tuple(f"{path}_{setting}_{window}_{band}" for path in "iq" for setting in settings
+                 for window in ("zero", "0", "90") for band in bands)
+
+
 NEEDS = {
     corr: ("amp_v", "v0_hi", "v90_hi", "v0_lo", "v90_lo"),
     typ: ("amp_v", "v0", "v90"),
     wake: ("amp_v", "v0_w1", "v90_w1", "v0_w3", "v90_w3", "v0_w4", "v90_w4"),
+    sleep: ("supply_v", *(f"low_{line}" for line in HELD_LOW), *(f"high_{line}" for line in HELD_HIGH)),
+    iq: ("amp_v",) + _windows(("match", "quad"), ("hi", "lo")),
+    iq_mismatch: _windows(("match",), ("hi",)),
 }
 BENCHES = {function.__name__: function for function in NEEDS}
 

@@ -136,6 +136,15 @@ These were met while building the error model, on the extracted core.
   IREF and PG. At ss_hot the common modes then settled 60 ns after READY (startup bench). The bias units
   went back to L 1, so the bias lines' ratio stays near 2% sigma (20 fixed seeds of a bias with two
   transconductors and two quads at tt).
+- **The paths' gain match over mismatch stays above 0.5 dB.** With the tail reference and the quad's
+  diode long and the bias units at L 1, ten samples at tt read -0.88 to +0.75 dB (mean and 3 sigma),
+  with one sample at -0.77 dB. Two more attempts, each run once (`signoff sim ... iq_mismatch --samples
+  10` and the startup bench): every unit of both bias families long (L 2.5 and L 3) met it at -0.31
+  to +0.26 dB, but start-up then took 417 ns at ss_cold against 400 and failed to solve from VDD at
+  ss_hot; only the copies that feed each path's tail and quad sources long (fitted to 20 uA at tt)
+  gave -0.65 to +0.49 dB, and start-up from VDD failed to solve at ss_hot and ff_hot. The bias units
+  stay at L 1 and the row is listed in signoff/pending. The same sample is the outlier each time, and
+  it moved most when the integrator's and followers' bias copies grew too, so those lines matter.
 - **The long tail reference slowed the O common mode at wake.** With XMT0 at L 3 in the Sooch loop the
   wake bench read the O common mode 21 to 28 mV off its settled value at READY at ss_hot, against
   10 mV. CNT_BIAS went from 16 to 24, which moves READY from about 316 to 396 ns after PD falls.
