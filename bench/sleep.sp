@@ -18,7 +18,7 @@ VTPLQ tplq 0 0
 RINP inp 0 50
 RINN inn 0 50
 
-.tran 50p 300n
+.tran 100p 300n
 .control
 save i(vdd) i(vseq) v(en) v(enq) v(rsti) v(ready) v(vdd)
 + v(iref) v(xdut.xbias.vcn) v(xdut.ibg) v(xdut.xgm.ref) v(xdut.ibin) v(xdut.ibo) v(xdut.xinteg.nbias) v(xdut.xinteg.ncas) v(xdut.xinteg.cgate) v(xdut.xinteg.cmfb) v(xdut.xinteg.foldp) v(xdut.ibgq) v(xdut.xgmq.ref) v(xdut.ibinq) v(xdut.iboq) v(xdut.xintegq.nbias) v(xdut.xintegq.ncas) v(xdut.xintegq.cgate) v(xdut.xintegq.cmfb) v(xdut.xintegq.foldp) v(xdut.xbias.pg) v(xdut.xbias.vcp) v(xdut.xgm.vbp) v(xdut.xgm.g) v(xdut.ibq) v(xdut.ibip) v(xdut.xinteg.pbias) v(xdut.xinteg.pcas) v(xdut.xgmq.vbp) v(xdut.xgmq.g) v(xdut.ibqq) v(xdut.ibipq) v(xdut.xintegq.pbias) v(xdut.xintegq.pcas)

@@ -32,9 +32,9 @@ BINN inn_s 0 v = -v(inp_s)
 RINP inp_s inp 50
 RINN inn_s inn 50
 
-* Steps of at most 25 ps. A 5 ps limit held the quiet wake-up at 5 ps too and took 2.6 times as
-* long, for a gain within 0.15% at tt.
-.tran 5p 465.1n 0 25p
+* Steps of at most 100 ps. A 5 ps limit held the quiet wake-up at 5 ps too and took about three
+* times as long, for a gain within 0.3% at tt and a first-window error within 0.1 points at ss_hot.
+.tran 5p 465.1n 0 100p
 .control
 save v(outp) v(outn) v(ready) v(half) v(amp_ref) i(vdd)
 run

@@ -50,9 +50,9 @@ CADCP90 adcp90 0 1p
 RADCN90 outn90 adcn90 100
 CADCN90 adcn90 0 1p
 
-* Steps of at most 25 ps. A 5 ps limit held the quiet wake-up at 5 ps too and took 2.6 times as
-* long, for a gain within 0.15% at tt.
-.tran 5p 545n 0 25p
+* Steps of at most 100 ps. A 5 ps limit held the quiet wake-up at 5 ps too and took about three
+* times as long, for a gain within 0.3% at tt and a first-window error within 0.1 points at ss_hot.
+.tran 5p 545n 0 100p
 .control
 save v(outp) v(outn) v(outp90) v(outn90) v(ready) v(half) v(amp_ref) v(xdut.op) v(xdut.on)
 run

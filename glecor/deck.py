@@ -75,16 +75,18 @@ def channel_body(name="glecor_channel"):
     return found[0]
 
 
-def window_deck(header, netlist, params, stop="40.1n", start="20n", end="40n"):
-    """One correlation window with the given parameters; prints window_v, the differential output gained."""
+def window_deck(header, netlist, params, stop="40.1n", start="20n", end="40n", limit=None):
+    """One correlation window with the given parameters; prints window_v, the differential output gained.
+    limit, where given, is the step limit; the print step of 5 ps is the limit otherwise."""
     settings = "\n".join(f".param {name}={value}" for name, value in params.items())
+    analysis = f".tran 5p {stop}" + (f" 0 {limit}" if limit else "")
     return f"""* one correlation window
 .include {header}
 .include {netlist}
 {channel_body()}
 {resolved(WINDOW)}
 {settings}
-.tran 5p {stop}
+{analysis}
 .control
 save v(outp) v(outn)
 run

@@ -44,10 +44,19 @@ def bodies():
 
 
 def ramped(text, header, netlist):
-    """The wake bench with the supply ramped, the models and cells of the sign-off run, and no .end."""
+    """The wake bench with the supply ramped, the models and cells of the sign-off run, and no .end.
+    The run stops at the end of the fourth window, since the closing reset serves only the O common
+    mode's figure, which is left out."""
     if not re.search(r"(?m)^VDD vdd 0 \{vdd\}\s*$", text):
         raise spice.SimulationError("the wake bench has no plain VDD source to ramp")
     text = re.sub(r"(?m)^VDD vdd 0 \{vdd\}\s*$", RAMP, text)
+    text, count = re.subn(r"(?m)^.*\bocm\w*\b.*\n", "", text)
+    if not count:
+        raise spice.SimulationError("the wake bench has no O common-mode lines to leave out")
+    last = re.search(r"(?m)^meas tran e4 find vd at=(\d+(?:\.\d+)?)n\s*$", text)
+    if not last:
+        raise spice.SimulationError("the wake bench has no end of its fourth window")
+    end = f"{float(last[1]) + 0.1:g}n"
 
     # From nodes held at VDD with the supply at 0 V, .tran 5p stops at once with "timestep too small".
     # A print step of 0.1 ns with the wake bench's own step limit starts, and keeps the windows as
@@ -55,7 +64,7 @@ def ramped(text, header, netlist):
     stop = re.search(r"(?m)^\.tran\s+5p\s+(\S+)\s+0\s+(\S+)\s*$", text)
     if not stop:
         raise spice.SimulationError("the wake bench has no .tran 5p line with a step limit")
-    text = text.replace(stop[0], f".tran 0.1n {stop[1]} 0 {stop[2]}")
+    text = text.replace(stop[0], f".tran 0.1n {end} 0 {stop[2]}")
     title, body = deck.title_and_body(text, drop_leaves=True)
     return f"{title}\n.include {header}\n.include {netlist}\n{bodies()}\n{body}\n"
 

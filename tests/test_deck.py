@@ -24,3 +24,9 @@ def test_title_and_body_drop_end_and_leaves():
     title, body = deck.title_and_body(text, drop_leaves=True)
     assert "glecor_channel" not in body and ".include window.inc" in body and "V1 a 0 1" in body
 
+
+
+def test_window_deck_step_limit():
+    plain = deck.window_deck("/h.spice", "/n.spice", {"amp": "10m"})
+    limited = deck.window_deck("/h.spice", "/n.spice", {"amp": "10m"}, limit="20p")
+    assert ".tran 5p 40.1n\n" in plain and ".tran 5p 40.1n 0 20p\n" in limited

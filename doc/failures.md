@@ -64,7 +64,9 @@ All were seen in ngspice on the schematic.
   125 ns, with or without gear integration. A 10 ps step limit (`.tran 10p 360n 0 10p`) runs through,
   with EN at 35.6 ns and READY at 315.5 ns as in Icarus. The sleep bench, with the flow's netlist,
   stopped the same way at 125 ns at ff_hot with a 20 ps step and ran through at 10, 50 and 100 ps. It
-  runs at 50 ps, 1.7 min against about 6 at 10 ps, and read 2.095 uA against 2.073 uA at 10 ps.
+  runs at 50 ps, 1.7 min against about 6 at 10 ps, and read 2.095 uA against 2.073 uA at 10 ps. With
+  the Q path in the macro it runs at 100 ps, which read 3.305 uA against 3.301 uA at 50 ps at ff_hot
+  in half the time.
 
 ## Layout and extraction
 
