@@ -416,6 +416,11 @@ In power-down the macro drew {data['sleep']['idd_ua']:.2f} uA at ff_hot with CLK
 {data['sleep']['seq_ua']:.2f} uA went to the sequencer, simulated as its routed netlist in the kit's
 cells. The offset row is the mean and 3 sigma of 30 fixed-seed mismatch samples at 0 and 85 C.
 
+The drawn blocks are also signed off alone, from their own extraction, with zero DRC errors in Magic
+and KLayout and an LVS match in netgen.
+
+{performance_table(blocks)}
+
 ## Noise
 
 The noise row is a .noise estimate at 500 MHz with the switches held static, since ngspice has no
@@ -433,11 +438,6 @@ the window. The last column refers that rms back to the input as a density, to s
 figure.
 
 {noise_table(data)}
-
-The drawn blocks are also signed off alone, from their own extraction, with zero DRC errors in Magic
-and KLayout and an LVS match in netgen.
-
-{performance_table(blocks)}
 
 ## Error model
 
