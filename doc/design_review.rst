@@ -3,7 +3,7 @@ Design review
 
 The plan of the channel went through two reviews before and during the first build, and a third
 after it. Each finding below is a failing case that a reviewer worked out by hand. The table gives the
-fix as built and the test or run that covers it. Status is that of the sign-off run of this commit
+fix as built and the test or run that covers it. Status is that of the CI run of commit 630e359
 (four corners, 30 mismatch samples at 0 and 85 C for the offset row), with the transconductor, the
 quad and the integrator simulated from their extracted layout and the other leaves from the schematic
 with estimated wire loads. Where a fix below was changed later, the later row says so.
@@ -26,7 +26,7 @@ First review
      - serious
      - 3 pF a side (four 0.75 pF units), pair at 1.2 mA with gm/ID 17 and 25 ohm of degeneration.
        Since finding 17 the capacitors are 2.1 pF and the pair runs at gm/ID 15.
-     - rows corr_gain and function at every corner, met, worst 19.7 and 19.8 V/V at ss_hot. The
+     - rows corr_gain and function at every corner, met, worst 19.1 and 19.5 V/V at ss_hot. The
        gmcm bench prints gm_eff at 100 MHz and 1 GHz. Finding 17 reworked the gain.
    * - 2
      - Flat losses (follower body effect, input divider, leaky uncascoded sources at O, ADC load)
@@ -43,21 +43,21 @@ First review
      - Switches at gm/ID 11.5 (in the circuit 12), long sinks under a short cascode, pair Cgd
        neutralised. R_X stays near 1.2 kOhm, so X is a pole near 500 MHz rather than a
        10 kOhm node. A peaking capacitor was tried and left out (0.1 dB).
-     - corr_flatness at every corner, met, worst -2.29 dB at ss_hot on the extracted core.
+     - corr_flatness at every corner, met, worst -2.51 dB at ss_hot on the extracted core.
    * - 4
      - A fixed O common mode of 0.95 V left too little differential range at 1.62 V where gain
        is high, so compression failed.
      - serious
      - CMFB target at VDD/2 + 50 mV. The O range at ss_cold is 0.41 to 1.18 V.
-     - compression row at every corner, met, worst 44.8 mV at ss_cold. Crossing runs on the
-       extracted core in doc/crossings.md, worst 37.6 mV with fast devices at 1.62 V and 85 C.
+     - compression row at every corner, met, worst 43.7 mV at ff_hot. Crossing runs on the
+       extracted core of commit a26d173 in doc/crossings.md, worst 37.6 mV with fast devices at 1.62 V and 85 C.
    * - 5
      - Switch threshold mismatch pumps charge between S nodes at each commutation. With the first
        plan's 2 pF the offset reached 61 to 72 mV.
      - serious
      - gm_eff and C set as in finding 1, sinks long (L 2) and cascoded, integrating capacitors in
        units. No auto-zero.
-     - offset row, 30 samples at 0 and 85 C, met, 44.2 mV (mean and 3 sigma) at 0 C. Ten mismatch
+     - offset row, 30 samples at 0 and 85 C, met, 56.9 mV (mean and 3 sigma) at 0 C. Ten mismatch
        seeds of the integrator alone, with ideal quad currents, gave 1.1 uA sigma from the sinks,
        0.56 uA from the sources and 1.3 mV from the followers. Finding 23 splits samples of the
        whole channel by term.
@@ -66,9 +66,9 @@ First review
        sequencer in d_cosim would not see it.
      - serious
      - The RTL gates CLK with the kit's sky130_fd_sc_hd__dlclkp_1 while PD is high.
-     - sleep_current at every corner, met, worst 2.10 uA at ff_hot on the extracted core with the
+     - sleep_current at every corner, met, worst 3.31 uA at ff_hot on the extracted core with the
        sequencer as the flow's routed netlist in the kit's cells, of which the sequencer draws
-       0.87 uA with CLK at 100 MHz.
+       0.88 uA with CLK at 100 MHz.
    * - 7
      - At wake-up the sinks come up before the CMFB and pull O and the reference to 0.3 V, below
        an NMOS CMFB pair, so the first window starts in triode.
@@ -76,22 +76,22 @@ First review
      - One reset transmission gate from OP to ON, the reference is an unloaded follower copy,
        and the CMFB senses through native followers into an lvt PMOS pair. It holds the common
        mode in reset.
-     - wake_gain met (worst 3.89% at ss_hot) and startup met. Our own row wake_ocm on the O common
-       mode at READY is met since finding 21 (worst 5.4 mV at ff_hot).
+     - wake_gain met (worst 4.12% at ss_cold) and startup met. Our own row wake_ocm on the O common
+       mode at READY is met since finding 21 (worst 6.7 mV at ff_hot).
    * - 8
      - The self-biased PMOS load of the transconductor had 30 to 43 degrees of margin and no
        start-up proof.
      - moderate
      - A sixth of the load is in the common-mode loop, so X is dominant and the gate node stays
        fast.
-     - gm_cm_stability at every corner, met, worst 98.3 degrees at ss_cold. startup met, worst
-       268 ns at ss_hot.
+     - gm_cm_stability at every corner, met, worst 100.7 degrees at ss_hot. startup met, worst
+       291 ns at ss_hot.
    * - 9
      - The cascoded tail had 0.25 V at ss_cold with the gates at 1.0 V, so the lower device was
        in triode.
      - moderate
      - Input gates biased from a pair replica, the tail cascode is a wide lvt device.
-     - corr_gain at ss_cold, met (23.8 V/V). The corr bench prints the tail and cascode VDS
+     - corr_gain at ss_cold, met (22.3 V/V). The corr bench prints the tail and cascode VDS
        (op_tail_vds, op_tail_cascode_vds) with the X, S, D and O levels; at ss_cold the lower tail
        device has 0.170 V.
    * - 10
@@ -99,7 +99,7 @@ First review
      - moderate
      - The template drivers draw about 1.6 mA at tt, over their 1.2 mA budget. The macro stays
        under 10 mW.
-     - active_power at tt, met, 8.61 mW.
+     - active_power at tt, met, 8.69 mW.
    * - 11
      - CPU time: the first plan ran the 1 GHz template through every idle stretch, about
        470 CPU minutes.
@@ -126,14 +126,14 @@ Second review
      - serious
      - The split load makes X dominant, so no slow gate pole is needed. The loop bench carries Cc,
        the quad conducting in one static phase and a transistor stand-in for the integrator.
-     - gm_cm_stability at every corner (gmcm bench), met, worst 98.3 degrees. startup met.
+     - gm_cm_stability at every corner (gmcm bench), met, worst 100.7 degrees. startup met.
    * - 13
      - Comparing the first window with the first window of a run from the powered-up point hides
        settling errors that both share.
      - serious
      - The settled gain is that of the fourth window after READY in the same run, and our own row
        wake_settled_reference holds the third and fourth windows within 1%.
-     - wake_gain and wake_settled_reference at every corner, met (3.89% and 0.007%).
+     - wake_gain and wake_settled_reference at every corner, met (4.12% and 0.068%).
    * - 14
      - The gain and offset budgets used different S-node capacitance, so flatness could miss 3 dB,
        and the planned peaking capacitor was too small to help.
@@ -154,7 +154,7 @@ Second review
      - serious
      - None needed in the circuit so far.
      - our own row startup_before_ready holds the settling from either rail under the READY time
-       that the counts give, met with 31.7 ns to spare at ss_hot. The first window's gain after a
+       that the counts give, met with 89.0 ns to spare at ss_hot. The first window's gain after a
        supply ramp is finding 22.
 
 Third review
@@ -182,8 +182,8 @@ Its findings are numbered from 17 here.
        ss_hot on the schematic) and the integrating capacitors to 2.1 pF a side, which the 1 dB
        compression and offset rows can afford. The gm, quad and integrator are drawn, and the
        channel's benches simulate their extraction.
-     - corr_gain and corr_flatness on the extracted core at every corner, met, worst 19.7 V/V and -2.29 dB at ss_hot. Crossings in
-       doc/crossings.md, worst 20.4 V/V and -1.96 dB at ff, 1.98 V, 85 C with high R and C. Our own
+     - corr_gain and corr_flatness on the extracted core at every corner, met, worst 19.1 V/V and -2.51 dB at ss_hot. Crossings in
+       doc/crossings.md (commit a26d173), worst 20.4 V/V and -1.96 dB at ff, 1.98 V, 85 C with high R and C. Our own
        rows gm_eff_1g (glecor_gm) and quad_current_gain (glecor_quad) on each drawn block alone.
    * - 18
      - bench/window.inc drove RSTI, EN and READY from ideal sources with no impedance, while the macro
@@ -208,20 +208,20 @@ Its findings are numbered from 17 here.
      - minor
      - After five bisection steps the point is interpolated in dB against log amplitude between the
        ends of the last bracket, which resolves about 0.2% with no extra window.
-     - compression row at every corner, met, worst 44.8 mV at ss_cold. pytest known answers to 1%.
+     - compression row at every corner, met, worst 43.7 mV at ff_hot. pytest known answers to 1%.
    * - 21
      - Our own row wake_ocm missed at ff_hot (18.1 mV against 10 mV).
      - moderate
      - The bench's settled value was taken 2.5 ns into a 5 ns reset after a window, while the common
        mode still recovered. A larger CMFB share made it worse (20.4 mV) and was put back. The wake
        bench now ends with a 30 ns reset and takes the mean of its last 5 ns.
-     - wake_ocm at every corner, met, worst 5.4 mV at ff_hot.
+     - wake_ocm at every corner, met, worst 6.7 mV at ff_hot.
    * - 22
      - The first window's gain after a supply ramp under power-down was not measured.
      - moderate
      - None needed in the circuit. A command bench (glecor.ramp) runs the wake bench with the supply
        ramped from 0 V under PD and every node of both channels held at VSS and then at VDD.
-     - our own row wake_after_ramp at every corner, met, worst 3.93% at ss_hot. The run from the power-down
+     - our own rows wake_after_ramp_vss and wake_after_ramp_vdd at every corner, met, worst 4.65% at ss_cold. The run from the power-down
        operating point is wake_gain.
    * - 23
      - The offset of one mismatch sample was not broken into its terms on the whole channel.
@@ -229,7 +229,7 @@ Its findings are numbered from 17 here.
      - `make offset-breakdown` (glecor.offset) meters the quad's drain current into the integrator
        in one seeded mismatch sample and takes the integrator's transimpedance from two injected
        nominal runs. See the split below.
-     - offset row, met, 44.2 mV (mean and 3 sigma of 30 samples) at tt, 0 C.
+     - offset row, met, 56.9 mV (mean and 3 sigma of 30 samples) at tt, 0 C.
 
 The split of three mismatch samples at tt on the schematic, from `python -m glecor.offset --seed N`
 (`make offset-breakdown` runs seed 1). The injected runs give the integrator a transimpedance of
@@ -270,3 +270,112 @@ term.
      - -4.0 mV
      - 0.0 mV
      - -0.24 uA, -1.17 uA
+
+Quadrature mode
+---------------
+
+The plan of the quadrature second channel was reviewed on its own before it was built, by reading and
+hand calculation. Its findings keep their labels Q1 to Q6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built, or reason for none
+     - Covered by, and status
+   * - Q1
+     - A fixed TPLQ delay of 250 ps is in quadrature at 1 GHz only. At 100 MHz it reads 81 degrees
+       of quadrature error with ideal circuits.
+     - serious
+     - The iq bench delays TPLQ by a quarter period of each test frequency (250 ps at 1 GHz, 2.5 ns
+       at 100 MHz).
+     - iq bench at every corner: iq_quadrature row at 1 GHz, met, worst -0.070 degrees at ss_hot. At 100 MHz it printed 3.6 to 6.1 degrees (no row).
+   * - Q2
+     - Each window carries its path's offset, about 13 mV sigma against 260 mV of signal, which moves
+       the phase by 4 degrees sigma.
+     - serious
+     - Every template setting runs a window with no echo, and post-processing takes it off that
+       setting's 0 and 90 degree windows (glecor.measure.path_response).
+     - known-answer test in tests/test_iq.py (a planted offset leaves every figure unchanged); the
+       iq and mismatch rows, the phase match over mismatch met (-1.91 to +1.59 degrees), the gain match missed (-0.88 to +0.75 dB) and listed in signoff/pending
+   * - Q3
+     - Each path sets its currents from small units (glecor_gm XMT0 at 0.6 um2, the quad's XM0, the
+       bias branches), so the paths' currents differ by about 7% sigma and the phase at X by 3.7
+       degrees at 3 sigma.
+     - serious
+     - The tail reference XMT0 (with XMT1) is 7.24/3 um in two fingers (22 um2) under four cascode
+       units, and the quad's diode XM0 is 28.08/2.35 um in eight fingers (66 um2), each about 1%
+       sigma of the paths' ratio by Pelgrom's law with the kit's constants; both blocks are redrawn.
+       The bias units stay at L 1 (about 2% sigma), because longer ones slowed the start-up past its
+       row. Three attempts are recorded in doc/failures.md.
+     - iq_match rows at every corner and over 10 mismatch samples, met at every corner (worst -0.029 dB and +0.127 degrees at ss_cold); over mismatch the gain match is missed (-0.88 to +0.75 dB against 0.5 dB) and listed in signoff/pending, the phase match met; DRC and LVS of the redrawn
+       glecor_gm and glecor_quad, SIGNOFF PASS
+   * - Q4
+     - With the whole asleep Q path in every deck, CI would grow to 34 to 45 minutes before any new
+       bench.
+     - serious
+     - The macro benches (typ, wake, ramp, sleep) carry the whole Q path (glecor_iq). The channel
+       benches carry glecor_channel, the I path with only the asleep Q transconductor on INP and INN.
+       The two ramps run as two benches, and the macro benches step at 25 ps at most.
+     - CI run of commit 630e359: 1676 s on 8 cores and 163 CPU minutes, with each bench's time in the README (Using it)
+   * - Q5
+     - phase(Q) - phase(I) - 90 degrees reads 180 for a perfect Q path.
+     - moderate
+     - The error is phase(I) - phase(Q) - 90 degrees, wrapped to +-180 (glecor.measure.quadrature_error_deg).
+     - known-answer tests in tests/test_iq.py: a quarter-period lag reads 0, a swapped TPLQ 180
+   * - Q6
+     - The effective window is not a whole number of periods, so at 100 MHz I and Q integrate
+       different partial periods and read 3.6 to 6.1 degrees of quadrature error with perfect
+       circuits.
+     - serious
+     - The rows hold the paths' match with the same template on both, at 1 GHz and 100 MHz. The
+       quadrature error is held at 1 GHz and printed at 100 MHz. The model's prediction of the
+       window term waits for the model's Q path (signoff/pending).
+     - iq_match rows, met at 1 GHz and 100 MHz at every corner, worst -0.029 dB and +0.127 degrees (ss_cold); quad_error_100m_deg printed, 3.6 to 6.1 degrees
+
+Review of the drawn core
+------------------------
+
+The review of the drawn core read cir/, layout/, bench/, glecor/, signoff/ and doc/ with a clean-clone
+CI run, and ran its own `signoff sim` runs on the extracted core. Its findings are labelled R5 to R10;
+R7, R9 and R10 go with the layout of the remaining leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built, or reason for none
+     - Covered by, and status
+   * - R5
+     - The tail clamp fault was not caught, and the template phase fault moved the model only outside
+       CI, because the model bench stopped on the railed integrator at ff_hot.
+     - serious
+     - The model closes a window whose fitted start of integration leaves no time to integrate, so a
+       railed integrator gives a gain of zero, and the bench fails only where a run gives no figure.
+       The template phase fault is held to model_gain as well as corr_gain (two named entries). Our
+       own row sleep_clamp holds every bias line that a power-down clamp holds, in both paths, within
+       50 mV of its rail in the sleep bench, and the tail clamp fault is held to it.
+     - CI run of commit 630e359: template_phase caught by corr_gain (0.37 to 2.13 V/V) and by model_gain (0 to 0.0018 V/V), tail_clamp caught by sleep_clamp (124 to 273 mV); sleep_clamp met without faults, worst 0.95 mV at ff_hot. Known answers in tests/test_model.py (a start past the window closes it) and tests/test_post.py (the clamp figure)
+   * - R6
+     - The noise stretch row was never broken down by block.
+     - moderate
+     - The model bench runs the noise bench's circuit with a summary of every device at 500 MHz and
+       adds the shares by block, and it estimates one window's output noise: the front end through
+       the window gain over the square root of the window, with the followers' and ADC load's noise
+       sampled at both ends of the window. The datasheet gives both beside the stretch figure. The
+       noise bench is unchanged.
+     - the datasheet's Noise section from the same CI run: followers, sinks and ADC load 88 to 93% of the static figure's power, front end 3.8 to 4.5 nV/rtHz, one window 0.75 to 1.02 mV rms (3.9 to 4.7 nV/rtHz at the input). The stretch row stays missed and listed; its attempt comes with the followers' layout
+   * - R8
+     - `make typ`, `make corr` and `make wake` simulated the schematic leaves without wire loads
+       (35.19 V/V at tt against 26.0 V/V signed off).
+     - serious
+     - The three targets run `signoff sim` on signoff/glecor.toml after `make merged`, so they
+       simulate the merged extraction of the drawn leaves as the sign-off does, and print which
+       netlists they ran. glecor.run is gone.
+     - `make typ`, `make corr` and `make wake` at tt on the clean clone of commit 630e359 printed the signed-off figures of that run: 25.51 V/V and 8.69 mW, 25.62 V/V and -1.79 dB, and READY at 385.3 ns with a first-window error of 1.86%

@@ -5,7 +5,9 @@ imaging, built as a hard macro on SKY130 for 1.62 to 1.98 V and 0 to 85 C. It co
 echo to current, multiplies it by the sign of a pulse template in a folded PMOS switch quad, and
 integrates the product on MIM capacitors over a 20 ns window. Native source followers hand the
 result to the platform's ADC. A SystemVerilog sequencer wakes the channel from power-down and raises
-READY once the bias and the common modes have settled.
+READY once the bias and the common modes have settled. A second signal path on the same leaves
+correlates the echo with a quadrature template, so that one scan gives the echo's magnitude and phase
+(see Quadrature mode below).
 
 The quad is folded. The transconductor and the switches meet only through 2 pF cap_mim_m3_1
 decoupling capacitors, so the transconductor runs at the 2.4 mA that gain wants while the switches
@@ -19,8 +21,9 @@ INP,INN -> Cin -> glecor_gm --X--> Cc -> glecor_quad --D--> glecor_integ --O--> 
             degeneration, split     sources, four       2.1 pF MIM a side,       followers,
             self-biased load)       PMOS switches)      reset gate, CMFB)        100 uA)
 TPL -> glecor_tdrv -> LOP,LON (gated by EN and READY)
-IREF -> glecor_bias -> 20 uA to every block, ENB
-PD, CLK, RSTW, CNT_BIAS, CNT_CM -> glecor_seq (RTL, clock gate) -> EN, RSTI, READY
+INP,INN -> the same five leaves, woken by ENQ, with TPLQ -> OUTQP,OUTQN          (Q path)
+IREF -> glecor_bias -> 20 uA to every block, ENB; the Q path's lines switched by ENQ
+PD, CLK, RSTW, QEN, CNT_BIAS, CNT_CM -> glecor_seq (RTL, clock gate) -> EN, ENQ, RSTI, READY
 ```
 
 The datasheet, doc/datasheet.md, gives the pins, the wake-up timing, every row with its worst corner
@@ -29,54 +32,60 @@ datasheet` writes it from the last sign-off run.
 
 ## Results
 
-Every figure in the first two tables comes from the CI run of commit 0a9f50f (`.ci/run` on a clean
-clone, `signoff run` on every configuration in signoff/), at the four corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ss_hot
-(1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The transconductor, the quad and
-the integrator are simulated from their extracted layout (Magic's extraction with the fingers merged,
-see below). The bias, the template drivers and the followers are not drawn and come from the
-schematic with estimated wire loads, as do the wires between blocks. The worst corner is named.
+Every figure in this section comes from the CI run of commit 630e359 (`.ci/run` on a clean clone,
+`signoff run` on every configuration in signoff/), at the four corners of the specification: tt
+(1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot
+(1.98 V, 85 C, low R and C). The transconductor, the quad and the integrator are simulated from
+their extracted layout (Magic's extraction with the fingers merged, see below). The bias, the template
+drivers and the followers are not drawn and come from the schematic with estimated wire loads, as do
+the wires between blocks. The worst corner is named. The macro benches (typ, wake, the two ramps and
+sleep) carry the whole macro with the Q path asleep (QEN low), and the channel benches (corr,
+compress, offset, model, noise and startup) carry the I path with only the asleep Q transconductor on
+INP and INN, which is exact for the I path while ENQ is low.
 
 | Row | Limit | Worst | Corner | Netlist | Status |
 |---|---|---|---|---|---|
-| Correlation gain at 1 GHz, macro with sequencer, typical | at least 15 V/V | 26.0 V/V | tt | extracted core | met |
-| Correlation gain at 1 GHz, macro with sequencer | at least 15 V/V | 19.8 V/V | ss_hot | extracted core | met |
-| Correlation gain at 1 GHz, 10 mV, 20 ns | at least 15 V/V | 19.7 V/V | ss_hot | extracted core | met |
-| Gain at 1 GHz against 100 MHz | within 3 dB | -2.29 dB | ss_hot | extracted core | met |
-| Input at 1 dB compression, 1 GHz | at least 25 mV | 44.8 mV | ss_cold | extracted core | met |
-| Power-down release to READY | at most 500 ns | 305.3 ns | ss_cold | extracted core | met |
-| First window after READY against settled | at most 5% | 3.89% | ss_hot | extracted core | met |
-| Zero-input output, mean and 3 sigma of 30 samples | within 60 mV | 44.2 mV | tt, 0 C | extracted core | met |
-| Active power | at most 10 mW | 8.61 mW | tt | extracted core | met |
-| Power-down supply current | at most 10 uA | 2.10 uA | ff_hot | extracted core, routed sequencer in kit cells | met |
+| Correlation gain at 1 GHz, macro with sequencer, typical | at least 15 V/V | 25.5 V/V | tt | extracted core | met |
+| Correlation gain at 1 GHz, macro with sequencer | at least 15 V/V | 19.5 V/V | ss_hot | extracted core | met |
+| Correlation gain at 1 GHz, 10 mV, 20 ns | at least 15 V/V | 19.1 V/V | ss_hot | extracted core | met |
+| Gain at 1 GHz against 100 MHz | within 3 dB | -2.51 dB | ss_hot | extracted core | met |
+| Input at 1 dB compression, 1 GHz | at least 25 mV | 43.7 mV | ff_hot | extracted core | met |
+| Power-down release to READY | at most 500 ns | 385.4 ns | ss_cold | extracted core | met |
+| First window after READY against settled | at most 5% | 4.12% | ss_cold | extracted core | met |
+| Zero-input output, mean and 3 sigma of 30 samples | within 60 mV | -56.9 mV | tt, 0 C | extracted core | met |
+| Active power | at most 10 mW | 8.69 mW | tt | extracted core | met |
+| Power-down supply current | at most 10 uA | 3.31 uA | ff_hot | extracted core, routed sequencer in kit cells | met |
 | Integrator common-mode loop phase margin | at least 45 deg | 65.4 deg | tt | extracted core | met |
-| Transconductor load loop phase margin | at least 45 deg | 98.3 deg | ss_cold | extracted gm and quad | met |
-| Common modes settled after a supply ramp, from either rail | at most 400 ns | 268.3 ns | ss_hot | extracted core | met |
-| Input-referred noise at 500 MHz (stretch) | at most 4 nV/rtHz | 17.1 nV/rtHz | ss_hot | extracted core | missed |
+| Transconductor load loop phase margin | at least 45 deg | 100.7 deg | ss_hot | extracted gm and quad | met |
+| Common modes settled after a supply ramp, from either rail | at most 400 ns | 290.9 ns | ss_hot | extracted core | met |
+| Input-referred noise at 500 MHz (stretch) | at most 4 nV/rtHz | 17.3 nV/rtHz | ss_hot | extracted core | missed |
 | Error model against transistors | within 1 dB | +0.52 dB | ff_hot | model and extracted core | met |
 | Sequencer bench against its reference model | 0 mismatches | 0 | none | RTL | met |
 | Sequencer reset test, unknown outputs | 0 | 0 | none | RTL | met |
-| Sequencer flow, worst setup and hold slack, 5% derate | at least 0 ns | 0.156 ns | fast Liberty | routed sequencer | met |
+| Sequencer flow, worst setup and hold slack, 5% derate | at least 0 ns | 0.159 ns | fast Liberty | routed sequencer | met |
 | Sequencer flow, routing and DRC violations | 0 | 0 | none | routed sequencer | met |
 
-The channel's configuration ends SIGNOFF OPEN, because one planted fault (tail_clamp, below) is not
-caught and stands in signoff/pending. The three drawn blocks end SIGNOFF PASS.
+The channel's configuration ends SIGNOFF OPEN, because two rows of our own in I and Q mode are
+missed and stand in signoff/pending (below). Every row of the specification is met, and every planted
+fault is caught. The three drawn blocks end SIGNOFF PASS.
 
-Four rows of our own guard the wake-up measurement, and one the error model.
+Rows of our own guard the wake-up measurement, the error model and the power-down clamps.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Error model's correlation gain at 1 GHz | at least 15 V/V | 20.0 V/V | ss_hot | met |
-| Common modes settled ahead of the READY time of the counts | at least 0 ns | 31.7 ns | ss_hot | met |
-| Third and fourth windows after READY agree | at most 1% | 0.007% | ss_hot | met |
-| O common mode at READY against its settled value | within 10 mV | 5.4 mV | ff_hot | met |
-| First window after READY against settled, after a supply ramp from either rail | at most 5% | 3.93% | ss_hot | met |
+| Error model's correlation gain at 1 GHz | at least 15 V/V | 19.3 V/V | ss_hot | met |
+| Common modes settled ahead of the READY time of the counts | at least 0 ns | 89.0 ns | ss_hot | met |
+| Third and fourth windows after READY agree | at most 1% | 0.006% | ss_hot | met |
+| O common mode at READY against its settled value | within 10 mV | 6.7 mV | ff_hot | met |
+| First window after READY against settled, after a supply ramp from VSS | at most 5% | 4.65% | ss_cold | met |
+| First window after READY against settled, after a supply ramp from VDD | at most 5% | 4.21% | ss_hot | met |
+| Clamped bias lines of both paths against their rails in power-down | within 50 mV | 0.95 mV | ff_hot | met |
 
-The first-window error grew from 1.4% on the previous schematic to 3.9% at ss_hot here. The first
-window follows a long reset, while the fourth, which stands for settled gain, follows a reset of only
-5 ns, in which the O common mode does not quite recover. With a 30 ns reset before the fourth window
-(the CI run's wake deck at ss_hot, edited by hand and run once) the two agreed within 0.07%. So the
-3.9% is the window-to-window memory of a 5 ns reset rather than the wake-up, and the bench keeps the
-stricter comparison.
+The first-window error is the window-to-window memory of a 5 ns reset rather than the wake-up. The
+first window follows a long reset, while the fourth, which stands for settled gain, follows a reset of
+only 5 ns, in which the O common mode does not quite recover, and the bench keeps that stricter
+comparison. It grew from 3.89% at ss_hot in the CI run of commit 0a9f50f to 4.12% at ss_cold and 4.04% at ss_hot here, with the
+long tail reference of the transconductor (see Quadrature mode).
 
 Each drawn block also has a configuration of its own (kind analog), with zero DRC errors in Magic and
 KLayout, an LVS match in netgen, and one row on its extracted netlist alone. These come from `signoff
@@ -84,41 +93,141 @@ run` on signoff/glecor_gm.toml, glecor_quad.toml and glecor_integ.toml, all SIGN
 
 | Block | Area | Wiring capacitance | Own row | Limit | Worst | Corner |
 |---|---|---|---|---|---|---|
-| glecor_gm | 9754 um2 | 1192 fF | gm_eff into the quad's drains at 1 GHz | at least 5 mS | 5.85 mS | ff_hot |
-| glecor_quad | 4042 um2 | 370 fF | commutated current gain at 1 GHz | at least 0.5 | 0.561 | ff_hot |
+| glecor_gm | 9754 um2 | 1234 fF | gm_eff into the quad's drains at 1 GHz | at least 5 mS | 5.92 mS | ss_hot |
+| glecor_quad | 4183 um2 | 404 fF | commutated current gain at 1 GHz | at least 0.5 | 0.560 | ff_hot |
 | glecor_integ | 31909 um2 | 1645 fF | common-mode loop phase margin | at least 45 deg | 65.4 deg | tt |
 
 The corr bench prints the operating points for the review. Just before the first window at ss_cold,
-X sits at 0.79 V, S at 1.05 V, D at 0.36 V and the O common mode at 0.83 V, with 0.170 V across the
-lower tail device and 0.222 V across the integrator's sinks.
+X sits at 0.87 V, S at 1.05 V, D at 0.36 V and the O common mode at 0.80 V, with 0.167 V across the
+lower tail device and 0.223 V across the integrator's sinks.
 
 In the sleep bench the sequencer is the flow's routed netlist in the kit's cells (`make gates`,
 bench/macro_gates.inc), on the macro's own supply and with the same kit buffers on its outputs, while
-CLK runs at 100 MHz, PD is high and IREF is 0 A. Its flops start unknown, and PD clears them when it
-rises at 1 ns. A 0 V source in its supply line prints its own share (seq_ua), so idd_ua is still the
-whole macro's current. The figures are from the CI run above.
+CLK runs at 100 MHz, PD is high, QEN is low and IREF is 0 A. Its flops start unknown, and PD clears
+them when it rises at 1 ns. A 0 V source in its supply line prints its own share (seq_ua), so idd_ua is
+still the whole macro's current, both paths included. The figures are from the CI run above.
 
-| Corner | Whole macro | Sequencer |
-|---|---|---|
-| tt | 0.73 uA | 0.72 uA |
-| ss_cold | 0.62 uA | 0.62 uA |
-| ss_hot | 0.66 uA | 0.64 uA |
-| ff_hot | 2.10 uA | 0.87 uA |
+| Corner | Whole macro | Sequencer | Clamped line farthest from its rail |
+|---|---|---|---|
+| tt | 0.75 uA | 0.72 uA | 0.006 mV |
+| ss_cold | 0.63 uA | 0.62 uA | 0.004 mV |
+| ss_hot | 0.68 uA | 0.64 uA | 0.037 mV |
+| ff_hot | 3.31 uA | 0.88 uA | 0.946 mV |
 
 The sequencer's share follows the supply as the charge of about 4 fF at 100 MHz would, so it is the
-clock toggling the clock gate, which CLK reaches directly. EN, READY and RSTI read 0, 0
-and VDD at the end of every run. The rest of the macro leaks 1.2 uA at ff_hot and at most 0.02 uA at
-the other corners. The bench steps at 50 ps at most (doc/failures.md has why).
+clock toggling the clock gate, which CLK reaches directly. EN, ENQ, READY and RSTI read 0, 0, 0 and
+VDD at the end of every run. The bench steps at 100 ps at most (doc/failures.md has why). The same
+bench reads the 34 bias lines of both paths that a power-down clamp holds (glecor.post, HELD_LOW and
+HELD_HIGH) over the last 100 ns and prints the largest distance from its rail as clamp_mv.
 
 Each block's shortest bench was also run once at the five crossings of the specification's ranges,
-outside CI, on the extracted core (`make crossings`, written to doc/crossings.md). Every figure holds
-there. The lowest gain is 20.4 V/V and the lowest flatness -1.96 dB, both at ff, 1.98 V, 85 C with
-high R and C; the lowest compression point is 37.6 mV, with fast devices at 1.62 V and 85 C; and the
-transconductor's own row comes within 2% of its 5 mS there (5.10 mS).
+outside CI, on the extracted core of commit a26d173, before the Q path and the redrawn transconductor
+and quad (`make crossings`, written to doc/crossings.md). Every figure held there. It was not run
+again for this core.
 
 The noise figure is a .noise estimate with the switches held static, since ngspice has no periodic
-noise analysis. Every part of the specification is built. The unmet stretch row and the uncaught
-planted fault are listed, with their reasons, in signoff/pending, which CI prints.
+noise analysis. The datasheet splits it by block and gives the model's estimate of one window's
+output noise. Every part of the specification is built. The unmet stretch row and the two missed rows
+of I and Q mode are listed, with their reasons, in signoff/pending, which CI prints.
+
+## Quadrature mode
+
+The macro holds a second signal path, Q, which correlates the same echo with a second template,
+TPLQ, so that one scan gives the in-phase and the quadrature window and from them the echo's
+magnitude |I + jQ| and phase. The Q path is a second instance of glecor_gm, glecor_quad, glecor_tdrv,
+glecor_integ and glecor_obuf, with the same estimated wire loads as the I path (subcircuit glecor_iq
+in cir/glecor_channel.spice). Both transconductors hang on INP and INN, each behind its own 2 pF input
+capacitors, and RSTI and READY serve both paths, so both windows open and close on the same edges.
+
+The Q path's bias currents come from more branches of the one glecor_bias, each a copy of its I
+branch with a series switch that ENQ closes. We chose this over a second bias fed from one branch of
+the first, because each Q current then differs from its I current by one pair of mirror units rather
+than a chain of two mirrors, and the paths' match depends on that ratio. With ENQ low the switches
+are open, every Q bias line is held by its own block's power-down clamp, and the Q outputs sit at
+their power-down levels.
+
+| Pin | Dir | Description |
+|---|---|---|
+| TPLQ | in | Quadrature template sign, CMOS level, driven like TPL |
+| QEN | in | Mode, high for I and Q, low for I alone; sampled on the edge that raises EN, ignored while awake |
+| OUTQP, OUTQN | out | The Q path's integrated output, into the same ADC load as OUTP and OUTN |
+
+| Mode | QEN | Paths awake | Power at tt, 1.8 V, 27 C |
+|---|---|---|---|
+| I | low | I | 8.69 mW (typ bench, row active_power) |
+| I and Q | high | I and Q | 17.14 mW (iq bench, row iq_power, limit 18 mW) |
+| Sleep | either | none | 3.31 uA at most, at ff_hot (row sleep_current) |
+
+For a sine echo TPLQ is TPL delayed by a quarter of the echo's period (250 ps at 1 GHz, 2.5 ns at
+100 MHz), so a fixed delay is in quadrature at one frequency only. For a pulse echo TPLQ is the sign
+of the template's Hilbert transform. The quadrature error is phase(I) - phase(Q) - 90 degrees,
+wrapped to +-180, with each phase taken as atan2(V90, V0) as in the corr bench, so a Q path that lags I
+by exactly a quarter period reads 0 and a swapped TPLQ reads 180.
+
+The paths must match in gain and phase, and the largest random term between them is the devices that
+set each path's currents. The transconductor's tail reference (XMT0 with XMT1, now 7.24/3 um in two
+fingers, 22 um2) and the quad's diode (XM0, 28.08/2.35 um in eight fingers, 66 um2) are sized for
+about 1% sigma of the paths' current ratio, and both blocks were redrawn (below). The bias units that
+feed them stay at L 1, near 2% sigma, because longer ones slowed the start-up past its row
+(doc/failures.md). The long tail reference runs near triode, so it moves the tail current with the corner, by the same
+amount in both paths, and it slowed the wake-up of the O common mode, so CNT_BIAS went from 16 to 24.
+
+### Figures in I and Q mode
+
+The iq bench (bench/iq.sp with bench/iq.inc) runs glecor_iq with both paths awake, as the corr bench
+runs the channel: one window per run, reset released at 20 ns (10 ns for the 1 GHz windows) and the
+window closing 20 ns later. For each of 1 GHz and 100 MHz it runs the same template on TPL and TPLQ
+and then TPLQ a quarter period late, each with a zero-input window and the echo at 0 and 90 degrees,
+and takes each setting's zero-input window off its echo windows, since a path's offset alone would
+move its phase by degrees. The paths' match is the Q path's complex gain over the I path's with the
+same template on both, which has no window term. The quadrature error is held at 1 GHz, where the
+window holds 20 periods, and printed at 100 MHz, where the window is not a whole number of template
+periods once the reset's release and the followers' delay come off it, so I and Q integrate different
+partial periods at its edges.
+
+| Corner | Gain I, Q | Match, 1 GHz | Match, 100 MHz | Quadrature error, 1 GHz | Quadrature error, 100 MHz (printed) | READY, I and Q | First-window error I, Q |
+|---|---|---|---|---|---|---|---|
+| tt | 25.88, 25.80 V/V | -0.018 dB, +0.025 deg | -0.013 dB, +0.065 deg | -0.017 deg | +4.58 deg | 385.3 ns | 0.051%, 0.052% |
+| ss_cold | 22.61, 22.54 V/V | -0.029 dB, +0.053 deg | -0.020 dB, +0.127 deg | -0.052 deg | +6.12 deg | 385.4 ns | 0.025%, 0.026% |
+| ss_hot | 19.43, 19.39 V/V | -0.016 dB, +0.041 deg | -0.009 dB, +0.093 deg | -0.070 deg | +6.09 deg | 385.4 ns | 0.052%, 0.053% |
+| ff_hot | 27.16, 27.11 V/V | -0.009 dB, +0.013 deg | -0.007 dB, +0.027 deg | +0.040 deg | +3.60 deg | 385.3 ns | 0.040%, 0.040% |
+
+| Row (own) | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| I path's gain at 1 GHz in quadrature operation | at least 15 V/V | 19.4 V/V | ss_hot | met |
+| Q path's gain at 1 GHz in quadrature operation | at least 15 V/V | 19.4 V/V | ss_hot | met |
+| Paths' gain match, same template, 1 GHz | within 0.2 dB | -0.029 dB | ss_cold | met |
+| Paths' phase match, same template, 1 GHz | within 1 deg | +0.053 deg | ss_cold | met |
+| Paths' gain match, same template, 100 MHz | within 0.2 dB | -0.020 dB | ss_cold | met |
+| Paths' phase match, same template, 100 MHz | within 1 deg | +0.127 deg | ss_cold | met |
+| Quadrature error, TPLQ a quarter period late, 1 GHz | within 2 deg | -0.070 deg | ss_hot | met |
+| Paths' gain match, 10 samples at tt, mean and 3 sigma | within 0.5 dB | -0.88 dB | tt | missed |
+| Paths' phase match, 10 samples at tt, mean and 3 sigma | within 3 deg | -1.91 deg | tt | met |
+| I path's zero-input output, 10 samples at tt, mean and 3 sigma | within 60 mV | +63.2 mV | tt | missed |
+| Q path's zero-input output, 10 samples at tt, mean and 3 sigma | within 60 mV | -47.8 mV | tt | met |
+| Power-down release to READY, I and Q mode | at most 500 ns | 385.4 ns | ss_cold | met |
+| I path's first window after READY against settled, I and Q mode | at most 5% | 0.052% | ss_hot | met |
+| Q path's first window after READY against settled, I and Q mode | at most 5% | 0.053% | ss_hot | met |
+| Echo phase of the iq wake bench against the settled peak | at most 3 deg | 0.46 deg | ss_cold | met |
+| Active power in I and Q mode | at most 18 mW | 17.14 mW | tt | met |
+
+The iq wake bench (glecor/iq_wake.py with bench/iq_wake.sp) wakes the whole macro on the sequencer
+with QEN high. A window gives one projection of a path's response, and a second macro taking the echo
+at 90 degrees would double the run, so the bench first finds the echo phase at which both paths peak
+when settled, from one window of the powered-up macro in quadrature operation, and runs the wake with
+the echo there and the same template on both paths. Near the peak the first window over the settled
+one is the gain ratio to second order in the phase that the first window moves by. Our own row
+iq_wake_alignment holds the echo within 3 degrees of the settled peak. A copy with two macros, run
+once at tt, read the same first-window errors within 0.001 points.
+
+The mismatch bench (bench/iq_mismatch.sp) runs 10 fixed-seed samples at tt with the same template on
+both paths at 1 GHz and reads the paths' match and each path's zero-input output. Two rows miss their
+limits and stand in signoff/pending: the gain match (-0.88 to +0.75 dB against 0.5 dB, one sample at -0.77 dB)
+and the I path's zero-input output (-48.0 to +63.2 mV against 60 mV). Three attempts at the gain match are recorded
+in doc/failures.md. The phase match (-1.91 to +1.59 degrees against 3 degrees) and the Q path's zero-input output
+(-47.8 to +45.3 mV) are met.
+
+The error model and the datasheet do not describe the Q path yet, and signoff/pending lists both.
 
 ## The error model
 
@@ -146,30 +255,39 @@ is scaled by h_D(0)/h_D(f). The model also predicts the echo phase that peaks th
 phases of Y_D and of the steering function, and gives it as the template delay that peaks the
 correlation.
 
-These figures come from the model bench in the CI run of commit 0a9f50f, which printed the same
-figures as the runs of `signoff sim signoff/glecor.toml model --corner C` made while the model was
-built. The transistor gain and delay are the two 1 GHz windows of the channel on the extracted
-core that the bench runs itself; every other figure is the model's.
+These figures come from the model bench in the CI run of commit 630e359. The transistor gain and
+delay are the two 1 GHz windows of the channel on the extracted core that the bench runs itself; every
+other figure is the model's.
 
 | Corner | Model gain | Transistors | Error | Y_D at 1 GHz | h_D(0)/h_D | C_eff | tau | t_reset, t_out | eta | I_os | Noise | Delay, model and transistors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27.0 V/V | 26.0 V/V | +0.31 dB | 6.59 mS | 1.082 | 3.10 pF | 512 ns | 0.38, 0.84 ns | 0.9999 | -0.031 uA | 11.4 nV/rtHz | 362, 375 ps |
-| ss_cold | 24.3 V/V | 23.8 V/V | +0.18 dB | 6.60 mS | 1.070 | 3.44 pF | 545 ns | 0.26, 0.79 ns | 0.9997 | -0.045 uA | 11.3 nV/rtHz | 278, 291 ps |
-| ss_hot | 20.0 V/V | 19.7 V/V | +0.17 dB | 5.50 mS | 1.087 | 3.48 pF | 573 ns | 0.43, 0.93 ns | 0.9998 | -0.036 uA | 17.1 nV/rtHz | 292, 305 ps |
-| ff_hot | 26.4 V/V | 24.9 V/V | +0.52 dB | 5.79 mS | 1.102 | 2.80 pF | 454 ns | 0.47, 0.94 ns | 0.9999 | -0.017 uA | 14.0 nV/rtHz | 401, 415 ps |
+| tt | 26.6 V/V | 25.6 V/V | +0.31 dB | 6.49 mS | 1.082 | 3.10 pF | 512 ns | 0.38, 0.84 ns | 0.9999 | -0.031 uA | 11.5 nV/rtHz | 375, 389 ps |
+| ss_cold | 22.6 V/V | 22.3 V/V | +0.13 dB | 6.13 mS | 1.069 | 3.45 pF | 566 ns | 0.22, 0.79 ns | 0.9997 | -0.050 uA | 11.9 nV/rtHz | 296, 309 ps |
+| ss_hot | 19.3 V/V | 19.2 V/V | +0.07 dB | 5.31 mS | 1.080 | 3.49 pF | 619 ns | 0.32, 0.93 ns | 0.9998 | -0.046 uA | 17.3 nV/rtHz | 310, 322 ps |
+| ff_hot | 28.7 V/V | 27.0 V/V | +0.52 dB | 6.29 mS | 1.103 | 2.80 pF | 454 ns | 0.47, 0.94 ns | 0.9999 | -0.017 uA | 12.8 nV/rtHz | 414, 429 ps |
 
-The model's flatness (1 GHz against 100 MHz) is -1.19 dB at tt and -1.99 dB at ss_hot, against
--1.68 and -2.29 dB on the transistors in the corr bench. One bench run takes about a minute at tt.
+The model's flatness (1 GHz against 100 MHz) is -1.30 dB at tt and -2.26 dB at ss_hot, against
+-1.79 and -2.51 dB on the transistors in the corr bench. One bench run takes about two minutes at tt.
 
-The model reads high by 0.2 to 0.5 dB and its delay is 13 to 14 ps early at every corner. In a metered
-copy of the two tt windows, run once by hand, the transistors' mean current into D was 4.3% above
+The model reads high by 0.07 to 0.52 dB and its delay is 12 to 15 ps early at every corner. In a metered
+copy of the two tt windows, run once by hand on the core of commit 0a9f50f, the transistors' mean current into D was 4.3% above
 (2/pi) |Y_D| eta and 3.7% below it with the share h_D. The rest is the commutation's own dynamics: at
 every edge the gate lines kick the S nodes through the switches' gate capacitance and the switches' gm
 changes with it, which neither a static AC run nor a quasi-static steering function can see. The model
 also leaves out the quad's charge pumping and the sources' mismatch, which average out with the
 template running, compression (10 mV is well inside the 1 dB point), and the noise of harmonics of the
-template folding down. The noise estimate is static too, so its density at 1 GHz (32 nV/rtHz at tt)
-mostly measures the followers' noise through the integrator's 1/(jw C) and is not used.
+template folding down. The noise estimate is static too, so its density at 1 GHz (32 nV/rtHz at tt
+in the run of commit 0a9f50f) mostly measures the followers' noise through the integrator's 1/(jw C)
+and is not used.
+
+The model bench also splits the noise bench's .noise figure by block at 500 MHz and estimates one
+window's output noise: the front end's density (the source's 50 ohm, both transconductors, the quad
+and the integrator) through the window gain over the square root of the window, and the noise of the
+followers and the ADC load at the ADC's capacitors, sampled at both ends of the window. The datasheet
+gives both at every corner.In the CI run above the followers, their sinks and the ADC
+load's resistors make 88 to 93% of the static figure's power, the front end alone gives 3.8 to 4.5
+nV/rtHz, and one window's output noise is 0.75 to 1.02 mV rms, which is 3.9 to 4.7 nV/rtHz referred back
+to the input.
 
 `make model` (CORNER=tt by default) fits the model from its own block runs in build/model/CORNER, with
 the template drivers run at eight frequencies from 100 MHz to 1.5 GHz, in about a minute at tt. It then
@@ -185,8 +303,8 @@ sign-off run, with the corr bench's transistor points on the gain curves.
 <img src="doc/range_profile.png" width="380"> <img src="doc/gain_model.png" width="380">
 
 The sign of the third derivative steps three times, at the centre and at sqrt(3) sigma (276 ps) on
-either side, so the profile has a centre lobe where TPL leads the echo by 120 ps (+22.9 mV at tt) and
-two larger lobes of the other sign beside it. The largest is -50.5 mV at -455 ps, which is where the
+either side, so the profile has a centre lobe where TPL leads the echo by 110 ps (+21.8 mV at tt) and
+two larger lobes of the other sign beside it. The largest is -49.7 mV at -445 ps, which is where the
 command reports the peak.
 
 ## The drawn core
@@ -198,9 +316,11 @@ script a block (layout/glecor_gm.py, glecor_quad.py, glecor_integ.py). Every dev
 own, drawn by Magic's generators in batch (layout/kit.py), and the scripts read every size from the
 schematic, so a new run of `python -m glecor.size` redraws without an edit. The input pair, its tails
 and cascodes and the loads of the transconductor are ABBA rows with dummies at both ends, the input
-capacitors a 2 by 2 cross, and the degeneration resistors mirror images about the pair. The four
-switches form a 2 by 2 cross with the drains on the diagonals, the two sources an ABBA row around the
-diode, and Cc a 2 by 2 cross. The integrator's sinks and sources are common-centroid rows with
+capacitors a 2 by 2 cross, and the degeneration resistors mirror images about the pair. The cascode
+references XMC0 and XMC1 are one ABBA row with dummies at its ends, and the long tail references XMT0
+and XMT1 a 2 by 2 cross of two rows, each ending in dummies. The four switches form a 2 by 2 cross
+with the drains on the diagonals, the two sources an ABBA row around the eight-finger diode at its
+centre, and Cc a 2 by 2 cross. Both paths of the macro use the same drawn blocks. The integrator's sinks and sources are common-centroid rows with
 dummies, its eight capacitor units a checkerboard between two dummy columns, and the reset gate sits
 on the array's centre line. `make pictures` renders the pictures above with KLayout.
 
@@ -214,37 +334,33 @@ gave 26.05 V/V and -1.675 dB on the merged netlist in 49 s, against 26.11 V/V an
 own in 3 min 56 s (`signoff sim signoff/glecor.toml corr --corner tt`, both timed with `time`). The
 blocks' own configurations simulate Magic's extraction as it is.
 
-On this machine one window run of the channel (20 ns of reset with the template running, then the
-20 ns window) took 17.5 s of CPU time at tt on the previous schematic (`python3 -m glecor.run offset`,
-timed with /usr/bin/time); it was not timed again on the extracted core. The CI run of commit 0a9f50f
-(`.ci/run` on a clean clone with an empty HOME) took 1438 s of wall time on 8 cores, 1023 s of it in
-the channel's sign-off spec check and 209 s in its planted faults.
+The time of each bench in CI is given under Using it.
 
 ## Planted faults
 
 Each planted fault is a patch in tests/faults that the sign-off command applies to a copy of the
 project, rebuilding what it touches, and then reruns the row or check that should catch it. The
-figures are from the CI run of commit 0a9f50f.
+figures are from the CI run of commit 630e359.
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
 | quad_drain | one switch's drain crossed in the quad's layout script | LVS of glecor_quad | port DP lacks a source or drain |
-| template_phase | the switches on SN of the quad on the other template phase, in schematic and layout | corr_gain | 0.24 to 1.57 V/V |
-| ready_early | the sequencer's wait counter stops at 2, so READY rises one or two cycles early | logic_bench | 9203 mismatches |
-| tail_clamp | the transconductor's tail mirror without its power-down clamp (XMS1), in schematic and layout | not caught | sleep_current 2.106 uA at ff_hot |
+| template_phase | the switches on SN of the quad on the other template phase, in schematic and layout | corr_gain | 0.37 to 2.13 V/V |
+| template_phase_model | the same patch | model_gain | 0 to 0.0018 V/V |
+| ready_early | the sequencer's wait counter stops at 2, so READY rises one or two cycles early | logic_bench | 14613 mismatches |
+| tail_clamp | the transconductor's tail mirror without its power-down clamp (XMS1), in schematic and layout | sleep_clamp | 124 to 273 mV |
 
-The template phase fault also moves the model. In a run of `signoff run signoff/glecor.toml --only
-faults` on commit df9bfdc, where the fault was held to the model's own row model_gain, the model's gain
-fell to 0.0019, 0.010 and 0.0033 V/V at tt, ss_cold and ss_hot, against 27.0, 24.3 and 20.0 V/V
-without it, and at ff_hot the model's fit stopped because the integrator rails in a held phase. A
-stopped bench is no catch, so the fault is held to the transistors' gain instead.
+The template phase fault is held twice, to the transistors' gain and to the error model's own gain.
+With one switch pair on the other phase, a held template phase puts both sources' current into one
+drain and the integrator rails in the model's held windows. The model then finds no ramp for the
+injected current, closes the window at zero and reports a gain of zero, where it used to stop.
 
-The tail clamp is not caught, and the case stays in, listed in signoff/pending. With XMS1 left out the
-tail mirror's gate floats up to about 0.3 V in power-down and the tail conducts in subthreshold, but it
-sits under the input pair, whose gates stay at VSS through the clamped reference (XMS2), and under the
-loads, which are clamped off. The macro then drew 0.730, 0.620, 0.658 and 2.106 uA at tt, ss_cold,
-ss_hot and ff_hot, against 0.730, 0.620, 0.657 and 2.095 uA without the fault. The design keeps
-its clamps.
+The tail clamp fault leaves the tail mirror's gate IBG without its clamp, so it floats up to a few
+hundred millivolts in power-down. The supply current hardly moves, because the tail sits under the
+input pair, whose gates stay at VSS through the clamped reference (XMS2), and under the loads, which
+are clamped off. The clamp is there so that no bias gate floats in power-down and every wake starts
+from the same state, so our own row sleep_clamp holds every clamped bias line of both paths within
+50 mV of its rail, and catches the fault.
 
 ## The sequencer
 
@@ -253,35 +369,47 @@ flops' clock at the kit's clock gate (sky130_fd_sc_hd__dlclkp_1), while CLK may 
 falls, a two-flop synchroniser releases the state and EN rises on the third clock edge. The sequencer
 then waits CNT_BIAS cycles for the bias and CNT_CM cycles with the integrator held in reset, and
 raises READY. A count of 0 waits one cycle, like a count of 1. With CNT_BIAS = 4 and CNT_CM = 6, for
-example, READY rises on the 13th edge, 120 to 130 ns after PD falls at 100 MHz.
+example, READY rises on the 13th edge, 120 to 130 ns after PD falls at 100 MHz. The macro benches
+use CNT_BIAS = 24 and CNT_CM = 12, which give READY 380 to 390 ns after PD falls.
+
+QEN selects the mode. The sequencer samples it on the clock edge that raises EN, the third after PD
+falls, and ENQ rises on that edge if QEN was high. QEN is ignored while the macro is awake, so a new
+mode takes effect at the next wake. ENQ falls with EN as soon as PD rises, so it is never high while
+EN is low. READY and RSTI serve both paths, with the same timing in both modes.
 
 | Port | Direction | Function |
 |---|---|---|
 | CLK | in | 100 MHz clock |
 | PD | in | power-down, asynchronous, active high |
 | RSTW | in | window reset, passed to RSTI once READY is high |
+| QEN | in | mode, high for I and Q, low for I alone; sampled on the edge that raises EN |
 | CNT_BIAS[4:0] | in | bias wait in cycles, static |
 | CNT_CM[4:0] | in | common-mode wait in cycles, static |
-| EN | out | enables the bias and the template drivers |
+| EN | out | enables the bias and the I path |
+| ENQ | out | enables the Q path; rises with EN when QEN was high on that edge, falls with EN |
 | RSTI | out | integrator reset, high until READY and then equal to RSTW |
 | READY | out | the channel can integrate |
 
 The logic bench (bench/glecor_seq_tb.sv) runs the RTL in Icarus with the kit's functional cell
-models, as d_cosim does, and compares EN, RSTI and READY twice a cycle with a cycle model written from
-the description above (bench/glecor_seq_ref.sv). It wakes the sequencer through READY for all 1024
-pairs of counts, and then raises PD after every number of cycles from 0 to 70, which covers the
-synchroniser, both waits and READY, for the four extreme pairs, two small ones and 24 pairs from a
-fixed seed. RSTW toggles at random throughout. It also fails on any fall of RSTI before READY and on
-any edge of the gated clock while PD is high. The reset test (bench/glecor_seq_reset_tb.sv) starts
-with every input and flop unknown, raises PD and samples the outputs every nanosecond through three
-wakes, counting each X or Z. `make logic` runs both through `python3 -m glecor.logic`. The planted
-fault tests/faults/ready_early.patch stops the wait counter at 2, so READY comes one or two cycles
-early. On a copy of the project with the patch applied the bench reported 9203 failures.
+models, as d_cosim does, and compares EN, ENQ, RSTI and READY twice a cycle with a cycle model
+written from the description above (bench/glecor_seq_ref.sv). It wakes the sequencer through READY
+for all 1024 pairs of counts in each mode, with QEN changing at random every cycle once EN is up,
+and then raises PD after every number of cycles from 0 to 70, which covers the synchroniser, both
+waits and READY, for the four extreme pairs, two small ones and 24 pairs from a fixed seed, with QEN
+changing on every cycle. RSTW toggles at random throughout. It also fails on any fall of RSTI before
+READY, on any edge of the gated clock while PD is high, and on ENQ high while PD is high or EN low,
+checked at every strobe and 0.1 ns after every change of PD, EN or ENQ. It counts the wakes in each
+mode and fails if either count is zero. The reset test (bench/glecor_seq_reset_tb.sv) starts with
+every input and flop unknown, raises PD and samples the outputs every nanosecond through four wakes
+(modes I and Q, I, I and Q, I and Q), with QEN unknown once EN is up, counting each X or Z. `make
+logic` runs both through `python3 -m glecor.logic`. The planted fault tests/faults/ready_early.patch
+stops the wait counter at 2, so READY comes one or two cycles early. On a copy of the project with the
+patch applied the bench reported 14613 failures.
 
 `make flow` takes glecor_seq through the stock OpenROAD flow for sky130hd (flow/config.mk and
 flow/constraint.sdc, run by `python3 -m glecor.flow`, about one minute on two cores). The clock is
 100 MHz with 0.2 ns of setup and 0.05 ns of hold uncertainty, ports have 2 ns budgets, and PD is
-bounded to 5 ns as an asynchronous input. Every check carries a 5% derate each way. The flow repairs
+bounded to 5 ns as an asynchronous input. QEN has the 2 ns budget of the counts, and ENQ that of EN. Every check carries a 5% derate each way. The flow repairs
 at a slow corner (ss, 1.60 V, 100 C) and a fast one (ff, 1.95 V, -40 C), the nearest of the kit's
 views outside 1.62 to 1.98 V and 0 to 85 C, with 0.1 ns of setup and hold margin. The script then
 times the routed netlist with its extracted parasitics in OpenSTA, once for each corner with that
@@ -290,23 +418,21 @@ routing (nets and pins) and the flow's final slew, capacitance and fanout counts
 
 The routed netlist lands in build/flow/results/sky130hd/glecor_seq/base/6_final.v. It is written
 without power pins and without the physical cells (46 taps, 391 fillers and no decaps), has no assign
-statements, and holds 76 kit cells: the clock gate, ten dfrtp_1 flops, a clock tree of three clkbuf_8
-and a clkinv_1 dummy load, fifteen port buffers (clkdlybuf4s15_1), one conb_1 tying the
-synchroniser's input high, and the logic between them.
+statements, and holds 79 kit cells, among them the clock gate, eleven flops, the clock tree, a buffer on
+every port and the logic between them.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Logic bench, mismatches against the model | 0 | 0 of 320753 checks | CI run of commit 0a9f50f |
-| Reset test, unknown outputs | 0 | 0 of 7371 samples | same run |
-| Flow, worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.156 ns | same run |
+| Logic bench, mismatches against the model | 0 | 0 of 959500 checks | CI run of commit 630e359 |
+| Reset test, unknown outputs | 0 | 0 of 13028 samples | same run |
+| Flow, worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.159 ns | same run |
 | Flow, routing and DRC violations | 0 | 0 | same run |
 
 The flow bench in the same run printed these slacks for each corner.
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| slow | 3.874 ns | 0.625 ns |
-| fast | 4.559 ns | 0.156 ns |
+0.159S
 
 The least setup slack is on the PD bound into the clock gate; the clocked paths have more. The
 least hold slack is between the two synchroniser flops at the fast corner. One parasitic extraction
@@ -324,18 +450,56 @@ Run the whole macro at typical, waking from power-down and correlating two windo
 
     make typ
 
+`make typ`, `make corr` and `make wake` run their bench through `signoff sim` on signoff/glecor.toml
+(CORNER=tt by default), after `make merged` has extracted the drawn leaves, so they simulate the same
+netlists as the sign-off: the merged extraction of glecor_gm, glecor_quad and glecor_integ, and the
+schematics of the other leaves. Each prints a line naming those netlists before the run, and
+`signoff` names the schematics it used in its last line. On the clean clone of commit 630e359,
+after its CI run, `make typ` printed 25.51 V/V and 8.69 mW, `make corr` 25.62 V/V and -1.79 dB of
+flatness, and `make wake` READY at 385.3 ns with a first-window error of 1.86%, the same figures as
+the sign-off at tt in the Results above.
+
 Run the tests, the sizing check and the whole sign-off, and write the datasheet from it:
 
     make test
 
-CI runs exactly this through `.ci/run`, which stays under 30 minutes on 8 cores (1438 s for commit
-0a9f50f).
+CI runs exactly this through `.ci/run`. It must stay under 30 minutes on 8 cores and finish within
+120 minutes on a 2-core machine, so the whole run is kept under about 180 CPU minutes. The CI run of
+commit 630e359 (`.ci/run` on a clean clone with an empty HOME) took 1676 s of wall time on 8 cores and 163 CPU minutes (user and system time of
+`time bash .ci/run`). Of that wall time the channel's spec check took 1075 s, its planted faults
+253 s, the three drawn blocks' configurations about 70 s, and `make all` with pytest, then the
+datasheet's model fit, the rest. The benches below add up to 135 minutes, so a 2-core machine should
+need about 90 minutes; that was not run.
+
+| Bench | Runs | Time of all runs | Longest run |
+|---|---|---|---|
+| wake | 4 | 25.5 min | 6.8 min |
+| ramp_vss | 4 | 19.0 min | 5.0 min |
+| ramp_vdd | 4 | 18.5 min | 4.8 min |
+| offset | 60 | 12.6 min | 0.3 min |
+| sleep | 4 | 10.2 min | 2.6 min |
+| model | 4 | 9.6 min | 2.6 min |
+| iq_wake | 4 | 7.8 min | 2.0 min |
+| iq | 4 | 7.2 min | 1.9 min |
+| compress | 4 | 6.5 min | 1.7 min |
+| iq_mismatch | 10 | 6.2 min | 0.7 min |
+| typ | 4 | 5.8 min | 1.6 min |
+| corr | 4 | 2.3 min | 0.6 min |
+| startup | 4 | 2.0 min | 0.5 min |
+| flow | 1 | 1.9 min | 1.9 min |
+
+The times are the spans of each run's files in the CI run's build/signoff/glecor/spec, with eight runs
+sharing the eight cores, so they are wall times under load. The macro benches step at 100 ps at most
+and the channel's window benches at 20 ps, since a 5 ps limit took two to three times as long for
+figures within 0.3% (the benches' comments give each comparison). The first CI run with the Q path
+(commit f02efa7), with a 25 ps limit on the macro benches and 5 ps on the others, took 2546 s and
+255 CPU minutes.
 
 Other targets: `make tables` sweeps the kit's FETs and the unit inverter into build/tables,
 `python -m glecor.size` sets the sizes in cir/ from gm/ID targets and the template drivers' taper from
 the inverter table, printing the fT of each signal-path device (CI checks that it changes nothing),
 `make corr FREQ=1e9 AMP=10m` prints the correlation gain, `make wake` prints the time from power-down
-release to READY, `make logic` and `make flow` run the sequencer's benches and its flow, and `make
+release to READY and the first window's error, `make logic` and `make flow` run the sequencer's benches and its flow, and `make
 sim BENCH=corr CORNER=ss_hot` runs one bench at one corner through `signoff sim`. `make model`
 (CORNER=tt by default) fits the error model from its own block runs and writes a range profile, and
 `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run, running the

@@ -7,10 +7,10 @@ macro on SKY130 for 1.62 to 1.98 V and 0 to 85 C. The echo from the LNA is conve
 degenerated NMOS transconductor, multiplied by the sign of a pulse template in a folded PMOS switch
 quad that is fed through MIM capacitors, and integrated on 2.1 pF a side over a 20 ns window. Native
 source followers drive the ADC. A small sequencer wakes the channel from power-down and raises READY
-once it has settled. The macro draws 8.61 mW at 1.8 V and 27 C.
+once it has settled. The macro draws 8.69 mW at 1.8 V and 27 C.
 
 Every figure here comes from one sign-off run (`signoff run` on each configuration in signoff/) of
-commit 0a9f50f, which ended glecor OPEN, glecor_gm PASS, glecor_quad PASS, glecor_integ PASS.
+commit 630e359, which ended glecor OPEN, glecor_gm PASS, glecor_quad PASS, glecor_integ PASS.
 The transconductor, the quad and the integrator are simulated from their extracted layout, the bias,
 the template drivers and the followers from their schematics with estimated wire loads.
 Each row says whether its figure comes from the model, the extracted core or the sequencer's RTL
@@ -54,10 +54,10 @@ the echo's current at the quad.
 
 | Corner | Peak delay, transistors | Peak delay, model | Range profile peak, model |
 |---|---|---|---|
-| tt | 375 ps | 362 ps | -50.5 mV at -455 ps |
-| ss_cold | 291 ps | 278 ps | -45.2 mV at -540 ps |
-| ss_hot | 305 ps | 292 ps | -38.4 mV at -530 ps |
-| ff_hot | 415 ps | 401 ps | -49.9 mV at -415 ps |
+| tt | 389 ps | 375 ps | -49.7 mV at -445 ps |
+| ss_cold | 309 ps | 296 ps | -42.1 mV at -525 ps |
+| ss_hot | 322 ps | 310 ps | -37.0 mV at -515 ps |
+| ff_hot | 429 ps | 414 ps | -54.1 mV at -405 ps |
 
 The delays come from the model bench at each corner. The transistors' figure is the phase of two
 1 GHz windows on the extracted core, 90 degrees apart, and the model's comes from its own phases. The
@@ -78,51 +78,90 @@ stops its flops. After PD falls, the events follow the rising edges of CLK.
 | common-mode settling | 3 + max(CNT_BIAS, 1) | RSTI still high, the CMFB settles O in reset |
 | ready | 3 + max(CNT_BIAS, 1) + max(CNT_CM, 1) | READY high, the template drivers follow TPL, RSTI follows RSTW |
 
-With CNT_BIAS = 16 and CNT_CM = 12, READY rose 305.3 ns after PD fell at tt, with CLK at 100 MHz.
+With CNT_BIAS = 24 and CNT_CM = 12, READY rose 385.3 ns after PD fell at tt, with CLK at 100 MHz.
 
 ## Performance
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| Whole channel with its sequencer, correlation gain at 1 GHz, typical | at least 15 V/V | 26.0 | V/V | tt | extracted core, sequencer RTL in d_cosim | met |
-| Whole channel with its sequencer, correlation gain at 1 GHz | at least 15 V/V | 19.8 | V/V | ss_hot | extracted core, sequencer RTL in d_cosim | met |
-| Correlation gain, 1 GHz, 10 mV peak differential, 20 ns window | at least 15 V/V | 19.7 | V/V | ss_hot | extracted core | met |
-| Correlation gain at 1 GHz relative to 100 MHz | within 3 dB | -2.29 | dB | ss_hot | extracted core | met |
-| Input at 1 dB compression of the integrated output, 1 GHz, 20 ns windows, peak differential | at least 25 mV | 44.8 | mV | ss_cold | extracted core | met |
-| Power-down release to READY | at most 500 ns | 305 | ns | ss_cold | extracted core, sequencer RTL in d_cosim | met |
-| Gain in the first window after READY, error against settled | at most 5 % | 3.89 | % | ss_hot | extracted core, sequencer RTL in d_cosim | met |
-| Zero-input differential output after a 20 ns window, untrimmed, mean and 3 sigma | within 60 mV | 44.2 | mV | tt temp=0, 3sigma of 30 samples | extracted core | met |
-| Active power, 1.8 V, 27 C | at most 10 mW | 8.61 | mW | tt | extracted core, sequencer RTL in d_cosim | met |
-| Power-down supply current, reference current gated off | at most 10 uA | 2.10 | uA | ff_hot | extracted core and the synthesised sequencer as kit cells | met |
-| Input-referred noise at 500 MHz, .noise estimate with the switches held static | at most 4 nV/rtHz | 17.1 | nV/rtHz | ss_hot | extracted core | missed (stretch, gates nothing) |
+| Whole channel with its sequencer, correlation gain at 1 GHz, typical | at least 15 V/V | 25.5 | V/V | tt | extracted core, sequencer RTL in d_cosim | met |
+| Whole channel with its sequencer, correlation gain at 1 GHz | at least 15 V/V | 19.5 | V/V | ss_hot | extracted core, sequencer RTL in d_cosim | met |
+| Correlation gain, 1 GHz, 10 mV peak differential, 20 ns window | at least 15 V/V | 19.1 | V/V | ss_hot | extracted core | met |
+| Correlation gain at 1 GHz relative to 100 MHz | within 3 dB | -2.51 | dB | ss_hot | extracted core | met |
+| Input at 1 dB compression of the integrated output, 1 GHz, 20 ns windows, peak differential | at least 25 mV | 43.7 | mV | ff_hot | extracted core | met |
+| Power-down release to READY | at most 500 ns | 385 | ns | ss_cold | extracted core, sequencer RTL in d_cosim | met |
+| Gain in the first window after READY, error against settled | at most 5 % | 4.12 | % | ss_cold | extracted core, sequencer RTL in d_cosim | met |
+| Zero-input differential output after a 20 ns window, untrimmed, mean and 3 sigma | within 60 mV | -56.9 | mV | tt temp=0, 3sigma of 30 samples | extracted core | met |
+| Active power, 1.8 V, 27 C | at most 10 mW | 8.69 | mW | tt | extracted core, sequencer RTL in d_cosim | met |
+| Power-down supply current, reference current gated off | at most 10 uA | 3.31 | uA | ff_hot | extracted core and the synthesised sequencer as kit cells | met |
+| Input-referred noise at 500 MHz, .noise estimate with the switches held static | at most 4 nV/rtHz | 17.3 | nV/rtHz | ss_hot | extracted core | missed (stretch, gates nothing) |
 | Phase margin of the integrator common-mode loop | at least 45 deg | 65.4 | deg | tt | extracted core | met |
-| Phase margin of the transconductor's self-biased load, common-mode loop | at least 45 deg | 98.3 | deg | ss_cold | extracted transconductor and quad | met |
-| Supply ramp under power-down, then release, from every node at VSS and at VDD: time until the transconductor and integrator common modes stay within 10 mV of final | at most 400 ns | 268 | ns | ss_hot | extracted core | met |
-| Error model against the transistors, correlation gain at 1 GHz | within 1 dB | 0.519 | dB | ff_hot | model, with the extracted core's transistors for comparison | met |
+| Phase margin of the transconductor's self-biased load, common-mode loop | at least 45 deg | 101 | deg | ss_hot | extracted transconductor and quad | met |
+| Supply ramp under power-down, then release, from every node at VSS and at VDD: time until the transconductor and integrator common modes stay within 10 mV of final | at most 400 ns | 291 | ns | ss_hot | extracted core | met |
+| Error model against the transistors, correlation gain at 1 GHz | within 1 dB | 0.522 | dB | ff_hot | model, with the extracted core's transistors for comparison | met |
 | Self-checking sequencer bench around the reference model, mismatches | at most 0 | 0 |  | none | RTL in Icarus | met |
 | Sequencer reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | none | RTL in Icarus | met |
-| Sequencer after the stock OpenROAD flow, worst setup and hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.156 | ns | slow and fast Liberty | routed sequencer | met |
+| Sequencer after the stock OpenROAD flow, worst setup and hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.159 | ns | slow and fast Liberty | routed sequencer | met |
 | Sequencer after the stock OpenROAD flow, routing violations | at most 0 | 0 |  | none | routed sequencer | met |
-| Common modes settled before the READY time that the wake-up counts give, from either rail | at least 0 ns | 31.6 | ns | ss_hot | extracted core | met |
-| The third and fourth windows after READY agree, so the fourth stands for settled gain | at most 1 % | 0.0073 | % | ss_hot | extracted core, sequencer RTL in d_cosim | met |
-| Integrator output common mode at READY against its settled value in reset | within 10 mV | 5.35 | mV | ff_hot | extracted core, sequencer RTL in d_cosim | met |
-| Gain in the first window after READY against settled, after a supply ramp under power-down from every node at VSS and at VDD | at most 5 % | 3.93 | % | ss_hot | extracted core, sequencer RTL in d_cosim | met |
-| The error model's correlation gain at 1 GHz, from the block simulations, against the specification's 15 V/V | at least 15 V/V | 20.0 | V/V | ss_hot | model, with the extracted core's transistors for comparison | met |
+| Common modes settled before the READY time that the wake-up counts give, from either rail | at least 0 ns | 89.0 | ns | ss_hot | extracted core | met |
+| The third and fourth windows after READY agree, so the fourth stands for settled gain | at most 1 % | 0.0056 | % | ss_hot | extracted core, sequencer RTL in d_cosim | met |
+| Integrator output common mode at READY against its settled value in reset | within 10 mV | 6.73 | mV | ff_hot | extracted core, sequencer RTL in d_cosim | met |
+| Gain in the first window after READY against settled, after a supply ramp under power-down from every node at VSS | at most 5 % | 4.65 | % | ss_cold | extracted core | met |
+| Gain in the first window after READY against settled, after a supply ramp under power-down from every node at VDD | at most 5 % | 4.21 | % | ss_hot | extracted core | met |
+| Every bias line that a power-down clamp holds, both paths, against its rail in power-down | at most 50 mV | 0.946 | mV | ff_hot | extracted core and the synthesised sequencer as kit cells | met |
+| The error model's correlation gain at 1 GHz, from the block simulations, against the specification's 15 V/V | at least 15 V/V | 19.3 | V/V | ss_hot | model, with the extracted core's transistors for comparison | met |
+| I and Q mode, I path's correlation gain at 1 GHz, 10 mV peak differential, 20 ns window, TPLQ a quarter period late | at least 15 V/V | 19.4 | V/V | ss_hot | extracted core | met |
+| I and Q mode, Q path's correlation gain at 1 GHz, 10 mV peak differential, 20 ns window, TPLQ a quarter period late | at least 15 V/V | 19.4 | V/V | ss_hot | extracted core | met |
+| Q path's gain over the I path's at 1 GHz, same template on TPL and TPLQ, zero-input window taken off | within 0.2 dB | -0.0286 | dB | ss_cold | extracted core | met |
+| Q path's phase less the I path's at 1 GHz, same template on TPL and TPLQ, zero-input window taken off | within 1 deg | 0.0534 | deg | ss_cold | extracted core | met |
+| Q path's gain over the I path's at 100 MHz, same template on TPL and TPLQ, zero-input window taken off | within 0.2 dB | -0.0201 | dB | ss_cold | extracted core | met |
+| Q path's phase less the I path's at 100 MHz, same template on TPL and TPLQ, zero-input window taken off | within 1 deg | 0.127 | deg | ss_cold | extracted core | met |
+| Quadrature error phase(I) - phase(Q) - 90 degrees at 1 GHz, TPLQ a quarter period late, zero-input windows taken off | within 2 deg | -0.0697 | deg | ss_hot | extracted core | met |
+| Q path's gain over the I path's at 1 GHz, same template on both, zero-input window taken off, mean and 3 sigma | within 0.5 dB | -0.884 | dB | tt, 3sigma of 10 samples | extracted core | missed |
+| Q path's phase less the I path's at 1 GHz, same template on both, zero-input window taken off, mean and 3 sigma | within 3 deg | -1.91 | deg | tt, 3sigma of 10 samples | extracted core | met |
+| I and Q mode, I path's zero-input differential output after a 20 ns window at 1 GHz, mean and 3 sigma | within 60 mV | 63.2 | mV | tt, 3sigma of 10 samples | extracted core | missed |
+| I and Q mode, Q path's zero-input differential output after a 20 ns window at 1 GHz, mean and 3 sigma | within 60 mV | -47.8 | mV | tt, 3sigma of 10 samples | extracted core | met |
+| I and Q mode, power-down release to READY | at most 500 ns | 385 | ns | ss_cold | extracted core | met |
+| I and Q mode, I path's gain in the first window after READY, error against settled | at most 5 % | 0.0520 | % | ss_hot | extracted core | met |
+| I and Q mode, Q path's gain in the first window after READY, error against settled | at most 5 % | 0.0526 | % | ss_hot | extracted core | met |
+| Echo phase of the iq wake bench against each path's settled peak, near which one window gives the first-window gain error | at most 3 deg | 0.462 | deg | ss_cold | extracted core | met |
+| I and Q mode, active power at 1 GHz, 1.8 V, 27 C | at most 18 mW | 17.1 | mW | tt | extracted core | met |
 
-In power-down the macro drew 2.10 uA at ff_hot with CLK running, of which
-0.87 uA went to the sequencer, simulated as its routed netlist in the kit's
-cells. The noise row is a .noise estimate with the switches held static, since ngspice has no periodic
-noise analysis. It is a stretch row and gates nothing. The offset row is the mean and 3 sigma of 30 fixed-seed
-mismatch samples at 0 and 85 C.
+In power-down the macro drew 3.31 uA at ff_hot with CLK running, of which
+0.88 uA went to the sequencer, simulated as its routed netlist in the kit's
+cells. The offset row is the mean and 3 sigma of 30 fixed-seed mismatch samples at 0 and 85 C.
 
 The drawn blocks are also signed off alone, from their own extraction, with zero DRC errors in Magic
 and KLayout and an LVS match in netgen.
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| Transconductance at 1 GHz into the quad's drains, the drawn transconductor alone | at least 5 mS | 5.85 | mS | ff_hot | extracted glecor_gm | met |
-| Commutated current gain at 1 GHz, drains against X, template from its drivers, the drawn quad alone | at least 0.5 | 0.561 |  | ff_hot | extracted glecor_quad | met |
+| Transconductance at 1 GHz into the quad's drains, the drawn transconductor alone | at least 5 mS | 5.92 | mS | ss_hot | extracted glecor_gm | met |
+| Commutated current gain at 1 GHz, drains against X, template from its drivers, the drawn quad alone | at least 0.5 | 0.560 |  | ff_hot | extracted glecor_quad | met |
 | Phase margin of the integrator's common-mode loop, the drawn integrator alone | at least 45 deg | 65.4 | deg | tt | extracted glecor_integ | met |
+
+## Noise
+
+The noise row is a .noise estimate at 500 MHz with the switches held static, since ngspice has no
+periodic noise analysis. It is a stretch row and gates nothing. The table splits it by block, each
+block's devices added in power and referred to the input, in nV/rtHz, from the model bench's run of the
+noise bench's circuit with a summary of every device. With the switches static the integrator's
+capacitors shunt 500 MHz, so the followers, their sinks and the ADC load's resistors dominate the
+static figure, while the front end (the source's own 50 ohm, the transconductors, the quad and the
+integrator) gives the part that the window correlates.
+
+The model's window estimate takes the front end's density through the window's gain over the square
+root of the 20 ns window, and adds the noise of the followers and the ADC load at the ADC's capacitors
+(a .noise run of the followers alone, integrated from 1 MHz to 50 GHz), sampled once at each end of
+the window. The last column refers that rms back to the input as a density, to set beside the .noise
+figure.
+
+| Corner | .noise figure | Source | Transconductor | Q transconductor, asleep | Quad | Integrator | Bias and drivers | Followers | ADC load | Front end | One window, model | Window, input-referred |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 11.5 | 1.29 | 2.80 | 0.11 | 0.71 | 2.22 | 0.00 | 9.83 | 4.50 | 3.86 | 0.87 mV | 4.0 |
+| ss_cold | 11.9 | 1.23 | 2.71 | 0.10 | 0.70 | 2.22 | 0.00 | 10.26 | 4.67 | 3.78 | 0.75 mV | 3.9 |
+| ss_hot | 17.3 | 1.41 | 3.22 | 0.12 | 0.84 | 2.72 | 0.00 | 15.06 | 7.10 | 4.53 | 0.80 mV | 4.7 |
+| ff_hot | 12.8 | 1.41 | 3.06 | 0.13 | 0.79 | 2.42 | 0.00 | 10.97 | 5.10 | 4.22 | 1.02 mV | 4.3 |
 
 ## Error model
 
@@ -135,10 +174,10 @@ corner in the model bench, which also runs the two 1 GHz windows on the transist
 
 | Corner | Model gain | Transistor gain | Model error | Model flatness | C_eff | tau | Offset current | Input noise, 500 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27.0 V/V | 26.0 V/V | +0.31 dB | -1.19 dB | 3.10 pF | 512 ns | -0.03 uA | 11.4 nV/rtHz |
-| ss_cold | 24.3 V/V | 23.8 V/V | +0.18 dB | -1.46 dB | 3.44 pF | 545 ns | -0.05 uA | 11.3 nV/rtHz |
-| ss_hot | 20.0 V/V | 19.7 V/V | +0.17 dB | -1.99 dB | 3.48 pF | 573 ns | -0.04 uA | 17.1 nV/rtHz |
-| ff_hot | 26.4 V/V | 24.9 V/V | +0.52 dB | -0.72 dB | 2.80 pF | 454 ns | -0.02 uA | 14.0 nV/rtHz |
+| tt | 26.6 V/V | 25.6 V/V | +0.31 dB | -1.30 dB | 3.10 pF | 512 ns | -0.03 uA | 11.5 nV/rtHz |
+| ss_cold | 22.6 V/V | 22.3 V/V | +0.13 dB | -1.80 dB | 3.45 pF | 566 ns | -0.05 uA | 11.9 nV/rtHz |
+| ss_hot | 19.3 V/V | 19.2 V/V | +0.07 dB | -2.26 dB | 3.49 pF | 619 ns | -0.05 uA | 17.3 nV/rtHz |
+| ff_hot | 28.7 V/V | 27.0 V/V | +0.52 dB | -0.92 dB | 2.80 pF | 454 ns | -0.02 uA | 12.8 nV/rtHz |
 
 ![Correlation gain against frequency](datasheet_gain.png)
 
@@ -164,5 +203,8 @@ The transconductor, the quad and the integrator, from left to right (`make pictu
 
 These are the open items of the sign-off at this commit.
 
-- glecor:faults:tail_clamp: the transconductor without its tail mirror's power-down clamp (tests/faults/tail_clamp.patch) still meets sleep_current: 2.106 against 2.095 uA at ff_hot (signoff sim, sleep bench), because the pair's gates stay clamped through REF and the loads are clamped off, so the floating tail has no path to carry current; the design keeps its clamps and the case stays listed
-- noise_stretch: the stretch row reads 11.3 to 17.1 nV/rtHz (worst ss_hot) against 4 nV/rtHz, a .noise estimate with the switches static on the extracted core; its contributions were not broken out again on the extracted core, and no attempt at the stretch row was made
+- noise_stretch: the stretch row reads 11.3 to 17.1 nV/rtHz (worst ss_hot) against 4 nV/rtHz, a .noise estimate with the switches static on the extracted core; the model bench's breakdown by block (datasheet, Noise) puts about 89% of its power in the followers, their sinks and the ADC load's resistors, and the front end alone gives about 3.9 nV/rtHz at tt; no attempt at the stretch row has been made yet, since it comes with the followers' layout
+- model_quadrature: the error model predicts the I path only; its block runs, its match and quadrature-error prediction with the window term (from t_reset and t_out), and the |I + jQ| range profile for the Q path are not built
+- datasheet_quadrature: the datasheet does not describe the Q path yet (modes, TPLQ timing, the iq figures and how window timing removes the window term at low frequencies); the README's quadrature section stands in until then
+- glecor:spec:iq_match_gain_mismatch: the paths' gain match over 10 mismatch samples at tt reads -0.88 to +0.75 dB (mean and 3 sigma) against 0.5 dB, one sample at -0.77 dB; three attempts are recorded in doc/failures.md (long tail reference and quad diode as built; whole bias families long, -0.31 to +0.26 dB but start-up 417 ns at ss_cold against 400; long copies on the tail and quad lines only, -0.65 to +0.49 dB with start-up from VDD failing to solve); the bias lines' ratio stays near 2% sigma until the bias can drive larger units fast enough
+- glecor:spec:iq_offset_i: the I path's zero-input output in I and Q mode reads -48.0 to +63.2 mV (mean and 3 sigma of 10 samples at tt) against 60 mV; two samples sit at 33 and 37 mV, and the Q path reads -47.8 to +45.3 mV; the I mode offset row (30 samples at 0 and 85 C) is met
