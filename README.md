@@ -469,7 +469,10 @@ commit 630e359 (`.ci/run` on a clean clone with an empty HOME) took 1676 s of wa
 `time bash .ci/run`). Of that wall time the channel's spec check took 1075 s, its planted faults
 253 s, the three drawn blocks' configurations about 70 s, and `make all` with pytest, then the
 datasheet's model fit, the rest. The benches below add up to 135 minutes, so a 2-core machine should
-need about 90 minutes; that was not run.
+need about 90 minutes; that was not run. A second CI run of the same code (commit 8bdbaa1, whose
+changes are in documents only) gave the same figures but took 2142 s and 194 CPU minutes, with the
+same benches taking 10 to 90% longer and the faults 508 s, so the 30 minutes on 8 cores is not held
+with margin and the run time varies by a quarter from run to run.
 
 | Bench | Runs | Time of all runs | Longest run |
 |---|---|---|---|
