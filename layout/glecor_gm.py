@@ -1,199 +1,6 @@
 """Transconductor layout: the kit's devices in matched rows, strapped on met1 to met3."""
 
-import math
-
-import gdstk
-
 from layout import kit
-
-CELL = "glecor_gm"
-SCRATCH = kit.ROOT / "build" / "layout" / CELL
-GDS = kit.ROOT / "build" / "gds" / f"{CELL}.gds"
-
-TAP = (65, 44)
-TRACK = 0.5
-RISER = 0.6
-BAR = 0.32
-RAIL = 48.5
-
-
-def box(shape):
-    (x0, y0), (x1, y1) = shape.bounding_box()
-    return (x0, y0, x1, y1)
-
-
-class Device:
-    """Terminals of one generated cell in its own frame: met1 stripes, pads above and below, ring."""
-
-    def __init__(self, cell):
-        self.cell = cell
-        metal = [box(shape) for shape in cell.polygons if (shape.layer, shape.datatype) == kit.LAYER["met1"]]
-        self.stripes = sorted((b for b in metal if abs(b[1] + b[3]) < 0.1), key=lambda b: b[0])
-        self.top = sorted((b for b in metal if b[1] + b[3] > 0.1), key=lambda b: b[0])
-        self.bottom = sorted((b for b in metal if b[1] + b[3] < -0.1), key=lambda b: b[0])
-        self.metal4 = [box(shape) for shape in cell.polygons if (shape.layer, shape.datatype) == kit.LAYER["met4"]]
-        self.bbox = box(cell)
-        taps = [box(shape) for shape in cell.polygons if (shape.layer, shape.datatype) == TAP]
-        # ring segment centres
-        if taps:
-            self.ring = (min(b[0] for b in taps) + 0.085, min(b[1] for b in taps) + 0.085,
-                         max(b[2] for b in taps) - 0.085, max(b[3] for b in taps) - 0.085)
-        else:
-            self.ring = self.bbox
-        self.half = self.ring[2]
-
-
-class Placed:
-    """A reference to a device, turned by a multiple of 90 degrees and mirrored left to right if asked."""
-
-    def __init__(self, top, device, x, y, mirror=False, turn=0, nets=None):
-        self.device, self.x, self.y, self.mirror, self.turn = device, x, y, mirror, turn
-        self.nets = nets or {}
-        rotation = (turn * math.pi / 2 + (math.pi if mirror else 0)) % (2 * math.pi)
-        top.add(gdstk.Reference(device.cell, (kit.snap(x), kit.snap(y)), rotation=rotation, x_reflection=mirror))
-
-    def point(self, px, py):
-        if self.mirror:
-            px = -px
-        for _ in range(self.turn % 4):
-            px, py = -py, px
-        return px + self.x, py + self.y
-
-    def moved(self, b):
-        x0, y0 = self.point(b[0], b[1])
-        x1, y1 = self.point(b[2], b[3])
-        return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-
-    def stripes(self):
-        """(net, box) of every source and drain stripe; even stripes are sources."""
-        return [(self.nets.get("S" if index % 2 == 0 else "D"), self.moved(b))
-                for index, b in enumerate(self.device.stripes)]
-
-    @property
-    def ring(self):
-        return self.moved(self.device.ring)
-
-    @property
-    def bbox(self):
-        return self.moved(self.device.bbox)
-
-
-class Layout:
-    def __init__(self):
-        self.top = gdstk.Cell(CELL)
-        self.landings = []
-
-    def rect(self, layer, x0, y0, x1, y1):
-        return kit.rect(self.top, layer, x0, y0, x1, y1)
-
-    def via(self, lower, x0, y0, x1, y1):
-        return kit.via(self.top, lower, x0, y0, x1, y1)
-
-    def stack(self, lower, upper, x0, y0, x1, y1):
-        kit.stack(self.top, lower, upper, x0, y0, x1, y1)
-
-    def track(self, net, x0, y0, x1, y1):
-        """A met2 strap that risers of the same net drop onto."""
-        self.rect("met2", x0, y0, x1, y1)
-        self.landings.append((net, x0, y0, x1, y1))
-
-    def riser(self, net, x, y0, y1, width=RISER):
-        """A met3 line at x with via2 onto every strap of its net that it crosses."""
-        self.rect("met3", x - width / 2, y0, x + width / 2, y1)
-        low, high = sorted((y0, y1))
-        for name, lx0, ly0, lx1, ly1 in self.landings:
-            if name == net and lx0 <= x - width / 2 and x + width / 2 <= lx1 and low <= ly0 and ly1 <= high:
-                self.via("met2", x - width / 2, ly0, x + width / 2, ly1)
-
-
-def ties(layout, placed, sides=(0, 1)):
-    """Contacts along the bottom (0) and top (1) of a ring or of a row of shared rings."""
-    x0 = min(p.ring[0] for p in placed) - 0.085
-    x1 = max(p.ring[2] for p in placed) + 0.085
-    spans = []
-    for side in sides:
-        y = placed[0].ring[3] if side else placed[0].ring[1]
-        spans.append(layout.via("li", x0, y - 0.085, x1, y + 0.085))
-    return spans
-
-
-class Row:
-    """Units side by side with shared rings, the right half mirrored, centred on x."""
-
-    def __init__(self, layout, units, x, y):
-        self.layout = layout
-        width = sum(2 * device.half for device, _ in units)
-        left = x - width / 2
-        self.units = []
-        for device, nets in units:
-            centre = left + device.half
-            self.units.append(Placed(layout.top, device, centre, y, mirror=centre > x + 1e-6, nets=nets))
-            left += 2 * device.half
-        self.x, self.y = x, y
-        self.left, self.right = x - width / 2, x + width / 2
-        self.ring = (self.left, self.units[0].ring[1], self.right, self.units[0].ring[3])
-        self.ties = ties(layout, self.units)
-        for unit in self.units:
-            if unit.nets.get("dummy"):
-                self.dummy(unit)
-
-    def dummy(self, unit):
-        """Gate, source and drain of a dummy on the rail, over a met1 plate that meets the ties."""
-        stripes = [b for _, b in unit.stripes()]
-        self.layout.rect("met1", stripes[0][0], self.ring[1], stripes[-1][2], self.ring[3])
-
-    def pads(self, side):
-        boxes = []
-        for unit in self.units:
-            if not unit.nets.get("dummy"):
-                boxes += [unit.moved(b) for b in (unit.device.top if side > 0 else unit.device.bottom)]
-        return boxes
-
-    def bars(self, net, reach=()):
-        """One gate bar above and one below the row on met1 and met2, for a row with one gate net."""
-        self.bar = {}
-        for side in (1, -1):
-            pads = self.pads(side)
-            x0, x1 = min([b[0] for b in pads] + list(reach)), max([b[2] for b in pads] + list(reach))
-            y = min(b[1] for b in pads) if side > 0 else max(b[3] for b in pads)
-            self.layout.rect("met1", x0, y, x1, y + side * BAR)
-            self.layout.via("met1", x0, min(y, y + side * BAR), x1, max(y, y + side * BAR))
-            self.bar[side] = (x0, min(y, y + side * TRACK), x1, max(y, y + side * TRACK))
-            self.layout.landings.append((net, *self.bar[side]))
-
-    def straps(self, net, dy, height=TRACK, x0=None, x1=None, gates=False):
-        """A met2 track across the row at y + dy with via1 onto every stripe (or gate strip) of net."""
-        y0, y1 = self.y + dy - height / 2, self.y + dy + height / 2
-        self.layout.track(net, self.left if x0 is None else x0, y0, self.right if x1 is None else x1, y1)
-        for unit in self.units:
-            if gates:
-                if unit.nets.get("G") == net and not unit.nets.get("dummy"):
-                    self.layout.via("met1", unit.strip[0], y0, unit.strip[2], y1)
-                continue
-            for name, b in unit.stripes():
-                if name == net:
-                    self.layout.via("met1", b[0], y0, b[2], y1)
-
-    def gates(self):
-        """Gate bars of each unit joined by a strip inside its outer ring, for rows of two gate nets."""
-        for unit in self.units:
-            if unit.nets.get("dummy"):
-                continue
-            ring = unit.ring
-            if unit.mirror:
-                strip = (ring[2] - 0.26, ring[2] + 0.1)
-            else:
-                strip = (ring[0] - 0.1, ring[0] + 0.26)
-            tops = [unit.moved(b) for b in unit.device.top]
-            bottoms = [unit.moved(b) for b in unit.device.bottom]
-            high = min(b[1] for b in tops) + BAR
-            low = max(b[3] for b in bottoms) - BAR
-            for pads, y0, y1 in ((tops, high - BAR, high), (bottoms, low, low + BAR)):
-                x0 = min([b[0] for b in pads] + [strip[0]])
-                x1 = max([b[2] for b in pads] + [strip[1]])
-                self.layout.rect("met1", x0, y0, x1, y1)
-            unit.strip = (strip[0], low, strip[1], high)
-            self.layout.rect("met1", *unit.strip)
 
 
 def rail(layout, span, x):
@@ -207,13 +14,13 @@ def clamp(layout, device, x, y, mirror, nets, drop=1.6, reach=1.5):
     """A one-finger switch with its source on its top tie; returns the drain and gate ends on met2.
 
     Only the top of the ring is contacted, since the gate leaves through the bottom on met1."""
-    placed = Placed(layout.top, device, x, y, mirror=mirror, nets=nets)
-    tie = ties(layout, [placed], sides=(1,))[0]
+    placed = layout.place(device, x, y, mirror=mirror, nets=nets)
+    tie = kit.ring_strap(layout, [placed], "top")
     # The unused top gate pad fails met1.6 alone, so it is lengthened.
-    pad = placed.moved(device.top[0])
+    pad = placed.pads(1)[0]
     layout.rect("met1", pad[0], pad[1], pad[2], pad[1] + 0.3)
     side = -1 if mirror else 1
-    (_, source), (_, drain) = placed.stripes()
+    source, drain = placed.stripes()
     if side > 0:
         layout.rect("met1", source[0] - 0.265, source[1], source[2], source[3])
         layout.rect("met1", source[0] - 0.265, source[1], source[0] - 0.105, tie[3])
@@ -223,67 +30,38 @@ def clamp(layout, device, x, y, mirror, nets, drop=1.6, reach=1.5):
     end = x + side * reach
     layout.rect("met1", min(drain[0], end), y - 0.1, max(drain[2], end), y + 0.1)
     layout.via("met1", end - 0.3, y - 0.3, end + 0.3, y + 0.3)
-    gate = placed.moved(device.bottom[0])
+    gate = placed.pads(-1)[0]
     layout.rect("met1", gate[0], y - drop, gate[2], gate[3])
     layout.via("met1", x - 0.3, y - drop - 0.3, x + 0.3, y - drop + 0.3)
     return tie, (end, y), (x, y - drop)
 
 
 def main():
-    netlist = kit.schematic(CELL)
-    wanted = {}
-
-    def mos(name, fingers):
-        instance = netlist[name.lower()]
-        key = (instance.model, kit.finger(instance), instance.parameters["l"], fingers)
-        wanted[key] = (instance.model, {"w": key[1], "l": key[2], "nf": fingers})
-        return key
-
-    def split(name, units):
-        instance = netlist[name.lower()]
-        total = int(instance.parameters.get("nf", 1))
-        if total % units:
-            raise kit.LayoutError(f"{name}: {total} fingers do not split into {units} units")
-        return mos(name, total // units)
-
-    def resistor(name):
-        instance = netlist[name.lower()]
-        width = f"{instance.parameters['w']:.2f}".replace(".", "p")
-        key = (f"{instance.model}_{width}", instance.parameters["l"])
-        wanted[key] = (key[0], {"l": key[1]})
-        return key
-
-    def capacitor(name):
-        instance = netlist[name.lower()]
-        key = (instance.model, instance.parameters["w"], instance.parameters["l"])
-        wanted[key] = (instance.model, {"w": key[1], "l": key[2]})
-        return key
+    parts = kit.Parts("glecor_gm")
 
     # every size from the schematic; the matched devices in two units a side
     keys = {
-        "pair": split("XM1", 2), "cascode": split("XM3", 2), "tail": split("XM5", 2),
-        "load": split("XM7", 2), "common_mode": split("XM9", 2),
-        "pair_dummy": mos("XM1", 2), "cascode_dummy": mos("XM3", 2), "tail_dummy": mos("XM5", 2),
-        "load_dummy": mos("XM7", 2),
-        "reference_load": split("XMP0", 1), "reference_cascode": split("XMC0", 2),
-        "reference_tail": split("XMT0", 2), "replica": split("XMR", 1),
-        "clamp_n": split("XMS1", 1), "clamp_p": split("XMS3", 1),
-        "degeneration": resistor("XRD1"), "sense": resistor("XRSP"), "gate_bias": resistor("XRBP"),
-        "tail_resistor": resistor("XRT"), "input": capacitor("XCIP1"), "cross": capacitor("XCNP"),
+        "pair": parts.units("XM1", 2), "cascode": parts.units("XM3", 2), "tail": parts.units("XM5", 2),
+        "load": parts.units("XM7", 2), "common_mode": parts.units("XM9", 2),
+        "pair_dummy": parts.mos("XM1", 2), "cascode_dummy": parts.mos("XM3", 2), "tail_dummy": parts.mos("XM5", 2),
+        "load_dummy": parts.mos("XM7", 2),
+        "reference_load": parts.units("XMP0", 1), "reference_cascode": parts.units("XMC0", 2),
+        "reference_tail": parts.units("XMT0", 2), "replica": parts.units("XMR", 1),
+        "clamp_n": parts.units("XMS1", 1), "clamp_p": parts.units("XMS3", 1),
+        "degeneration": parts.resistor("XRD1"), "sense": parts.resistor("XRSP"),
+        "gate_bias": parts.resistor("XRBP"), "tail_resistor": parts.resistor("XRT"),
+        "input": parts.capacitor("XCIP1"), "cross": parts.capacitor("XCNP"),
     }
     for first, others in (("XM1", "XM2"), ("XM3", "XM4"), ("XM5", "XM6"), ("XM7", "XM8"), ("XM9", "XM10"),
                           ("XMP0", "XMP1 XMP2 XMP3 XMP4 XMP5"), ("XMC0", "XMC1"), ("XMT0", "XMT1"),
                           ("XMS1", "XMS2"), ("XMS3", "XMS4"), ("XRD1", "XRD2 XRD3 XRD4"), ("XRSP", "XRSN"),
                           ("XRBP", "XRBN"), ("XCIP1", "XCIP2 XCIN1 XCIN2"), ("XCNP", "XCNN")):
-        for other in others.split():
-            a, b = netlist[first.lower()], netlist[other.lower()]
-            if (a.model, a.parameters) != (b.model, b.parameters):
-                raise kit.LayoutError(f"{first} and {other} are drawn alike but differ in the schematic")
-    cells = kit.generate(wanted, SCRATCH)
-    device = {name: Device(cells[key]) for name, key in keys.items()}
-    half = {name: d.bbox[3] for name, d in device.items()}
+        parts.alike(first, *others.split())
+    drawn = parts.draw()
+    device = {name: drawn[key] for name, key in keys.items()}
+    half = {name: d.outline[3] for name, d in device.items()}
 
-    layout = Layout()
+    layout = kit.Layout("glecor_gm")
 
     def matched(unit, dummy, a, b, rail_net):
         """Dummy A B | B A dummy, so both halves share one centroid."""
@@ -292,7 +70,7 @@ def main():
 
     # floorplan, bottom up: input capacitors, tail, cascode, pair, common-mode load, sense, load
     gap = 6.0
-    cap_x, cap_y = device["input"].bbox[2], half["input"]
+    cap_x, cap_y = device["input"].outline[2], half["input"]
     x_cap = gap / 2 + cap_x
     y_lower = 0.2 + cap_y
     y_upper = y_lower + 2 * cap_y + gap
@@ -301,32 +79,32 @@ def main():
     y_cascode = y_tail + half["tail"] + 1.5 + half["cascode"]
     y_pair = y_cascode + half["cascode"] + 2.0 + half["pair"]
     y_cm = y_pair + half["pair"] + 3.0 + half["common_mode"]
-    sense_length, sense_width = half["sense"], device["sense"].bbox[2]
+    sense_length, sense_width = half["sense"], device["sense"].outline[2]
     y_sense = y_cm + half["common_mode"] + 1.5 + sense_width
     y_load = y_sense + sense_width + 1.5 + half["load"]
 
     # matched rows, symmetric about x = 0
-    load = Row(layout, matched("load", "load_dummy", {"S": "VDD", "D": "XP", "G": "VBP"},
+    load = kit.Row(layout, matched("load", "load_dummy", {"S": "VDD", "D": "XP", "G": "VBP"},
                                {"S": "VDD", "D": "XN", "G": "VBP"}, "VDD"), 0, y_load)
-    cm = Row(layout, matched("common_mode", "load_dummy", {"S": "VDD", "D": "XP", "G": "G"},
+    cm = kit.Row(layout, matched("common_mode", "load_dummy", {"S": "VDD", "D": "XP", "G": "G"},
                              {"S": "VDD", "D": "XN", "G": "G"}, "VDD"), 0, y_cm)
-    pair = Row(layout, matched("pair", "pair_dummy", {"S": "SP", "D": "XP", "G": "GP"},
+    pair = kit.Row(layout, matched("pair", "pair_dummy", {"S": "SP", "D": "XP", "G": "GP"},
                                {"S": "SN", "D": "XN", "G": "GN"}, "VSS"), 0, y_pair)
-    cascode = Row(layout, matched("cascode", "cascode_dummy", {"S": "TP", "D": "SP", "G": "IBG"},
+    cascode = kit.Row(layout, matched("cascode", "cascode_dummy", {"S": "TP", "D": "SP", "G": "IBG"},
                                   {"S": "TN", "D": "SN", "G": "IBG"}, "VSS"), 0, y_cascode)
-    tail = Row(layout, matched("tail", "tail_dummy", {"S": "VSS", "D": "TP", "G": "IBG"},
+    tail = kit.Row(layout, matched("tail", "tail_dummy", {"S": "VSS", "D": "TP", "G": "IBG"},
                                {"S": "VSS", "D": "TN", "G": "IBG"}, "VSS"), 0, y_tail)
 
     # side devices of the pair row: degeneration, cross-coupled capacitor, gate bias, mirror images
-    degeneration_width = device["degeneration"].bbox[2]
+    degeneration_width = device["degeneration"].outline[2]
     x_degeneration = (pair.right + 1.0 + degeneration_width, pair.right + 2.0 + 3 * degeneration_width)
-    x_cross = x_degeneration[1] + degeneration_width + 1.0 + device["cross"].bbox[2]
+    x_cross = x_degeneration[1] + degeneration_width + 1.0 + device["cross"].outline[2]
     x_bias = x_cross + 7.7
     rail_x = x_bias + 3.2
 
     # bias rows at the sides
     x_reference = -(x_cap + cap_x + 5.4)
-    reference = Row(layout, [(device["reference_load"], {"S": "VDD", "D": "VBP", "G": "VBP"})]
+    reference = kit.Row(layout, [(device["reference_load"], {"S": "VDD", "D": "VBP", "G": "VBP"})]
                     + [(device["reference_load"], {"S": "VDD", "D": "REF", "G": "VBP"})] * 5,
                     x_reference + 6.5, y_cm)
 
@@ -339,11 +117,11 @@ def main():
     x_block = x_reference - 4.8
     tr, tb = {"S": "VSS", "D": "TR", "G": "IBG"}, {"S": "VSS", "D": "TB", "G": "IBG"}
     cr, cb = {"S": "TR", "D": "IBG", "G": "IBG"}, {"S": "TB", "D": "VBP", "G": "IBG"}
-    cascodes = Row(layout, flanked("reference_cascode", (cr, cb, cb, cr)), x_block, y_upper)
+    cascodes = kit.Row(layout, flanked("reference_cascode", (cr, cb, cb, cr)), x_block, y_upper)
     tail_pitch = 2 * half["reference_tail"] + 1.0
-    tails = [Row(layout, flanked("reference_tail", order), x_block, y_upper - 7.5 - index * tail_pitch)
+    tails = [kit.Row(layout, flanked("reference_tail", order), x_block, y_upper - 7.5 - index * tail_pitch)
              for index, order in enumerate(((tr, tb), (tb, tr)))]
-    replica = Row(layout, [(device["replica"], {"S": "RT", "D": "REF", "G": "REF"})], -x_reference + 2.5, y_upper)
+    replica = kit.Row(layout, [(device["replica"], {"S": "RT", "D": "REF", "G": "REF"})], -x_reference + 2.5, y_upper)
     x_ibg, x_vbp = x_reference - 2.5, x_reference + 2.5
 
     # gates
@@ -391,19 +169,19 @@ def main():
 
     # degeneration units, SP on their upper ends; rings tied down to the cascode row
     for x in (-x_degeneration[1], -x_degeneration[0], x_degeneration[0], x_degeneration[1]):
-        unit = Placed(layout.top, device["degeneration"], x, y_pair - 2.0)
-        upper, lower = unit.moved(device["degeneration"].top[0]), unit.moved(device["degeneration"].bottom[0])
+        unit = layout.place(device["degeneration"], x, y_pair - 2.0)
+        upper, lower = unit.pads(1)[0], unit.pads(-1)[0]
         layout.via("met1", upper[0], y_pair - 1.75, upper[2], y_pair - 1.25)
         layout.via("met1", lower[0], y_pair - 2.75, lower[2], y_pair - 2.25)
-        tie = ties(layout, [unit], sides=(0,))[0]
+        tie = kit.ring_strap(layout, [unit], "bottom")
         layout.rect("met1", x - 1.0, cascode.ties[1][1], x + 1.0, tie[3])
 
     # cross-coupled capacitors and gate bias resistors; the top plate is reached on met4 well
     # clear of the bottom plate (capm.11)
     for side, drain_dy in ((-1, 1.5), (1, 2.5)):
         x = side * x_cross
-        cap = Placed(layout.top, device["cross"], x, y_pair, mirror=side > 0)
-        plate = cap.moved(max(device["cross"].metal4, key=lambda b: b[2] - b[0]))
+        cap = layout.place(device["cross"], x, y_pair, mirror=side > 0)
+        plate = cap.box(max(device["cross"].shapes[kit.LAYER["met4"]], key=lambda b: b[2] - b[0]))
         strip = sorted((x - side * 2.4, x - side * 3.4))
         layout.via("met2", strip[0], y_pair + drain_dy - 0.25, strip[1], y_pair + drain_dy + 0.25)
         gate_y = y_pair - side * 0.5
@@ -411,21 +189,21 @@ def main():
         layout.rect("met4", stack[0] if side < 0 else plate[2] - 0.5, gate_y - 0.3,
                     plate[0] + 0.5 if side < 0 else stack[1], gate_y + 0.3)
         layout.stack("met2", "met4", stack[0], gate_y - 0.3, stack[1], gate_y + 0.3)
-        bias = Placed(layout.top, device["gate_bias"], side * x_bias, y_pair, mirror=side > 0)
-        upper = bias.moved(device["gate_bias"].top[0])
-        lower = bias.moved(device["gate_bias"].bottom[0])
+        bias = layout.place(device["gate_bias"], side * x_bias, y_pair, mirror=side > 0)
+        upper = bias.pads(1)[0]
+        lower = bias.pads(-1)[0]
         layout.rect("met2", side * x_bias - 0.3, gate_y - 0.25, side * x_bias + 0.3, upper[1] + 1.0)
         layout.via("met1", upper[0], upper[1] + 0.2, upper[2], upper[1] + 1.0)
         layout.stack("met1", "met4", upper[0] - 0.005, lower[1] + 0.5, upper[2] + 0.005, lower[1] + 1.3)
         layout.rect("met4", side * x_bias - 0.3, lower[1] + 0.5, side * x_bias + 0.3, y_cm + 2.9)
-        rail(layout, ties(layout, [bias], sides=(0,))[0], side * rail_x)
+        rail(layout, kit.ring_strap(layout, [bias], "bottom"), side * rail_x)
     layout.rect("met4", -x_bias - 0.3, y_cm + 2.2, x_bias + 0.3, y_cm + 2.9)
 
     # common-mode sense resistors between the load rows, G between them
     ends = []
     for side in (-1, 1):
-        unit = Placed(layout.top, device["sense"], side * (sense_length + 0.55), y_sense, mirror=side > 0, turn=1)
-        ends.append(sorted((unit.moved(device["sense"].top[0]), unit.moved(device["sense"].bottom[0])),
+        unit = layout.place(device["sense"], side * (sense_length + 0.55), y_sense, mirror=side > 0, turn=1)
+        ends.append(sorted((unit.pads(1)[0], unit.pads(-1)[0]),
                            key=lambda b: abs(b[0] + b[2])))
     (inner_p, outer_p), (inner_n, outer_n) = ends
     layout.rect("met1", min(inner_p[0], inner_n[0]), y_sense - 0.125, max(inner_p[2], inner_n[2]), y_sense + 0.125)
@@ -462,13 +240,13 @@ def main():
     layout.rect("met4", x_ref - 0.3, y_cm - 0.3, x_ref + 0.3, y_cm + 2.9)
     layout.stack("met2", "met4", x_bias - 0.3, replica.y + 0.75, x_bias + 0.3, replica.y + 1.25)
     layout.riser("REF", replica.x, replica.bar[-1][1] - 0.1, replica.bar[1][3] + 0.1)
-    resistor_unit = Placed(layout.top, device["tail_resistor"], replica.x + 5.5, y_lower + 4.5)
-    upper = resistor_unit.moved(device["tail_resistor"].top[0])
-    lower = resistor_unit.moved(device["tail_resistor"].bottom[0])
+    resistor_unit = layout.place(device["tail_resistor"], replica.x + 5.5, y_lower + 4.5)
+    upper = resistor_unit.pads(1)[0]
+    lower = resistor_unit.pads(-1)[0]
     layout.stack("met1", "met3", upper[0], upper[1] + 0.5, upper[2], upper[1] + 1.3)
     layout.riser("RT", resistor_unit.x, upper[1] + 0.5, replica.y - 0.75)
     rail(layout, (lower[0], lower[1] + 0.55, lower[2], lower[1] + 1.35), rail_x)
-    rail(layout, ties(layout, [resistor_unit], sides=(0,))[0], rail_x)
+    rail(layout, kit.ring_strap(layout, [resistor_unit], "bottom"), rail_x)
     layout.riser("TR", x_reference - 0.8, tails[-1].y + 0.4, cascodes.y - 0.5)
     layout.riser("TB", x_reference + 0.8, tails[-1].y - 0.2, cascodes.y - 2.0)
 
@@ -477,7 +255,7 @@ def main():
     # the gates.
     for x, y, mirror in ((-x_cap, y_upper, True), (x_cap, y_upper, False),
                          (-x_cap, y_lower, True), (x_cap, y_lower, False)):
-        Placed(layout.top, device["input"], x, y, mirror=mirror)
+        layout.place(device["input"], x, y, mirror=mirror)
     # GP on met4 through the middle, GN over it on met5
     layout.rect("met4", -inner - 0.9, high + 0.65, 0.3, high + 1.45)
     layout.rect("met4", -0.3, low - 1.35, 0.3, high + 1.45)
@@ -537,9 +315,10 @@ def main():
                               ("INP", "met3", -x_cap - cap_x + 0.25, y_upper),
                               ("INN", "met3", x_cap + cap_x - 0.25, y_upper),
                               ("EN", "met4", -10, y_en + 0.3), ("ENB", "met4", 0, y_enb + 0.3)):
-        kit.label(layout.top, text, layer, x, y)
+        layout.label(text, layer, x, y)
 
-    kit.write(layout.top, GDS)
+    layout.write()
+
 
 
 if __name__ == "__main__":

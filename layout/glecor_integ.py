@@ -1,16 +1,13 @@
 """Layout of glecor_integ, the folded-cascode integrator, built around the kit's own device cells."""
 
 import math
-from dataclasses import dataclass
 
 import gdstk
 
 from layout import kit
+from layout.kit import Box
 
 CELL = "glecor_integ"
-FOLDER = kit.ROOT / "build/layout" / CELL
-GDS = kit.ROOT / "build/gds" / f"{CELL}.gds"
-
 NMOS = "VSS"
 PMOS = "VDD"
 LINE = 0.4          # met3 channel lines and core verticals
@@ -22,417 +19,65 @@ ROW_GAP = 2.0
 ARRAY_GAP = 1.44    # between capacitor units
 
 
-@dataclass(frozen=True)
-class Box:
-    x0: float
-    y0: float
-    x1: float
-    y1: float
-
-    @property
-    def cx(self):
-        return (self.x0 + self.x1) / 2
-
-    @property
-    def cy(self):
-        return (self.y0 + self.y1) / 2
-
-    def moved(self, dx, dy):
-        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
-
-
-def boxes(cell):
-    found = {}
-    for polygon in cell.get_polygons(depth=None):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        found.setdefault((polygon.layer, polygon.datatype), []).append(Box(x0, y0, x1, y1))
-    return found
-
-
-def outer(items):
-    return Box(min(b.x0 for b in items), min(b.y0 for b in items), max(b.x1 for b in items),
-               max(b.y1 for b in items))
-
-
-def sides(li):
-    """The four sides of a guard ring drawn in li."""
-    edge = outer(li)
-    flat = [b for b in li if b.x1 - b.x0 > b.y1 - b.y0]
-    tall = [b for b in li if b.y1 - b.y0 > b.x1 - b.x0]
-    return {"bottom": min(flat, key=lambda b: b.y0), "top": max(flat, key=lambda b: b.y1),
-            "left": min(tall, key=lambda b: b.x0), "right": max(tall, key=lambda b: b.x1), "box": edge}
-
-
-@dataclass
-class Part:
-    """A placed transistor with its bounding box, source and drain stripes, gate pads and guard ring."""
-    cell: gdstk.Cell
-    box: Box
-    stripes: list
-    top: list
-    bottom: list
-    ring: dict
-
-    def moved(self, dx, dy):
-        return Part(self.cell, self.box.moved(dx, dy), [b.moved(dx, dy) for b in self.stripes],
-                    [b.moved(dx, dy) for b in self.top], [b.moved(dx, dy) for b in self.bottom],
-                    {side: b.moved(dx, dy) for side, b in self.ring.items()})
-
-
-def transistor(cell):
-    shapes = boxes(cell)
-    diffusion = outer(shapes[(65, 20)])
-    metal = sorted(shapes[(68, 20)], key=lambda b: b.cx)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    return Part(cell, Box(x0, y0, x1, y1),
-                [b for b in metal if diffusion.y0 - 0.01 <= b.cy <= diffusion.y1 + 0.01],
-                [b for b in metal if b.cy > diffusion.y1 + 0.01],
-                [b for b in metal if b.cy < diffusion.y0 - 0.01], sides(shapes[(67, 20)]))
-
-
-# schematic sizes
-
-netlist = kit.schematic(CELL)
-
-
-def size(*names):
-    """Model, finger width and length shared by the named instances."""
-    found = {(netlist[n].model, kit.finger(netlist[n]), netlist[n].parameters["l"]) for n in names}
-    if len(found) != 1:
-        raise kit.LayoutError(f"{', '.join(names)} differ in model, finger or length: {found}")
-    return found.pop()
-
-
-def fingers(name):
-    return int(netlist[name].parameters.get("nf", 1))
-
-
-# device cells
-
-requests = {}
-
-
-def device(name_or_size, nf, pads):
-    """Key of one generated transistor, with its gate pads on top, bottom or both."""
-    kind, w, l = size(name_or_size) if isinstance(name_or_size, str) else name_or_size
-    key = f"{kind}_w{w}_l{l}_nf{nf}_{pads}"
-    requests[key] = (kind, {"w": w, "l": l, "nf": nf, "guard": 1, "topc": int(pads != "bottom"),
-                            "botc": int(pads != "top")})
-    return key
-
-
-def centroid(units):
-    """Order of `units` A and `units` B, with 'd' for a dummy, whose centroids coincide."""
-    if units % 2 == 0:
-        return "abba" * (units // 2)
-    if units >= 3:
-        return "abbdaab" + "abba" * ((units - 3) // 2)
-    raise kit.LayoutError("a single unit a side has no common centroid")
-
-
-def strip(pattern, a, b, gate, rail):
-    """One diffusion of two-finger units around each drain, rail stripes between, a dummy finger at
-    each end."""
-    stripes, gates = [rail, rail], [rail]
-    for unit in pattern:
-        if unit == "d":
-            stripes += [rail]
-            gates += [rail]
-        else:
-            stripes += [a if unit == "a" else b, rail]
-            gates += [gate, gate]
-    stripes += [rail]
-    gates += [rail]
-    return stripes, gates
-
-
-def fold(name, shared=None):
-    """Stripes and gates of one instance, folded so that its `shared` terminal is on the outer stripes."""
-    drain, gate, source, _ = netlist[name].nodes
-    outer = shared or source
-    inner = drain if outer == source else source
-    stripes = [outer if index % 2 == 0 else inner for index in range(fingers(name) + 1)]
-    return stripes, [gate] * fingers(name)
-
-
-def pair(left, right):
-    """Two instances in one diffusion, joined on the terminal they share."""
-    shared = set(netlist[left].nodes[0:3:2]) & set(netlist[right].nodes[0:3:2])
-    if len(shared) != 1:
-        raise kit.LayoutError(f"{left} and {right} share no single source or drain")
-    net = shared.pop()
-    first, gates = fold(left, net)
-    second, more = fold(right, net)
-    return first[::-1] + second[1:], gates[::-1] + more
-
-
-# placing and strapping
-
-top = gdstk.Cell(CELL)
-cells = {}
+requests = kit.Parts(CELL)
+netlist = requests.netlist
+layout = kit.Layout(CELL)
 shapes = {}
-verticals = []
-crossings = []
-
-
-def generate():
-    cells.update(kit.generate(requests, FOLDER))
-    for key, (kind, _) in requests.items():
-        if "fet" in kind:
-            shapes[key] = transistor(cells[key])
-        elif "res" in kind:
-            shapes[key] = resistor(cells[key])
-
-
-def resistor(cell):
-    """A resistor as a Part whose two stripes are its end contacts, bottom first."""
-    found = boxes(cell)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    ends = sorted(found[(68, 20)], key=lambda b: b.cy)
-    return Part(cell, Box(x0, y0, x1, y1), ends, [], [], sides(found[(67, 20)]))
 
 
 def place(key, x, y):
-    top.add(gdstk.Reference(cells[key], (x, y)))
-    return shapes[key].moved(x, y)
+    return layout.place(shapes[key], x, y)
 
 
-def row(keys, x_centre, base):
-    """Transistors side by side on a shared guard ring, centred on x_centre, ring bottom at base."""
-    offsets = [0.0]
-    for before, after in zip(keys, keys[1:]):
-        offsets.append(offsets[-1] + shapes[before].ring["right"].x0 - shapes[after].ring["left"].x0)
-    left = offsets[0] + shapes[keys[0]].ring["left"].x0
-    right = offsets[-1] + shapes[keys[-1]].ring["right"].x1
-    shift = x_centre - (left + right) / 2
+def device(names, nf, pads):
+    """Key of one generated transistor shared by the named instances, with its gate pads on top,
+    bottom or both."""
+    names = [names] if isinstance(names, str) else names
+    requests.size(*names)
+    return requests.mos(names[0], nf, guard=1, topc=int(pads != "bottom"), botc=int(pads != "top"))
+
+
+def row(keys, base):
+    """Transistors side by side on a shared guard ring, centred on x = 0, ring bottom at base."""
     for key in keys:
         if abs(shapes[key].ring["bottom"].y0 - shapes[keys[0]].ring["bottom"].y0) > 1e-6:
             raise kit.LayoutError(f"{key} is not as tall as {keys[0]}")
-    return [place(key, kit.snap(offset + shift), kit.snap(base - shapes[key].ring["bottom"].y0))
-            for key, offset in zip(keys, offsets)]
-
-
-def via(lower, x0, y0, x1, y1):
-    """kit.via with the rectangle centred on the grid.
-
-    kit.via snaps each cut on its own, so an array centred off the grid comes out 5 nm short of the cut
-    spacing and fails via.2."""
-    x0, y0, x1, y1 = (kit.snap(value) for value in (x0, y0, x1, y1))
-    if round((x0 + x1) / kit.GRID) % 2:
-        x1 = kit.snap(x1 - kit.GRID)
-    if round((y0 + y1) / kit.GRID) % 2:
-        y1 = kit.snap(y1 - kit.GRID)
-    return kit.via(top, lower, x0, y0, x1, y1)
-
-
-def stack(lower, upper, x0, y0, x1, y1):
-    for layer in kit.STACK[kit.STACK.index(lower):kit.STACK.index(upper)]:
-        via(layer, x0, y0, x1, y1)
-
-
-def cut(lower, x, y):
-    """A single via cut at (x, y). The wires that meet there give the enclosures."""
-    size = kit.CUT[lower].size
-    layer, datatype = kit.CUT[lower].layer
-    x0, y0 = kit.snap(x - size / 2), kit.snap(y - size / 2)
-    top.add(gdstk.rectangle((x0, y0), (kit.snap(x0 + size), kit.snap(y0 + size)), layer=layer,
-                            datatype=datatype))
-
-
-def ring_strap(parts, side):
-    first, last = parts[0].ring[side], parts[-1].ring[side]
-    return via("li", first.x0, first.y0, last.x1, first.y1)
-
-
-def to_rail(parts, nets, rail, side):
-    """Rail stripes run on met1 to the guard ring, which is strapped along that side."""
-    ring_strap(parts, side)
-    for part, stripes in zip(parts, nets):
-        ring = part.ring[side]
-        for stripe, net in zip(part.stripes, stripes):
-            if net == rail and side == "bottom":
-                kit.rect(top, "met1", stripe.x0, ring.cy, stripe.x1, stripe.y0 + 0.1)
-            elif net == rail:
-                kit.rect(top, "met1", stripe.x0, stripe.y1 - 0.1, stripe.x1, ring.cy)
-
-
-def bars(parts, nets, levels, span=None):
-    """A met2 bar for each net at its level, with a via on every stripe of that net."""
-    for net, y in levels.items():
-        xs = [stripe.cx for part, stripes in zip(parts, nets)
-              for stripe, name in zip(part.stripes, stripes) if name == net]
-        for x in xs:
-            via("met1", x - 0.115, y - BAR / 2, x + 0.115, y + BAR / 2)
-        x0, x1 = min(xs) - BAR / 2, max(xs) + BAR / 2
-        if span:
-            x0, x1 = min(x0, span[0]), max(x1, span[1])
-        kit.rect(top, "met2", x0, y - BAR / 2, x1, y + BAR / 2)
-
-
-def levels(part, nets, keep=()):
-    """Evenly spaced bar levels over the stripes for every net that is not in `keep`."""
-    names = [net for net in dict.fromkeys(nets) if net not in keep]
-    stripe = part.stripes[0]
-    low, high = stripe.y0 + BAR / 2, stripe.y1 - BAR / 2
-    if len(names) > 1 and (high - low) / (len(names) - 1) < GAP:
-        raise kit.LayoutError(f"no room for {len(names)} bars over {high - low + BAR:.2f} um of stripe")
-    if len(names) == 1:
-        return {names[0]: kit.snap((low + high) / 2)}
-    return {net: kit.snap(low + index * (high - low) / (len(names) - 1)) for index, net in enumerate(names)}
-
-
-def pads(parts, gates, side, rail):
-    """Join the gate pads of each run of fingers on one net, and tie dummy gates to the ring on that
-    side. Returns [(net, [pad, ...])] in order."""
-    runs, previous = [], None
-    for part, nets in zip(parts, gates):
-        found = getattr(part, side)
-        if len(found) != len(nets):
-            raise kit.LayoutError(f"{len(found)} gate pads on the {side} for {len(nets)} fingers")
-        ring = part.ring[side]
-        for pad, net in zip(found, nets):
-            if net == rail:
-                kit.rect(top, "met1", pad.x0, min(pad.cy, ring.cy), pad.x1, max(pad.cy, ring.cy))
-                via("li", pad.x0, ring.y0, pad.x1, ring.y1)
-            elif previous == net:
-                runs[-1][1].append(pad)
-            else:
-                runs.append((net, [pad]))
-            previous = net
-    for _, run in runs:
-        kit.rect(top, "met1", run[0].x0, run[0].y0, run[-1].x1, run[-1].y1)
-    return runs
-
-
-def pad_via(pad, side):
-    """A via1 on a gate pad, pushed out towards the ring and away from the stripes. Returns its y."""
-    if side == "top":
-        via("met1", pad.cx - 0.16, pad.y0, pad.cx + 0.16, pad.y0 + 0.32)
-        return kit.snap(pad.y0 + 0.16)
-    via("met1", pad.cx - 0.16, pad.y1 - 0.32, pad.cx + 0.16, pad.y1)
-    return kit.snap(pad.y1 - 0.16)
-
-
-def rail(parts, side, width):
-    """The strapped ring side of a row, widened outwards on met1 and met2."""
-    strap = ring_strap(parts, side)
-    ring = parts[0].ring[side]
-    y0, y1 = (ring.y0 - width, ring.cy) if side == "bottom" else (ring.cy, ring.y1 + width)
-    kit.rect(top, "met1", strap[0], y0, strap[2], y1)
-    kit.rect(top, "met2", strap[0], y0, strap[2], y1)
-    if side == "bottom":
-        via("met1", strap[0], y0 + 0.15, strap[2], y1)
-    else:
-        via("met1", strap[0], y0, strap[2], y1 - 0.15)
-    return Box(strap[0], y0, strap[2], y1)
-
-
-def vertical(net, x, ys, lower="met2", upper=None):
-    """A met3 line at x over the levels ys, with a via2 to met2 at each level (or a via3 to met4 at the
-    levels in `upper`)."""
-    low, high = min(ys), max(ys)
-    verticals.append((net, Box(x - LINE / 2, low - 0.2, x + LINE / 2, high + 0.2)))
-    kit.rect(top, "met3", x - LINE / 2, low - 0.2, x + LINE / 2, high + 0.2)
-    for y in ys:
-        cut("met3" if upper and y in upper else lower, x, y)
-
-
-class Channel:
-    """Vertical met3 lines, one a net, that the exits of a column of transistors land on."""
-
-    def __init__(self, nets, x0):
-        self.x = {net: kit.snap(x0 + index * PITCH) for index, net in enumerate(nets)}
-        self.levels = {net: [] for net in nets}
-        self.right = x0 + (len(nets) - 1) * PITCH + LINE / 2
-
-    def land(self, net, y, layer="met2"):
-        x = self.x[net]
-        cut("met2" if layer == "met2" else "met3", x, y)
-        self.levels[net].append(y)
-        return x
-
-    def draw(self, ends=None):
-        for net, ys in self.levels.items():
-            if not ys:
-                continue
-            low, high = min(ys) - 0.3, max(ys) + 0.3
-            if ends and net in ends:
-                low, high = min(low, ends[net]), max(high, ends[net])
-            kit.rect(top, "met3", self.x[net] - LINE / 2, low, self.x[net] + LINE / 2, high)
-            verticals.append((net, Box(self.x[net] - LINE / 2, low, self.x[net] + LINE / 2, high)))
-
-
-def horizontal(net, layer, x0, x1, y, width=BAR):
-    kit.rect(top, layer, x0, y - width / 2, x1, y + width / 2)
-    crossings.append((net, layer, Box(min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)))
-
-
-def check(found, what, space):
-    """Different nets on one layer must keep `space` apart; raises on a clash."""
-    for index, (net, *rest) in enumerate(found):
-        box = rest[-1]
-        for other, *more in found[index + 1:]:
-            near = more[-1]
-            if other == net or (len(rest) == 2 and rest[0] != more[0]):
-                continue
-            if box.x0 < near.x1 + space and near.x0 < box.x1 + space and box.y0 < near.y1 + space \
-                    and near.y0 < box.y1 + space:
-                raise kit.LayoutError(f"{what}: {net} at {box} runs into {other} at {near}")
-
-
-def folded(name, count, flip=False):
-    """Stripes of `count` fingers of an instance, source on the outside (drain first when flipped)."""
-    drain, _, source, _ = netlist[name].nodes
-    first, second = (drain, source) if flip else (source, drain)
-    return [first if index % 2 == 0 else second for index in range(count + 1)]
-
-
-def matched(left, right):
-    """The drains and the gate of two matched instances, checked for one size and one gate."""
-    size(left, right)
-    a, b = netlist[left], netlist[right]
-    if fingers(left) != fingers(right) or a.nodes[1] != b.nodes[1]:
-        raise kit.LayoutError(f"{left} and {right} are not a matched pair")
-    return a.nodes[0], b.nodes[0], a.nodes[1]
-
-
-def swap(pattern):
-    return pattern.translate(str.maketrans("ab", "ba"))
-
+    return kit.row(layout, [shapes[key] for key in keys], 0.0, kit.snap(base - shapes[keys[0]].ring["bottom"].y0),
+                   mirrored=False)
 
 
 def main():
     # sinks in one diffusion, CMFB shares in single fingers
-    sinkp, sinkn, nbias = matched("xm16", "xm17")
-    if fingers("xm16") % 2:
+    sinkp, sinkn, nbias = requests.matched("xm16", "xm17")
+    if requests.fingers("xm16") % 2:
         raise kit.LayoutError("the sinks need an even finger count")
-    sink_stripes, sink_gates = strip(centroid(fingers("xm16") // 2), sinkp, sinkn, nbias, NMOS)
+    sink_stripes, sink_gates = kit.interleaved(kit.centroid(requests.fingers("xm16") // 2), sinkp, sinkn, nbias, NMOS)
     sink_key = device("xm16", len(sink_gates), "top")
-    _, _, cmfb = matched("xm42", "xm43")
-    share_pattern = "d" + centroid(fingers("xm42")) + "d"
+    _, _, cmfb = requests.matched("xm42", "xm43")
+    share_pattern = "d" + kit.centroid(requests.fingers("xm42")) + "d"
     share_key = device("xm42", 1, "top")
 
     # sink cascodes and common-gate cascodes, ABBA in halves of each device
-    matched("xm18", "xm19")
-    matched("xm20", "xm21")
-    cascode_key = device("xm18", fingers("xm18") // 2, "top")
-    common_key = device("xm20", fingers("xm20") // 2, "top")
+    requests.matched("xm18", "xm19")
+    requests.matched("xm20", "xm21")
+    cascode_key = device("xm18", requests.fingers("xm18") // 2, "top")
+    common_key = device("xm20", requests.fingers("xm20") // 2, "top")
 
     # sources in two strips crossed, their cascodes in halves between dummy fingers
-    sourcep, sourcen, pbias = matched("xm22", "xm23")
-    half = fingers("xm22") // 2
+    sourcep, sourcen, pbias = requests.matched("xm22", "xm23")
+    half = requests.fingers("xm22") // 2
     if half % 2:
         raise kit.LayoutError("the sources need a finger count divisible by four")
-    upper = strip(centroid(half // 2), sourcep, sourcen, pbias, PMOS)
-    lower = strip(swap(centroid(half // 2)), sourcep, sourcen, pbias, PMOS)
+    upper = kit.interleaved(kit.centroid(half // 2), sourcep, sourcen, pbias, PMOS)
+    lower = kit.interleaved(kit.swapped(kit.centroid(half // 2)), sourcep, sourcen, pbias, PMOS)
     source_key = device("xm22", len(upper[1]), "bottom")
-    matched("xm24", "xm25")
-    top_cascode_key = device("xm24", fingers("xm24") // 2, "bottom")
+    requests.matched("xm24", "xm25")
+    top_cascode_key = device("xm24", requests.fingers("xm24") // 2, "bottom")
     top_dummy_key = device("xm24", 1, "bottom")
 
     # reset gate
     reset_n_key = device("xm28", 1, "top")
-    reset_p_key = device("xm29", fingers("xm29"), "bottom")
+    reset_p_key = device("xm29", requests.fingers("xm29"), "bottom")
 
     # bias, sense and CMFB devices, pairs sharing a terminal
     column = [["xm44"], ["xm45"], ["xm46"], ["xm47"], ["xm48"], ["xm49"], ["xm36"], ["xm26"], ["xm1"],
@@ -442,37 +87,29 @@ def main():
               ["xm14"], ["xm15"], ["xm38", "xm39"]]
     bias = []
     for names in column:
-        stripes, gates = pair(*names) if len(names) == 2 else fold(names[0])
+        stripes, gates = requests.pair(*names) if len(names) == 2 else requests.fold(names[0])
         body = NMOS if "nfet" in netlist[names[0]].model else PMOS
         sides_used = "both" if len(set(gates)) > 1 else ("top" if body == NMOS else "bottom")
-        bias.append((names, stripes, gates, body, device(size(*names), len(gates), sides_used)))
+        bias.append((names, stripes, gates, body, device(names, len(gates), sides_used)))
 
     # resistors and capacitors
-    resistors = {}
-    for name in ("xr1", "xr2", "xr3", "xr4", "xr5", "xr6"):
-        instance = netlist[name]
-        width = f"{instance.parameters['w']:.2f}".replace(".", "p")
-        kind = f"{instance.model.removeprefix('sky130_fd_pr__')}_{width}"
-        key = f"{kind}_l{instance.parameters['l']}"
-        requests[key] = (f"sky130_fd_pr__{kind}", {"l": instance.parameters["l"]})
-        resistors[name] = key
+    resistors = {name: requests.resistor(name) for name in ("xr1", "xr2", "xr3", "xr4", "xr5", "xr6")}
     caps = {name: netlist[name] for name in netlist if name.startswith("xc")}
     cap_size = {(c.parameters["w"], c.parameters["l"]) for c in caps.values()}
     if len(cap_size) != 1:
         raise kit.LayoutError(f"the capacitor units differ: {cap_size}")
     cap_w, cap_l = cap_size.pop()
-    cap_key = f"cap_w{cap_w}_l{cap_l}"
-    requests[cap_key] = (netlist[next(iter(caps))].model, {"w": cap_w, "l": cap_l})
+    cap_key = requests.capacitor(next(iter(caps)))
     units = {net: sorted(n for n, c in caps.items() if c.nodes[0] == net) for net in ("OP", "ON")}
     if len(units["OP"]) != len(units["ON"]) or len(units["OP"]) % 2:
         raise kit.LayoutError("the capacitor units must come in pairs a side")
 
-    generate()
+    shapes.update(requests.draw())
 
     # widths across the block, from the capacitor array out
-    cap = boxes(cells[cap_key])
-    metal4 = sorted(cap[(71, 20)], key=lambda b: (b.x1 - b.x0) * (b.y1 - b.y0))
-    plate, tie, unit = metal4[-1], metal4[0], outer(cap[(70, 20)])
+    cap = shapes[cap_key]
+    plate, tie = cap.largest(kit.LAYER["met4"]), cap.smallest(kit.LAYER["met4"])
+    unit = kit.span(cap.shapes[kit.LAYER["met3"]])
     pitch = kit.snap(unit.x1 - unit.x0 + ARRAY_GAP)
     count = len(units["OP"]) + 2
     edge = kit.snap((count - 1) / 2 * pitch + unit.x1)
@@ -491,8 +128,8 @@ def main():
     p_nets += [net for _, stripes, gates, _, _ in p_members for net in stripes + gates if net != PMOS]
     n_nets = ["vref", "divfoot", "sensep", "sensen", "VDD"]
     n_nets += [net for _, stripes, gates, _, _ in n_members for net in stripes + gates if net != NMOS]
-    p_channel = Channel(list(dict.fromkeys(p_nets)), p_edge + across(p_members) + 1.5)
-    n_channel = Channel(list(dict.fromkeys(n_nets)), p_channel.right + 1.2)
+    p_channel = kit.Channel(layout, list(dict.fromkeys(p_nets)), p_edge + across(p_members) + 1.5, PITCH, LINE)
+    n_channel = kit.Channel(layout, list(dict.fromkeys(n_nets)), p_channel.right + 1.2, PITCH, LINE)
     n_edge = kit.snap(n_channel.right + 1.5 + across(n_members))
 
     def channel(net):
@@ -500,9 +137,9 @@ def main():
 
     def strap(box, x, layer="met2"):
         """Run a widened rail out to a vertical power strap at x and drop a via on it."""
-        kit.rect(top, "met1", x[0], box.y0, box.x0, box.y1)
-        kit.rect(top, "met2", x[0], box.y0, box.x0, box.y1)
-        via(layer, x[0], box.y0, x[1], box.y1)
+        layout.rect("met1", x[0], box.y0, box.x0, box.y1)
+        layout.rect("met2", x[0], box.y0, box.x0, box.y1)
+        layout.centred_via(layer, x[0], box.y0, x[1], box.y1)
 
     def exit_right(runs, side):
         """Take each gate run out through a via on its last pad, on met2 to the stack and on met4 to
@@ -511,23 +148,23 @@ def main():
         for net, run in runs:
             found.setdefault(net, []).append(run[-1])
         for net, last in found.items():
-            y = [pad_via(pad, side) for pad in last][0]
-            horizontal(net, "met2", min(pad.cx for pad in last), stack_x + 0.25, y)
-            stack("met2", "met4", stack_x - 0.35, y - 0.2, stack_x + 0.35, y + 0.2)
-            horizontal(net, "met4", stack_x - 0.25, channel(net).land(net, y, "met4") + 0.2, y, 0.4)
+            y = [kit.pad_via(layout, pad, side) for pad in last][0]
+            layout.horizontal(net, "met2", min(pad.cx for pad in last), stack_x + 0.25, y)
+            layout.stack("met2", "met4", stack_x - 0.35, y - 0.2, stack_x + 0.35, y + 0.2, centred=True)
+            layout.horizontal(net, "met4", stack_x - 0.25, channel(net).land(net, y, "met4") + 0.2, y, 0.4)
 
     def core_row(keys, nets, gates, base, rail_net, joined=False):
-        parts = row(keys, 0.0, base)
+        parts = row(keys, base)
         side, pad_side = ("bottom", "top") if rail_net == NMOS else ("top", "bottom")
-        to_rail(parts, nets, rail_net, side)
-        power = rail(parts, side, RAIL_WIDTH)
+        kit.to_rail(layout, parts, nets, rail_net, side)
+        power = kit.rail(layout, parts, side, RAIL_WIDTH)
         if not joined:
             strap(power, vss_x if rail_net == NMOS else vdd_x)
-        exit_right(pads(parts, gates, pad_side, rail_net), pad_side)
+        exit_right(kit.gate_runs(layout, parts, gates, pad_side, rail_net), pad_side)
         return parts
 
     def row_levels(parts, order):
-        stripe = parts[0].stripes[0]
+        stripe = parts[0].stripes()[0]
         low, high = stripe.y0 + BAR / 2 + 0.2, stripe.y1 - BAR / 2 - 0.2
         step = (high - low) / (len(order) - 1)
         if step < GAP:
@@ -536,12 +173,12 @@ def main():
 
     def row_bars(parts, nets, order):
         found = row_levels(parts, order)
-        span = (parts[0].ring["left"].x0, parts[-1].ring["right"].x1)
-        bars(parts, nets, found, span)
+        span = (parts[0].ring("left").x0, parts[-1].ring("right").x1)
+        kit.net_bars(layout, parts, nets, found, span)
         return found
 
     def abba(left, right, count, flip=False):
-        a, b = folded(left, count, flip), folded(right, count, flip)
+        a, b = requests.folded(left, count, flip), requests.folded(right, count, flip)
         return [a, b, b, a]
 
     # VSS rail at the bottom, NMOS rows over it
@@ -552,59 +189,59 @@ def main():
     shares = core_row([share_key] * len(share_pattern), share_nets, share_gates, base, NMOS, joined=True)
     share_levels = row_bars(shares, share_nets, [sinkp, sinkn])
 
-    base = shares[0].ring["top"].y1 + ROW_GAP
+    base = shares[0].ring("top").y1 + ROW_GAP
     sinks = core_row([sink_key], [sink_stripes], [sink_gates], base, NMOS)
     sink_levels = row_bars(sinks, [sink_stripes], [sinkp, sinkn])
 
-    base = sinks[0].ring["top"].y1 + ROW_GAP
-    cascode_nets = abba("xm18", "xm19", fingers("xm18") // 2)
-    cascode_gates = [[netlist["xm18"].nodes[1]] * (fingers("xm18") // 2)] * 4
+    base = sinks[0].ring("top").y1 + ROW_GAP
+    cascode_nets = abba("xm18", "xm19", requests.fingers("xm18") // 2)
+    cascode_gates = [[netlist["xm18"].nodes[1]] * (requests.fingers("xm18") // 2)] * 4
     cascodes = core_row([cascode_key] * 4, cascode_nets, cascode_gates, base, NMOS)
     dp, dn = netlist["xm18"].nodes[0], netlist["xm19"].nodes[0]
     cascode_levels = row_bars(cascodes, cascode_nets, [sinkp, sinkn, dp, dn])
 
-    base = cascodes[0].ring["top"].y1 + ROW_GAP
-    common_nets = abba("xm20", "xm21", fingers("xm20") // 2)
-    common_gates = [[netlist["xm20"].nodes[1]] * (fingers("xm20") // 2)] * 4
+    base = cascodes[0].ring("top").y1 + ROW_GAP
+    common_nets = abba("xm20", "xm21", requests.fingers("xm20") // 2)
+    common_gates = [[netlist["xm20"].nodes[1]] * (requests.fingers("xm20") // 2)] * 4
     commons = core_row([common_key] * 4, common_nets, common_gates, base, NMOS)
     common_levels = row_bars(commons, common_nets, [dp, dn, "OP", "ON"])
 
-    base = commons[0].ring["top"].y1 + ROW_GAP
-    reset_nets = [folded("xm28", 1, index % 2 == 1) for index in range(fingers("xm28"))]
-    reset_gates = [[netlist["xm28"].nodes[1]]] * fingers("xm28")
-    reset_n = core_row([reset_n_key] * fingers("xm28"), reset_nets, reset_gates, base, NMOS)
-    stripe = reset_n[0].stripes[0]
+    base = commons[0].ring("top").y1 + ROW_GAP
+    reset_nets = [requests.folded("xm28", 1, index % 2 == 1) for index in range(requests.fingers("xm28"))]
+    reset_gates = [[netlist["xm28"].nodes[1]]] * requests.fingers("xm28")
+    reset_n = core_row([reset_n_key] * requests.fingers("xm28"), reset_nets, reset_gates, base, NMOS)
+    stripe = reset_n[0].stripes()[0]
     reset_levels = {"OP": kit.snap(stripe.y1 - 0.56), "ON": kit.snap(stripe.y1 - 0.56 - 2 * GAP)}
-    bars(reset_n, reset_nets, reset_levels, (reset_n[0].ring["left"].x0, reset_n[-1].ring["right"].x1))
-    base = reset_n[0].ring["top"].y1 + 1.2
-    reset_p_nets = [folded("xm29", fingers("xm29"))]
-    reset_p = core_row([reset_p_key], reset_p_nets, [[netlist["xm29"].nodes[1]] * fingers("xm29")], base,
+    kit.net_bars(layout, reset_n, reset_nets, reset_levels, (reset_n[0].ring("left").x0, reset_n[-1].ring("right").x1))
+    base = reset_n[0].ring("top").y1 + 1.2
+    reset_p_nets = [requests.folded("xm29", requests.fingers("xm29"))]
+    reset_p = core_row([reset_p_key], reset_p_nets, [[netlist["xm29"].nodes[1]] * requests.fingers("xm29")], base,
                        PMOS)
     reset_p_levels = row_bars(reset_p, reset_p_nets, ["ON", "OP"])
 
     # sense resistors beside the reset gate, their O end on the gate's O bar
-    for name, y, x in (("xr5", reset_levels["OP"], reset_n[0].ring["left"].x0 - 1.6),
-                       ("xr6", reset_levels["ON"], reset_n[-1].ring["right"].x1 + 1.6)):
-        ends = shapes[resistors[name]].stripes
+    for name, y, x in (("xr5", reset_levels["OP"], reset_n[0].ring("left").x0 - 1.6),
+                       ("xr6", reset_levels["ON"], reset_n[-1].ring("right").x1 + 1.6)):
+        ends = shapes[resistors[name]].ends
         part = place(resistors[name], kit.snap(x), kit.snap(y - ends[1].cy))
-        via("met1", part.stripes[1].cx - 0.125, y - BAR / 2, part.stripes[1].cx + 0.125, y + BAR / 2)
-        far = part.stripes[1].cx
-        kit.rect(top, "met2", min(far, 0), y - BAR / 2, max(far, 0), y + BAR / 2)
-        end, tap_net = part.stripes[0], netlist[name].nodes[1]
+        layout.centred_via("met1", part.ends()[1].cx - 0.125, y - BAR / 2, part.ends()[1].cx + 0.125, y + BAR / 2)
+        far = part.ends()[1].cx
+        layout.rect("met2", min(far, 0), y - BAR / 2, max(far, 0), y + BAR / 2)
+        end, tap_net = part.ends()[0], netlist[name].nodes[1]
         tap = kit.snap(end.cy)
-        stack("met1", "met4", end.cx - 0.35, tap - 0.2, end.cx + 0.35, tap + 0.2)
+        layout.stack("met1", "met4", end.cx - 0.35, tap - 0.2, end.cx + 0.35, tap + 0.2, centred=True)
         line = channel(tap_net).land(tap_net, tap, "met4")
-        horizontal(tap_net, "met4", end.cx - 0.35, line + 0.2, tap, 0.4)
-        ring = part.ring["bottom"]
-        if ring.y0 < reset_n[0].ring["bottom"].y1 + 0.5:
+        layout.horizontal(tap_net, "met4", end.cx - 0.35, line + 0.2, tap, 0.4)
+        ring = part.ring("bottom")
+        if ring.y0 < reset_n[0].ring("bottom").y1 + 0.5:
             raise kit.LayoutError(f"{name} hangs below the reset gate")
-        via("li", ring.x0, ring.y0, ring.x1, ring.y1)
-        kit.rect(top, "met1", ring.x0, reset_n[0].ring["bottom"].cy, ring.x1, ring.cy)
+        layout.centred_via("li", ring.x0, ring.y0, ring.x1, ring.y1)
+        layout.rect("met1", ring.x0, reset_n[0].ring("bottom").cy, ring.x1, ring.cy)
 
     # capacitor array
     # Two rows of units in a checkerboard between dummy columns. Each row has an OP and an ON bus on
     # its outer side, the near one on met4 and the far one on met5, so the tabs never cross.
-    low = kit.snap(reset_p[0].ring["top"].y1 + RAIL_WIDTH + 0.5 + 4.8)
+    low = kit.snap(reset_p[0].ring("top").y1 + RAIL_WIDTH + 0.5 + 4.8)
     row_b = kit.snap(low - unit.y0)
     row_a = kit.snap(row_b + unit.y1 - unit.y0 + 1.0)
     high = kit.snap(row_a + unit.y1)
@@ -618,7 +255,7 @@ def main():
         for index, unit_kind in enumerate(pattern):
             cx = kit.snap((index - (count - 1) / 2) * pitch)
             mirror = cx < 0
-            top.add(gdstk.Reference(cells[cap_key], (cx, cy), rotation=math.pi if mirror else 0,
+            layout.top.add(gdstk.Reference(shapes[cap_key].cell, (cx, cy), rotation=math.pi if mirror else 0,
                                     x_reflection=mirror))
             own_plate = Box(cx - plate.x1, cy + plate.y0, cx - plate.x0, cy + plate.y1) if mirror \
                 else plate.moved(cx, cy)
@@ -626,72 +263,72 @@ def main():
             if unit_kind == "d":
                 x0 = min(own_plate.x1, own_tie.x1)
                 x1 = max(own_plate.x0, own_tie.x0)
-                kit.rect(top, "met4", x0 - 0.1, own_plate.y0, x1 + 0.1, own_plate.y1)
+                layout.rect("met4", x0 - 0.1, own_plate.y0, x1 + 0.1, own_plate.y1)
                 continue
             net = "OP" if unit_kind == "p" else "ON"
             reach[side].append(cx if net == "OP" else -cx)
             bus = levels_y[(side, net)]
             far_edge = bus[1] if side == "a" else bus[0]
             if (side == "a") == (net == "OP"):
-                kit.rect(top, "met4", cx - 2.0, own_plate.cy, cx + 2.0, far_edge)
+                layout.rect("met4", cx - 2.0, own_plate.cy, cx + 2.0, far_edge)
                 continue
             y0, y1 = (own_plate.y1 - 2.2, own_plate.y1 - 0.4) if side == "a" else \
                 (own_plate.y0 + 0.4, own_plate.y0 + 2.2)
-            via("met4", cx - 2.0, y0, cx + 2.0, y1)
-            kit.rect(top, "met5", cx - 2.0, (y0 + y1) / 2, cx + 2.0, far_edge)
-    kit.rect(top, "met3", -edge, low, edge, high)
-    kit.rect(top, "met3", vss_x[0], (low + high) / 2 - 1.5, -edge, (low + high) / 2 + 1.5)
+            layout.centred_via("met4", cx - 2.0, y0, cx + 2.0, y1)
+            layout.rect("met5", cx - 2.0, (y0 + y1) / 2, cx + 2.0, far_edge)
+    layout.rect("met3", -edge, low, edge, high)
+    layout.rect("met3", vss_x[0], (low + high) / 2 - 1.5, -edge, (low + high) / 2 + 1.5)
 
     # PMOS cascodes between dummy fingers, then the two source strips and the VDD rail
     base = high + 5.4
     dummy = [[PMOS, PMOS]]
-    top_nets = dummy + abba("xm24", "xm25", fingers("xm24") // 2) + dummy
+    top_nets = dummy + abba("xm24", "xm25", requests.fingers("xm24") // 2) + dummy
     pcas = netlist["xm24"].nodes[1]
-    top_gates = [[PMOS]] + [[pcas] * (fingers("xm24") // 2)] * 4 + [[PMOS]]
+    top_gates = [[PMOS]] + [[pcas] * (requests.fingers("xm24") // 2)] * 4 + [[PMOS]]
     top_cascodes = core_row([top_dummy_key] + [top_cascode_key] * 4 + [top_dummy_key], top_nets, top_gates,
                             base, PMOS)
     top_levels = row_bars(top_cascodes[1:-1], top_nets[1:-1], ["OP", "ON", sourcep, sourcen])
-    base = top_cascodes[0].ring["top"].y1 + RAIL_WIDTH + 0.6
+    base = top_cascodes[0].ring("top").y1 + RAIL_WIDTH + 0.6
     source_rows = []
     for stripes, gates in (lower, upper):
         parts = core_row([source_key], [stripes], [gates], base, PMOS, joined=stripes is upper[0])
         source_rows.append((parts, row_bars(parts, [stripes], [sourcep, sourcen])))
-        base = parts[0].ring["top"].y1 + RAIL_WIDTH + 0.6
+        base = parts[0].ring("top").y1 + RAIL_WIDTH + 0.6
     rail_high = Box(vdd_x[0], base - 0.6 - 0.1, 0.0, base - 0.6 + 1.9)
 
     # verticals between the rows
     for index, (near, far) in enumerate(((sinkp, dp), (sinkn, dn), (sinkn, dn), (sinkp, dp))):
-        x = cascodes[index].box.cx
-        vertical(near, x, [share_levels[near], sink_levels[near], cascode_levels[near]])
-        x = commons[index].box.cx
-        vertical(far, x, [cascode_levels[far], common_levels[far]])
+        x = cascodes[index].outline.cx
+        layout.vertical(near, x, [share_levels[near], sink_levels[near], cascode_levels[near]])
+        x = commons[index].outline.cx
+        layout.vertical(far, x, [cascode_levels[far], common_levels[far]])
     reset_x = 1.5
     for net, x in (("OP", -reset_x), ("ON", reset_x)):
         bus = levels_y[("b", net)]
-        vertical(net, x, [common_levels[net], reset_levels[net], reset_p_levels[net], (bus[0] + bus[1]) / 2],
+        layout.vertical(net, x, [common_levels[net], reset_levels[net], reset_p_levels[net], (bus[0] + bus[1]) / 2],
                  upper=[(bus[0] + bus[1]) / 2])
     top_order = (("OP", sourcep), ("ON", sourcen), ("ON", sourcen), ("OP", sourcep))
     for index, (net, source) in enumerate(top_order):
-        x = top_cascodes[index + 1].box.cx
+        x = top_cascodes[index + 1].outline.cx
         bus = levels_y[("a", net)]
-        vertical(net, x, [top_levels[net], (bus[0] + bus[1]) / 2], upper=[(bus[0] + bus[1]) / 2])
-        vertical(source, x, [top_levels[source]] + [levels[source] for _, levels in source_rows])
+        layout.vertical(net, x, [top_levels[net], (bus[0] + bus[1]) / 2], upper=[(bus[0] + bus[1]) / 2])
+        layout.vertical(source, x, [top_levels[source]] + [levels[source] for _, levels in source_rows])
     for bus, xs in ((levels_y[("b", "OP")], [-reset_x]),
-                    (levels_y[("a", "ON")], [top_cascodes[2].box.cx, top_cascodes[3].box.cx])):
+                    (levels_y[("a", "ON")], [top_cascodes[2].outline.cx, top_cascodes[3].outline.cx])):
         for x in xs:
-            via("met4", x - 0.71, bus[0] + 0.29, x + 0.71, bus[1] - 0.29)
+            layout.centred_via("met4", x - 0.71, bus[0] + 0.29, x + 0.71, bus[1] - 0.29)
 
     # array buses and O lines
-    spans = {"a": max(reach["a"] + [abs(part.box.cx) for part in top_cascodes[1:-1]]) + 2.0,
+    spans = {"a": max(reach["a"] + [abs(part.outline.cx) for part in top_cascodes[1:-1]]) + 2.0,
              "b": max(reach["b"] + [reset_x]) + 2.0}
     for (side, net), (y0, y1) in levels_y.items():
         layer = "met4" if (side == "a") == (net == "OP") else "met5"
         x0, x1 = (op_x[0], spans[side]) if net == "OP" else (-spans[side], on_x[1])
-        kit.rect(top, layer, x0, y0, x1, y1)
-    kit.rect(top, "met4", op_x[0], levels_y[("b", "OP")][0], op_x[1], levels_y[("a", "OP")][1])
-    kit.rect(top, "met4", on_x[0], levels_y[("b", "ON")][0], on_x[1], levels_y[("a", "ON")][1])
-    via("met4", op_x[0], levels_y[("b", "OP")][0], op_x[1], levels_y[("b", "OP")][1])
-    via("met4", on_x[0], levels_y[("a", "ON")][0], on_x[1], levels_y[("a", "ON")][1])
+        layout.rect(layer, x0, y0, x1, y1)
+    layout.rect("met4", op_x[0], levels_y[("b", "OP")][0], op_x[1], levels_y[("a", "OP")][1])
+    layout.rect("met4", on_x[0], levels_y[("b", "ON")][0], on_x[1], levels_y[("a", "ON")][1])
+    layout.centred_via("met4", op_x[0], levels_y[("b", "OP")][0], op_x[1], levels_y[("b", "OP")][1])
+    layout.centred_via("met4", on_x[0], levels_y[("a", "ON")][0], on_x[1], levels_y[("a", "ON")][1])
 
     # bias columns
     # P devices hang from the VDD rail and leave to the right. N devices stand on the VSS rail and
@@ -703,57 +340,57 @@ def main():
             # native cells keep hvi.2a
             space = 0.9 if "nvt" in key + previous else 0.6
             if found:
-                cursor = found[-1].box.y0 - space if downward else found[-1].box.y1 + space
+                cursor = found[-1].outline.y0 - space if downward else found[-1].outline.y1 + space
             previous = key
             x = edge - shape.ring["right"].x1 if leave == "left" else edge - shape.ring["left"].x0
-            y = cursor - shape.box.y1 if downward else cursor - shape.box.y0
+            y = cursor - shape.outline.y1 if downward else cursor - shape.outline.y0
             part = place(key, kit.snap(x), kit.snap(y))
             if found and body == PMOS:
-                above, below = (found[-1].box, part.box) if downward else (part.box, found[-1].box)
-                top.add(gdstk.rectangle((max(above.x0, below.x0), below.y1),
+                above, below = (found[-1].outline, part.outline) if downward else (part.outline, found[-1].outline)
+                layout.top.add(gdstk.rectangle((max(above.x0, below.x0), below.y1),
                                         (min(above.x1, below.x1), above.y0), layer=64, datatype=20))
             found.append(part)
             lane = p_channel if body == PMOS else n_channel
             rail_side = "bottom" if body == NMOS else "top"
             if body in stripes:
-                to_rail([part], [stripes], body, rail_side)
-            ring = part.ring["right" if leave == "left" else "left"]
-            via("li", ring.x0, ring.y0 + 0.6, ring.x1, ring.y1 - 0.6)
-            for net, y in levels(part, stripes, keep={body}).items():
-                xs = [stripe.cx for stripe, name in zip(part.stripes, stripes) if name == net]
+                kit.to_rail(layout, [part], [stripes], body, rail_side)
+            ring = part.ring("right" if leave == "left" else "left")
+            layout.centred_via("li", ring.x0, ring.y0 + 0.6, ring.x1, ring.y1 - 0.6)
+            for net, y in kit.levels(part, stripes, keep={body}).items():
+                xs = [stripe.cx for stripe, name in zip(part.stripes(), stripes) if name == net]
                 for x in xs:
-                    via("met1", x - 0.115, y - BAR / 2, x + 0.115, y + BAR / 2)
+                    layout.centred_via("met1", x - 0.115, y - BAR / 2, x + 0.115, y + BAR / 2)
                 end = max(xs) + BAR / 2 if leave == "left" else min(xs) - BAR / 2
                 line = lane.land(net, y)
-                horizontal(net, "met2", line - 0.2 if leave == "left" else line + 0.2, end, y)
+                layout.horizontal(net, "met2", line - 0.2 if leave == "left" else line + 0.2, end, y)
             if len(set(gates)) > 1:
-                taps = [(gates[0], part.top[0], "top"), (gates[-1], part.bottom[-1], "bottom")]
-                for pad in part.top[1:] + part.bottom[:-1]:
+                taps = [(gates[0], part.pads(1)[0], "top"), (gates[-1], part.pads(-1)[-1], "bottom")]
+                for pad in part.pads(1)[1:] + part.pads(-1)[:-1]:
                     if (pad.x1 - pad.x0) * (pad.y1 - pad.y0) < 0.083:
                         grow = 0.083 / (pad.x1 - pad.x0) + 0.02
-                        y0, y1 = (pad.y0, pad.y0 + grow) if pad in part.top else (pad.y1 - grow, pad.y1)
-                        kit.rect(top, "met1", pad.x0, y0, pad.x1, y1)
+                        y0, y1 = (pad.y0, pad.y0 + grow) if pad in part.pads(1) else (pad.y1 - grow, pad.y1)
+                        layout.rect("met1", pad.x0, y0, pad.x1, y1)
             else:
                 pad_side = "top" if body == NMOS else "bottom"
                 taps = [(net, run[0] if leave == "left" else run[-1], pad_side)
-                        for net, run in pads([part], [gates], pad_side, body)]
+                        for net, run in kit.gate_runs(layout, [part], [gates], pad_side, body)]
             for net, pad, pad_side in taps:
-                y = pad_via(pad, pad_side)
+                y = kit.pad_via(layout, pad, pad_side)
                 line = lane.land(net, y)
-                horizontal(net, "met2", line - 0.2 if leave == "left" else line + 0.2, pad.cx, y)
+                layout.horizontal(net, "met2", line - 0.2 if leave == "left" else line + 0.2, pad.cx, y)
         return found
 
     p_parts = column(p_members, p_edge, rail_high.y0 - 1.0, "right", True)
     n_parts = column(n_members, n_edge, rail_low.y1 + 1.0, "left", False)
-    if min(part.box.y0 for part in p_parts) < rail_low.y1 + 1.0 or \
-            max(part.box.y1 for part in n_parts) > rail_high.y0 - 1.0:
+    if min(part.outline.y0 for part in p_parts) < rail_low.y1 + 1.0 or \
+            max(part.outline.y1 for part in n_parts) > rail_high.y0 - 1.0:
         raise kit.LayoutError("a bias column is taller than the core")
     rail_high = Box(rail_high.x0, rail_high.y0, n_edge + 1.0, rail_high.y1)
     rail_low = Box(rail_low.x0, rail_low.y0, n_edge + 1.0, rail_low.y1)
-    p_low = min(part.box.y0 for part in p_parts)
-    n_high = max(part.box.y1 for part in n_parts)
-    kit.rect(top, "met1", p_edge - 1.0, p_low, p_edge + 0.23, rail_high.y0 + 0.1)
-    kit.rect(top, "met1", n_edge - 0.23, rail_low.y1 - 0.1, n_edge + 1.0, n_high)
+    p_low = min(part.outline.y0 for part in p_parts)
+    n_high = max(part.outline.y1 for part in n_parts)
+    layout.rect("met1", p_edge - 1.0, p_low, p_edge + 0.23, rail_high.y0 + 0.1)
+    layout.rect("met1", n_edge - 0.23, rail_low.y1 - 0.1, n_edge + 1.0, n_high)
 
     # long resistors in lanes beside the core
     ends = {"xr3": ("vref", "VDD"), "xr1": ("sensecm", "sensep"), "xr2": ("sensecm", "sensen")}
@@ -763,18 +400,18 @@ def main():
         shape = shapes[resistors[name]]
         base = rail_low.y1 + 0.5 + lane * 0.8
         part = place(resistors[name], lanes[lane], kit.snap(base - shape.ring["bottom"].y0))
-        ring = part.ring["bottom"]
-        via("li", ring.x0, ring.y0, ring.x1, ring.y1)
-        kit.rect(top, "met1", ring.x0, rail_low.y1 - 0.1, ring.x1, ring.cy)
-        if part.box.y1 > rail_high.y0 - 0.5:
+        ring = part.ring("bottom")
+        layout.centred_via("li", ring.x0, ring.y0, ring.x1, ring.y1)
+        layout.rect("met1", ring.x0, rail_low.y1 - 0.1, ring.x1, ring.cy)
+        if part.outline.y1 > rail_high.y0 - 0.5:
             raise kit.LayoutError(f"{name} is taller than the core")
-        for contact, net in zip(part.stripes, nets_at):
+        for contact, net in zip(part.ends(), nets_at):
             if net == PMOS:
-                kit.rect(top, "met1", contact.x0, contact.cy, contact.x1, rail_high.y0 + 0.1)
+                layout.rect("met1", contact.x0, contact.cy, contact.x1, rail_high.y0 + 0.1)
                 continue
-            y = kit.snap(contact.y0 + 0.6) if contact is part.stripes[0] else kit.snap(contact.y1 - 0.6)
-            stack("met1", "met4", contact.cx - 0.35, y - 0.2, contact.cx + 0.35, y + 0.2)
-            horizontal(net, "met4", contact.cx - 0.2, channel(net).land(net, y, "met4") + 0.2, y, 0.4)
+            y = kit.snap(contact.y0 + 0.6) if contact == part.ends()[0] else kit.snap(contact.y1 - 0.6)
+            layout.stack("met1", "met4", contact.cx - 0.35, y - 0.2, contact.cx + 0.35, y + 0.2, centred=True)
+            layout.horizontal(net, "met4", contact.cx - 0.2, channel(net).land(net, y, "met4") + 0.2, y, 0.4)
 
     # The longest resistor is taller than the core, so it lies under the VSS rail, which has no met3
     # and lets the channel lines come down to its ends.
@@ -783,25 +420,25 @@ def main():
     left_net, right_net = "vref", "divfoot"
     if {left_net, right_net} != set(netlist[name].nodes[:2]):
         raise kit.LayoutError(f"{name} no longer runs between {left_net} and {right_net}")
-    length = shape.box.y1 - shape.box.y0
-    x = kit.snap(vdd_x[0] + 0.5 + shape.box.y1)
-    y = kit.snap(rail_low.y0 - 0.6 - shape.box.x1)
-    top.add(gdstk.Reference(cells[resistors[name]], (x, y), rotation=math.pi / 2))
+    length = shape.outline.y1 - shape.outline.y0
+    x = kit.snap(vdd_x[0] + 0.5 + shape.outline.y1)
+    y = kit.snap(rail_low.y0 - 0.6 - shape.outline.x1)
+    layout.top.add(gdstk.Reference(shapes[resistors[name]].cell, (x, y), rotation=math.pi / 2))
     turn = lambda b: Box(x - b.y1, y + b.x0, x - b.y0, y + b.x1)
-    if x - shape.box.y0 > rail_low.x1:
+    if x - shape.outline.y0 > rail_low.x1:
         raise kit.LayoutError(f"{name} is wider than the block")
     ring = turn(shape.ring["right"])
-    via("li", ring.x0, ring.y0, ring.x1, ring.y1)
-    kit.rect(top, "met1", ring.x0, ring.cy, ring.x1, rail_low.y0 + 0.1)
-    for contact, net in ((turn(shape.stripes[1]), left_net), (turn(shape.stripes[0]), right_net)):
+    layout.centred_via("li", ring.x0, ring.y0, ring.x1, ring.y1)
+    layout.rect("met1", ring.x0, ring.cy, ring.x1, rail_low.y0 + 0.1)
+    for contact, net in ((turn(shape.ends[1]), left_net), (turn(shape.ends[0]), right_net)):
         line = n_channel.x[net]
         level = kit.snap(contact.cy)
-        via("met1", contact.cx - 0.16, level - 0.125, contact.cx + 0.16, level + 0.125)
-        horizontal(net, "met2", contact.cx, line + (0.2 if line > contact.cx else -0.2), level)
+        layout.centred_via("met1", contact.cx - 0.16, level - 0.125, contact.cx + 0.16, level + 0.125)
+        layout.horizontal(net, "met2", contact.cx, line + (0.2 if line > contact.cx else -0.2), level)
         n_channel.land(net, level)
 
     # jumpers between the channels
-    taken = [box for net, layer, box in crossings if layer == "met4"]
+    taken = [box for net, layer, box in layout.crossings if layer == "met4"]
     for net in p_channel.x:
         if net not in n_channel.x:
             continue
@@ -817,31 +454,30 @@ def main():
             raise kit.LayoutError(f"no free level to join {net} across the channels")
         p_channel.land(net, y, "met4")
         n_channel.land(net, y, "met4")
-        horizontal(net, "met4", x0, x1, y, 0.4)
+        layout.horizontal(net, "met4", x0, x1, y, 0.4)
         taken.append(Box(x0, y - 0.2, x1, y + 0.2))
 
     # rails and straps
-    via("met1", rail_low.x0, rail_low.y0, rail_low.x1, rail_low.y1)
-    stack("met1", "met3", rail_high.x0, rail_high.y0, rail_high.x1, rail_high.y1)
-    via("met2", vss_x[0], rail_low.y0, vss_x[1], rail_low.y1)
-    kit.rect(top, "met3", vss_x[0], rail_low.y0, vss_x[1], high)
-    kit.rect(top, "met3", vdd_x[0], reset_p[0].ring["top"].y0, vdd_x[1], rail_high.y1)
+    layout.centred_via("met1", rail_low.x0, rail_low.y0, rail_low.x1, rail_low.y1)
+    layout.stack("met1", "met3", rail_high.x0, rail_high.y0, rail_high.x1, rail_high.y1, centred=True)
+    layout.centred_via("met2", vss_x[0], rail_low.y0, vss_x[1], rail_low.y1)
+    layout.rect("met3", vss_x[0], rail_low.y0, vss_x[1], high)
+    layout.rect("met3", vdd_x[0], reset_p[0].ring("top").y0, vdd_x[1], rail_high.y1)
     p_channel.draw()
     n_channel.draw({"VDD": rail_high.y0 + 1.0})
 
     # ports, and the sense taps that the loop-gain bench reaches
-    kit.label(top, "VDD", "met1", rail_high.cx, rail_high.cy)
-    kit.label(top, "VSS", "met1", rail_low.cx, rail_low.cy)
-    kit.label(top, "OP", "met4", sum(op_x) / 2, high)
-    kit.label(top, "ON", "met4", sum(on_x) / 2, high)
-    kit.label(top, dp, "met2", 0.0, common_levels[dp])
-    kit.label(top, dn, "met2", 0.0, common_levels[dn])
+    layout.label("VDD", "met1", rail_high.cx, rail_high.cy)
+    layout.label("VSS", "met1", rail_low.cx, rail_low.cy)
+    layout.label("OP", "met4", sum(op_x) / 2, high)
+    layout.label("ON", "met4", sum(on_x) / 2, high)
+    layout.label(dp, "met2", 0.0, common_levels[dp])
+    layout.label(dn, "met2", 0.0, common_levels[dn])
     for net in ("RSTI", "IBIN", "IBIP", "EN", "ENB", "gatep", "gaten"):
-        kit.label(top, net, "met3", channel(net).x[net], channel(net).levels[net][0])
+        layout.label(net, "met3", channel(net).x[net], channel(net).levels[net][0])
 
-    check(verticals, "met3", 0.3)
-    check(crossings, "met2 and met4", 0.14)
-    kit.write(top, GDS)
+    layout.check()
+    layout.write()
 
 
 if __name__ == "__main__":
