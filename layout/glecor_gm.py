@@ -138,21 +138,24 @@ def main():
 
     # source and drain straps; the supply straps run out to the rails
     edge = rail_x + 1.1
-    for row in (load, cm):
-        row.straps("XP", 1.1)
-        row.straps("XN", 0.0)
-        row.straps("VDD", -1.1, x0=-edge, x1=edge)
+    # In the load row VDD runs between the outputs, so XP and XN straps do not lie side by side.
+    load.straps("XP", 1.1)
+    load.straps("VDD", 0.0, x0=-edge, x1=edge)
+    load.straps("XN", -1.1)
+    cm.straps("XP", 1.1)
+    cm.straps("XN", 0.0)
+    cm.straps("VDD", -1.1, x0=-edge, x1=edge)
     x_clamp3 = reference.left - 4.2
     reference.straps("VBP", 1.1, x0=x_clamp3 + 1.2)
     reference.straps("REF", 0.0)
     reference.straps("VDD", -1.1)
     reach = x_degeneration[1] + degeneration_width - 0.5
     pair.straps("XP", 2.5, x0=pair.left, x1=x_cross - 2.3)
-    pair.straps("XN", 1.5, x0=-x_cross + 2.3, x1=pair.right)
+    pair.straps("XN", -0.5, x0=-x_cross + 2.3, x1=pair.right)
     pair.straps("SP", -1.5, x0=-reach, x1=reach)
     pair.straps("SN", -2.5, x0=-reach, x1=reach)
     pair.straps("GP", 0.5, gates=True, x0=-x_bias - 0.4)
-    pair.straps("GN", -0.5, gates=True, x1=x_bias + 0.4)
+    pair.straps("GN", 1.5, gates=True, x1=x_bias + 0.4)
     for net, dy in (("SP", 2.25), ("SN", 0.75), ("TP", -0.75), ("TN", -2.25)):
         cascode.straps(net, dy)
     tail.straps("TP", 0.6, height=0.4)
@@ -178,13 +181,13 @@ def main():
 
     # cross-coupled capacitors and gate bias resistors; the top plate is reached on met4 well
     # clear of the bottom plate (capm.11)
-    for side, drain_dy in ((-1, 1.5), (1, 2.5)):
+    for side, drain_dy in ((-1, -0.5), (1, 2.5)):
         x = side * x_cross
         cap = layout.place(device["cross"], x, y_pair, mirror=side > 0)
         plate = cap.box(max(device["cross"].shapes[kit.LAYER["met4"]], key=lambda b: b[2] - b[0]))
         strip = sorted((x - side * 2.4, x - side * 3.4))
         layout.via("met2", strip[0], y_pair + drain_dy - 0.25, strip[1], y_pair + drain_dy + 0.25)
-        gate_y = y_pair - side * 0.5
+        gate_y = y_pair + (0.5 if side < 0 else 1.5)
         stack = sorted((x + side * 5.2, x + side * 5.8))
         layout.rect("met4", stack[0] if side < 0 else plate[2] - 0.5, gate_y - 0.3,
                     plate[0] + 0.5 if side < 0 else stack[1], gate_y + 0.3)
@@ -280,7 +283,7 @@ def main():
     # risers between the rows, mirror images
     cap_top = y_upper + cap_y
     for side, (x_net, s_net, t_net) in ((-1, ("XP", "SP", "TP")), (1, ("XN", "SN", "TN"))):
-        layout.riser(x_net, side * 6, y_pair + 1.25, y_load + 1.6)
+        layout.riser(x_net, side * 6, y_pair + (1.25 if side < 0 else -0.75), y_load + 1.6)
         layout.riser(s_net, side * 6, y_cascode + 0.5, y_pair - 1.25)
         layout.riser(t_net, side * 6, y_tail - 0.25, y_cascode - 0.5)
     layout.riser("G", 0, y_cm - 2.5, y_sense + 0.3)
@@ -288,7 +291,7 @@ def main():
     layout.riser("IBG", x_ibg, drain1[1] - 0.4, y_cascode + 3.8)
 
     # GP and GN from the upper top plates on met4, two levels above the straps they cross
-    for side, dy in ((-1, 0.5), (1, -0.5)):
+    for side, dy in ((-1, 0.5), (1, 1.5)):
         x = side * 10
         layout.rect("met4", x - 0.3, cap_top - 1.0, x + 0.3, y_pair + dy + 0.25)
         layout.stack("met2", "met4", x - 0.3, y_pair + dy - 0.25, x + 0.3, y_pair + dy + 0.25)
