@@ -17,6 +17,7 @@ GAP = 0.46          # between bar centres
 RAIL_WIDTH = 1.2
 ROW_GAP = 2.0
 ARRAY_GAP = 1.44    # between capacitor units
+RESET = ("RSTI", "rstb")
 
 
 requests = kit.Parts(CELL)
@@ -128,8 +129,16 @@ def main():
     p_nets += [net for _, stripes, gates, _, _ in p_members for net in stripes + gates if net != PMOS]
     n_nets = ["vref", "divfoot", "sensep", "sensen", "VDD"]
     n_nets += [net for _, stripes, gates, _, _ in n_members for net in stripes + gates if net != NMOS]
-    p_channel = kit.Channel(layout, list(dict.fromkeys(p_nets)), p_edge + across(p_members) + 1.5, PITCH, LINE)
-    n_channel = kit.Channel(layout, list(dict.fromkeys(n_nets)), p_channel.right + 1.2, PITCH, LINE)
+
+    # The reset lines switch rail to rail at every window. They take the far ends of each channel,
+    # a free track from their neighbours, so that their edges couple into no bias line and not into
+    # each other.
+    def apart(nets):
+        nets = [net for net in dict.fromkeys(nets) if net not in RESET]
+        return [RESET[0], None] + nets + [None, RESET[1]]
+
+    p_channel = kit.Channel(layout, apart(p_nets), p_edge + across(p_members) + 1.5, PITCH, LINE)
+    n_channel = kit.Channel(layout, apart(n_nets), p_channel.right + 1.2, PITCH, LINE)
     n_edge = kit.snap(n_channel.right + 1.5 + across(n_members))
 
     def channel(net):

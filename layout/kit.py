@@ -452,8 +452,9 @@ class Channel:
 
     def __init__(self, layout, nets, x0, pitch=0.8, width=0.4):
         self.layout, self.width = layout, width
-        self.x = {net: snap(x0 + index * pitch) for index, net in enumerate(nets)}
-        self.levels = {net: [] for net in nets}
+        # None leaves a free track
+        self.x = {net: snap(x0 + index * pitch) for index, net in enumerate(nets) if net is not None}
+        self.levels = {net: [] for net in self.x}
         self.right = x0 + (len(nets) - 1) * pitch + width / 2
 
     def land(self, net, y, layer="met2"):
