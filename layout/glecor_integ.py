@@ -63,6 +63,8 @@ def main():
     requests.matched("xm20", "xm21")
     cascode_key = device("xm18", requests.fingers("xm18") // 2, "top")
     common_key = device("xm20", requests.fingers("xm20") // 2, "top")
+    cascode_dummy_key = device("xm18", 1, "top")
+    common_dummy_key = device("xm20", 1, "top")
 
     # sources in two strips crossed, their cascodes in halves between dummy fingers
     sourcep, sourcen, pbias = requests.matched("xm22", "xm23")
@@ -203,16 +205,20 @@ def main():
     sink_levels = row_bars(sinks, [sink_stripes], [sinkp, sinkn])
 
     base = sinks[0].ring("top").y1 + ROW_GAP
+    # both cascode rows ABBA between dummy fingers
+    ends = ([[NMOS, NMOS]], [[NMOS]])
     cascode_nets = abba("xm18", "xm19", requests.fingers("xm18") // 2)
     cascode_gates = [[netlist["xm18"].nodes[1]] * (requests.fingers("xm18") // 2)] * 4
-    cascodes = core_row([cascode_key] * 4, cascode_nets, cascode_gates, base, NMOS)
+    cascodes = core_row([cascode_dummy_key] + [cascode_key] * 4 + [cascode_dummy_key], ends[0] + cascode_nets + ends[0],
+                        ends[1] + cascode_gates + ends[1], base, NMOS)[1:-1]
     dp, dn = netlist["xm18"].nodes[0], netlist["xm19"].nodes[0]
     cascode_levels = row_bars(cascodes, cascode_nets, [sinkp, sinkn, dp, dn])
 
     base = cascodes[0].ring("top").y1 + ROW_GAP
     common_nets = abba("xm20", "xm21", requests.fingers("xm20") // 2)
     common_gates = [[netlist["xm20"].nodes[1]] * (requests.fingers("xm20") // 2)] * 4
-    commons = core_row([common_key] * 4, common_nets, common_gates, base, NMOS)
+    commons = core_row([common_dummy_key] + [common_key] * 4 + [common_dummy_key], ends[0] + common_nets + ends[0],
+                       ends[1] + common_gates + ends[1], base, NMOS)[1:-1]
     common_levels = row_bars(commons, common_nets, [dp, dn, "OP", "ON"])
 
     base = commons[0].ring("top").y1 + ROW_GAP
