@@ -132,15 +132,15 @@ def main():
     n_nets = ["vref", "divfoot", "sensep", "sensen", "VDD"]
     n_nets += [net for _, stripes, gates, _, _ in n_members for net in stripes + gates if net != NMOS]
 
-    # The reset lines switch rail to rail at every window. They take the far ends of each channel,
-    # a free track from their neighbours, so that their edges couple into no bias line and not into
-    # each other.
-    def apart(nets):
-        nets = [net for net in dict.fromkeys(nets) if net not in RESET]
-        return [RESET[0], None] + nets + [None, RESET[1]]
+    # The reset lines switch rail to rail at every window. In each channel they sit between static,
+    # driven lines (VDD, EN, ENB) and apart from the bias and common-mode lines, whose high-impedance
+    # nodes (vref above all) their edges would kick.
+    def apart(nets, order):
+        nets = [net for net in dict.fromkeys(nets) if net not in order]
+        return nets + order if order[-1] == RESET[0] else order + nets
 
-    p_channel = kit.Channel(layout, apart(p_nets), p_edge + across(p_members) + 1.5, PITCH, LINE)
-    n_channel = kit.Channel(layout, apart(n_nets), p_channel.right + 1.2, PITCH, LINE)
+    p_channel = kit.Channel(layout, apart(p_nets, [None, "rstb", "EN", "RSTI"]), p_edge + across(p_members) + 1.5, PITCH, LINE)
+    n_channel = kit.Channel(layout, apart(n_nets, ["RSTI", "ENB", "rstb", "VDD", "EN", None]), p_channel.right + 1.2, PITCH, LINE)
     n_edge = kit.snap(n_channel.right + 1.5 + across(n_members))
 
     def channel(net):
