@@ -68,11 +68,4 @@ XMCL2 VCN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XMCL3 PG EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ power-down clamp
 XMCL4 VCP EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ power-down clamp
 
-* estimated wire loads
-CW1 IREF VSS 20f
-CW2 VCN VSS 15f
-CW3 PG VSS 20f
-CW4 VCP VSS 15f
-CW5 ENB VSS 10f
-CW6 ENQB VSS 10f
 .ends glecor_bias

@@ -2,19 +2,15 @@
 * w, l and nf of the devices listed in glecor.size, and ad, as, pd and ps of every MOSFET, are set by python -m glecor.size
 .subckt glecor_obuf VDD VSS OP ON OUTP OUTN IBO EN ENB
 
-XM1 IBO IBO VSS VSS sky130_fd_pr__nfet_01v8 w=6.16 l=1 nf=1 ad=1.786 as=1.786 pd=12.9 ps=12.9 $ IBO diode, one fifth of a sink
-XM2 OUTP IBO VSS VSS sky130_fd_pr__nfet_01v8 w=30.8 l=1 nf=5 ad=5.359 as=5.359 pd=38.7 ps=38.7 $ 100 uA, five IBO units, room at low O
-XM3 OUTN IBO VSS VSS sky130_fd_pr__nfet_01v8 w=30.8 l=1 nf=5 ad=5.359 as=5.359 pd=38.7 ps=38.7 $ 100 uA, five IBO units, room at low O
+XM1 IBO IBO VSS VSS sky130_fd_pr__nfet_01v8 w=2.82 l=1 nf=1 ad=0.8178 as=0.8178 pd=6.22 ps=6.22 $ IBO diode, one sixth of a sink
+XM2 OUTP IBO VSS VSS sky130_fd_pr__nfet_01v8 w=16.92 l=1 nf=6 ad=2.453 as=3.271 pd=18.66 ps=24.88 $ 120 uA, six IBO units, gm/ID 8 for little noise current, room at low O
+XM3 OUTN IBO VSS VSS sky130_fd_pr__nfet_01v8 w=16.92 l=1 nf=6 ad=2.453 as=3.271 pd=18.66 ps=24.88 $ 120 uA, six IBO units, gm/ID 8 for little noise current, room at low O
 
 * followers
-XM4 VDD OP OUTP VSS sky130_fd_pr__nfet_03v3_nvt w=40.56 l=0.9 nf=4 ad=5.881 as=8.822 pd=41.72 ps=62.58 $ native, wide for gm into the ADC load
-XM5 VDD ON OUTN VSS sky130_fd_pr__nfet_03v3_nvt w=40.56 l=0.9 nf=4 ad=5.881 as=8.822 pd=41.72 ps=62.58 $ native, wide for gm into the ADC load
+XM4 VDD OP OUTP VSS sky130_fd_pr__nfet_03v3_nvt w=95.28 l=0.9 nf=8 ad=13.82 as=17.27 pd=97.6 ps=122 $ native, 120 uA at gm/ID 16 for gm into the ADC load
+XM5 VDD ON OUTN VSS sky130_fd_pr__nfet_03v3_nvt w=95.28 l=0.9 nf=8 ad=13.82 as=17.27 pd=97.6 ps=122 $ native, 120 uA at gm/ID 16 for gm into the ADC load
 
 * power-down clamp
 XM6 IBO ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 
-* estimated wire loads
-C1 OUTP VSS 15f
-C2 OUTN VSS 15f
-C3 IBO VSS 10f
 .ends glecor_obuf

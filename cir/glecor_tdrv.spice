@@ -19,7 +19,7 @@ XMTGP TPLD VSS TPL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 
 * LOP path
 * The predrivers are skewed so the falling line leads the rising one by about 35 ps,
-* so both lines are briefly low at each edge and cross near a third of VDD.
+* so both lines are briefly low at each edge and cross near a quarter of VDD.
 XMP1N1 PA TPLB P1X VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first gate
 XMP1N2 P1X READY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static input
 XMP1P1 PA TPLB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first gate
@@ -46,10 +46,4 @@ XMN3N NC NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.39 l=0.15 nf=1 ad=0.6931 as=0.69
 XMN3P NC NB VDD VDD sky130_fd_pr__pfet_01v8 w=7.04 l=0.15 nf=2 ad=1.021 as=2.042 pd=7.62 ps=15.24 $ predriver, strong PMOS advances the output fall
 XMN4N LON NC VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ output, 0.3 pF load
 XMN4P LON NC VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ output, 0.3 pF load
-
-* estimated wire loads
-CW1 TPLB VSS 2f
-CW2 TPLD VSS 2f
-CW3 PC VSS 5f
-CW4 NC VSS 5f
 .ends glecor_tdrv

@@ -93,9 +93,12 @@ TARGETS = {
         **_pair("xm42", "xm43", Follow("xm41", 3)),
     },
     "glecor_obuf": {
-        "xm1": Target(N, 11.5, 1, 20e-6, 1),
-        **_pair("xm2", "xm3", Follow("xm1", 5)),
-        **_pair("xm4", "xm5", Target(NATIVE, 13, 0.9, 100e-6, 4)),
+        # The sinks' noise current reaches the ADC through the followers' output resistance, so the
+        # sinks run at low gm/ID (as far as their saturation at the lowest O allows) and the
+        # followers at high gm/ID, close to the 101 um that the native model's bins allow.
+        "xm1": Target(N, 8, 1, 20e-6, 1),
+        **_pair("xm2", "xm3", Follow("xm1", 6)),
+        **_pair("xm4", "xm5", Target(NATIVE, 16, 0.9, 120e-6, 8)),
     },
     "glecor_bias": {
         "xmnr1": Target(N, 14.5, 1, 20e-6, 2),
