@@ -70,8 +70,8 @@ build/seq_yosys/glecor_seq.v: rtl/glecor_seq.sv
 	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
 	  opt_clean; write_verilog -noattr $@"
 
-# the drawn core: device cells from the kit's generators through Magic, placed and strapped by gdstk
-DRAWN := glecor_gm glecor_quad glecor_integ
+# the six drawn leaves: device cells from the kit's generators through Magic, placed and strapped by gdstk
+DRAWN := glecor_bias glecor_gm glecor_quad glecor_tdrv glecor_integ glecor_obuf
 ANALOG := $(patsubst %,signoff/%.toml,$(DRAWN))
 
 layout: $(patsubst %,build/gds/%.gds,$(DRAWN))
@@ -110,20 +110,20 @@ model: build/model/$(CORNER)/parameters.json
 build/model/%/parameters.json: glecor/model.py glecor/offset.py glecor/deck.py bench/window.inc $(wildcard cir/*.spice) $(patsubst %,build/merged/%.spice,$(DRAWN)) | build/deps.stamp
 	$(PYTHON) -m glecor.model fit --corner $*
 
-# the platform's benches at one corner, on the netlists that the sign-off simulates: the drawn
-# leaves from their merged extraction, the others from cir/. signoff's last line names the schematics.
+# the platform's benches at one corner, on the netlists that the sign-off simulates: every leaf from
+# its merged extraction. signoff's last line names any schematic it used.
 RUNS := build/run
 
 typ: seq merged
-	@echo "typ at $(CORNER): extracted $(DRAWN) (build/merged), schematic of the other leaves"
+	@echo "typ at $(CORNER): extracted $(DRAWN) (build/merged), joined by the estimated wires between leaves in cir/glecor_channel.spice"
 	signoff sim signoff/glecor.toml typ --corner $(CORNER) --out $(RUNS)/typ_$(CORNER)
 
 corr: merged
-	@echo "corr at $(CORNER): extracted $(DRAWN) (build/merged), schematic of the other leaves"
+	@echo "corr at $(CORNER): extracted $(DRAWN) (build/merged), joined by the estimated wires between leaves in cir/glecor_channel.spice"
 	signoff sim signoff/glecor.toml corr --corner $(CORNER) --at freq=$(FREQ) --at amp=$(AMP) --out $(RUNS)/corr_$(CORNER)
 
 wake: seq merged
-	@echo "wake at $(CORNER): extracted $(DRAWN) (build/merged), schematic of the other leaves"
+	@echo "wake at $(CORNER): extracted $(DRAWN) (build/merged), joined by the estimated wires between leaves in cir/glecor_channel.spice"
 	signoff sim signoff/glecor.toml wake --corner $(CORNER) --out $(RUNS)/wake_$(CORNER)
 
 # one bench at one corner through sign-off

@@ -362,8 +362,9 @@ once it has settled. The macro draws {power:.2f} mW at 1.8 V and 27 C.
 
 Every figure here comes from one sign-off run (`signoff run` on each configuration in signoff/) of
 commit {data['revision']}, which ended {verdicts}.
-The transconductor, the quad and the integrator are simulated from their extracted layout, the bias,
-the template drivers and the followers from their schematics with estimated wire loads.
+All six leaves (the bias, the transconductor, the quad, the template drivers, the integrator and the
+followers) are simulated from their extracted layout, which this datasheet calls the extracted core,
+joined by estimated loads on the wires between them.
 Each row says whether its figure comes from the model, the extracted core or the sequencer's RTL
 and routed netlist.
 
@@ -416,8 +417,8 @@ In power-down the macro drew {data['sleep']['idd_ua']:.2f} uA at ff_hot with CLK
 {data['sleep']['seq_ua']:.2f} uA went to the sequencer, simulated as its routed netlist in the kit's
 cells. The offset row is the mean and 3 sigma of 30 fixed-seed mismatch samples at 0 and 85 C.
 
-The drawn blocks are also signed off alone, from their own extraction, with zero DRC errors in Magic
-and KLayout and an LVS match in netgen.
+Each leaf is also signed off alone, from its own extraction, with zero DRC errors in Magic and KLayout
+and an LVS match in netgen, and one row of its own.
 
 {performance_table(blocks)}
 

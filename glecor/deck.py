@@ -10,7 +10,7 @@ from glecor.spice import ROOT
 CHANNEL = ROOT / "cir/glecor_channel.spice"
 WINDOW = ROOT / "bench/window.inc"
 LEAVES = ("glecor_bias", "glecor_gm", "glecor_quad", "glecor_tdrv", "glecor_integ", "glecor_obuf")
-DRAWN = ("glecor_gm", "glecor_quad", "glecor_integ")
+DRAWN = LEAVES
 
 
 def resolved(path, root=ROOT):
