@@ -307,22 +307,39 @@ either side, so the profile has a centre lobe where TPL leads the echo by 110 ps
 two larger lobes of the other sign beside it. The largest is -49.7 mV at -445 ps, which is where the
 command reports the peak.
 
-## The drawn core
+## The drawn leaves
 
-<img src="doc/glecor_gm.png" width="260"> <img src="doc/glecor_quad.png" width="260"> <img src="doc/glecor_integ.png" width="260">
+<img src="doc/glecor_bias.png" width="250"> <img src="doc/glecor_gm.png" width="250"> <img src="doc/glecor_quad.png" width="250">
+<img src="doc/glecor_tdrv.png" width="250"> <img src="doc/glecor_integ.png" width="250"> <img src="doc/glecor_obuf.png" width="250">
 
-`make layout` draws the transconductor, the quad and the integrator into build/gds with one gdstk
-script a block (layout/glecor_gm.py, glecor_quad.py, glecor_integ.py). Every device cell is the kit's
-own, drawn by Magic's generators in batch (layout/kit.py), and the scripts read every size from the
-schematic, so a new run of `python -m glecor.size` redraws without an edit. The input pair, its tails
-and cascodes and the loads of the transconductor are ABBA rows with dummies at both ends, the input
-capacitors a 2 by 2 cross, and the degeneration resistors mirror images about the pair. The cascode
-references XMC0 and XMC1 are one ABBA row with dummies at its ends, and the long tail references XMT0
-and XMT1 a 2 by 2 cross of two rows, each ending in dummies. The four switches form a 2 by 2 cross
-with the drains on the diagonals, the two sources an ABBA row around the eight-finger diode at its
-centre, and Cc a 2 by 2 cross. Both paths of the macro use the same drawn blocks. The integrator's sinks and sources are common-centroid rows with
-dummies, its eight capacitor units a checkerboard between two dummy columns, and the reset gate sits
-on the array's centre line. `make pictures` renders the pictures above with KLayout.
+`make layout` draws all six leaves into build/gds with one gdstk script a leaf (layout/glecor_bias.py,
+glecor_gm.py, glecor_quad.py, glecor_tdrv.py, glecor_integ.py and glecor_obuf.py). Both paths of the
+macro use the same drawn leaves. Every device cell is the kit's own, drawn by Magic's generators in
+batch, and the scripts read every size from the schematic, so a new run of `python -m glecor.size`
+redraws without an edit. The scripts share layout/kit.py, a thin layer over the kit's generators:
+
+| Helper | Does |
+|---|---|
+| Parts | reads a leaf's schematic and asks Magic once for each distinct device, as a whole device or in equal units, and checks that devices drawn alike are alike in the schematic |
+| Device, Placed | a device's met1 stripes, gate pads, end contacts and guard-ring sides, in its own frame and once placed, mirrored or turned |
+| row, Row | devices side by side on shared guard-ring edges, centred, the right half mirrored for a common centroid; Row adds the nets, dummies tied to the ring, gate bars and met2 straps by net |
+| centroid, interleaved | ABBA orders and one diffusion of two-finger units around each drain, with dummy fingers |
+| bar, net_bars, levels, gate_runs, to_rail, rail | met2 bars over stripes, gate pads joined by net, rail stripes to the ring and rings widened into supply rails |
+| Layout | the top cell with rectangles, via arrays on the grid, via stacks, labels, substrate taps, met3 risers that drop onto met2 tracks of their own net, and a spacing check of recorded lines by net |
+| Channel | met3 lines, one a net, that the exits of a column of devices land on |
+
+Each script then reads as its leaf's floorplan:
+
+| Leaf | Floorplan and matching |
+|---|---|
+| glecor_bias | NMOS mirror units, their cascodes, the small NMOS devices, a channel of enable lines, the small PMOS devices, the PMOS cascodes and the PMOS mirror units, bottom up. Each mirror unit is split into two fingers mirrored about the centre, each line's I and Q units side by side (I Q ... Q I about the reference), dummies at the row ends |
+| glecor_gm | input capacitors as a 2 by 2 cross, then tail, cascode, pair, common-mode load, sense resistors and load, each an ABBA row with dummies. The degeneration resistors are mirror images about the pair, the cascode references XMC0 and XMC1 one ABBA row and the long tail references a 2 by 2 cross of two rows |
+| glecor_quad | the four switches as a 2 by 2 cross with the drains on the diagonals, the two sources an ABBA row around the eight-finger diode, and Cc a 2 by 2 cross |
+| glecor_tdrv | the input split on the centre line, the LOP and LON chains as mirror images outward from it, PMOS above NMOS with a channel of tracks between, and the run gate beneath. LOP and LON leave at the top edge towards the quad |
+| glecor_integ | sink, sink cascode, common-gate cascode and reset rows under the capacitor array, the source cascodes and sources over it, each a common-centroid row with dummies. The eight capacitor units are a checkerboard between two dummy columns and the reset gate sits on the array's centre line. The bias devices stand in two columns at the right edge, with a channel of lines each |
+| glecor_obuf | the sinks as an ABBA row about the IBO diode and the native followers as an ABBA row over them, dummies at the ends, outputs and inputs in mirror-image columns |
+
+`make pictures` renders the pictures above with KLayout.
 
 Magic gives every gate finger an instance of its own, 750 transistors for the 118 of the schematic,
 which made one corr run at tt take 3 min 56 s instead of 35 s. `make merged` takes the extraction that

@@ -109,6 +109,84 @@ benches.
   of its own. The fingers are merged into nf devices before simulation (glecor/merge.py), which
   gave the same corr figures to 0.25% at tt.
 
+## Layout of every leaf
+
+These were met while putting the layout scripts on the shared helpers of layout/kit.py and drawing the
+bias, the template drivers and the followers.
+
+- **A 5 ns reset cost the next window 2% of its gain on the extracted integrator.** The schematic lost
+  0.5%. In a channel bench of four windows (5 ns resets, then a 30 ns one) at ss_cold the O common mode
+  at each window's start agreed within 0.4 mV, so it was not the cause. Removing the extracted
+  capacitance of the reset lines RSTI and rstb brought the loss back to 0.5%. In the bias channels
+  RSTI ran beside rstb (18 fF), the CMFB tail (7 fF) and pcas (4 fF), and rstb beside pcas (6 fF). The
+  reset lines moved to the far ends of the channels, a free track from the rest, and the loss fell to
+  0.2%. That left RSTI one track from vref, whose divider node took a 24 mV kick at every reset edge and
+  lifted the O common mode by up to 12 mV over a few windows. RSTI and rstb now sit between the static,
+  driven lines VDD, EN and ENB, and the loss is 0.3 to 0.4% at ss_cold and ss_hot. A larger local
+  inverter for rstb (4/8 and 8/16 um) had recovered only a quarter of the loss and was put back.
+- **The wake bench's first window still reads 1.4 to 2.7% high.** With the reset lines moved, the wake
+  bench at ss_cold went from 4.1 to 2.3% and at ss_hot from 4.0 to 2.7%. Starting the template 40 ns
+  earlier, or the echo 40 ns earlier, changed the ss_hot figure by less than 0.05 points, and the bias
+  lines and the X, S and D nodes sat within a few millivolts of their later values at the first
+  window. The cause is not found, and the first-window row keeps its margin at 2.3 points.
+- **The drawn transconductor's gm_eff stays 14% under its schematic.** With the quad extracted too, the
+  gmcm bench at ss_hot read 5.46 mS extracted against 6.42 mS on the schematic. Removing the extracted
+  capacitance of groups of nets one at a time gave back 6.0% for X to VDD and VBP, 5.6% for X to the
+  other X and the gates, 2.4% for X to the pair's sources, and 2.8% each for the gate and the source
+  nets. Most of it is the fingers' own met1 stripes side by side (drain beside source in the load and
+  the pair), which the schematic's junction areas do not carry. The one part the layout could mend was
+  XP beside XN: VDD now runs between them in the load row and the pair's straps are reordered, which
+  took XP to XN from 15.5 to 8.4 fF and gave 5.51 mS (+0.8%).
+- **The integrator's O wiring is mostly its own devices.** Of about 207 fF on each O, 130 fF is to VSS
+  (Magic counts about 28 fF of plate edge on each of the four MIM units), 33 fF to the other O through
+  the reset gate's interleaved stripes and the array's buses, 22 fF to the source cascode's source
+  through its own stripes, and 10 fF to pcas. The bias lines fanned in from the right edge add less
+  than 2 fF. Moving the bias devices beside the rows they feed would not shorten O, so they stay in
+  their columns. Spreading the array's OP and ON buses 1.6 um further apart took 3 fF off O to O and
+  was left out.
+- **The noise stretch row, one attempt through the followers.** A .noise breakdown at tt gave the sinks
+  45% of the output noise power, the followers 29% and the ADC load's resistors 15%, with the sinks' gm
+  as large as the followers'. The sinks went to gm/ID 8 and six units of 120 uA, and the followers to
+  gm/ID 16 at 120 uA. The row went from 11.5 to 8.6 nV/rtHz at tt and from 17.3 to 12.5 at ss_hot, with
+  the gain, flatness and compression unchanged within 0.3% and power 8.76 mW (I mode) and 17.29 mW (I and
+  Q mode) at tt. The sinks keep 84 mV of saturation at ss_cold with O at 0.41 V. The row stays missed:
+  the ADC load's resistors alone give about 1.4 nV/rtHz at the output against a gain near 0.31 at
+  500 MHz.
+- **Wider followers would not simulate.** ngspice bins nfet_03v3_nvt by total width (up to 101 um), so
+  a follower at gm/ID 19 (162 um) gave "could not find a valid modelname". They stay at 95 um.
+- **Five sink units had no common centroid.** Six units, taken for noise, split into three-finger halves.
+- **ON beside OUTP in the first follower layout.** The gate strip of each follower unit lies on its
+  outer edge, so the inner units' ON strips ran beside the outer units' OUTP stripes (3.6 fF against
+  1.2 fF on the other side). VDD now takes each unit's outer stripes and the risers run over supply
+  stripes, which gives 1.4 and 1.0 fF.
+- **The follower slope row misses.** The least slope over the O range is 0.81 at ss_hot against the
+  0.84 of the gain budget, on the schematic as on the layout, from the native device's body effect and
+  output conductance. The old sizing read the same. The row is listed in signoff/pending.
+- **psdm.1 between small bias devices.** Small groups with separate rings put their p+ implants 0.27 um
+  apart. They are now at least 0.5 um apart.
+- **met3 spacing where SWQQ jogs across a bias channel.** Two pieces of one net sat 0.29 um apart, joined
+  only on met2, and the script's own spacing check skips a net against itself. The switch's input moved
+  0.99 um.
+- **licon.2 on ring sides shared by devices of unequal height in the template drivers.** Each ring
+  centres its side contacts on its own length, so neighbouring arrays did not line up. The drivers'
+  rings are drawn with contacts on top and bottom only (`glc 0 grc 0`).
+- **The template drivers' chains split apart once extracted.** TPLB and TPLD carried 6.4 to 7.0 fF
+  against the 2 fF estimate, and the pass gate drives TPLD about half as hard as the inverter drives
+  TPLB, so LON ran about 11 ps late and the two edges crossed at 0.17 and 0.30 of VDD at ss_cold. The
+  split moved into the chain rows beside the first gates and the rings were aligned to the channel,
+  which gives 0.22 and 0.26.
+- **VDD shorted to VSS in the template drivers.** With the rings aligned to the channel, the contacted
+  outer side of a shorter ring ran into the output device's gate strip. Straps of shorter rings now stop
+  0.4 um short of their ends.
+- **ct.1_b, met1.3a and met1.2 in the template drivers.** Overlapping straps on neighbouring rings of
+  equal height made long contacts, wide met1 fills to the rail counted as wide metal beside the
+  stripes, and a ring strap sat 0.06 um under the VDD rail. Each run of equal rings has one strap,
+  the fills became 0.3 um links, and straps that close to the rail are filled into it.
+- **The crossing of LOP and LON sits near a quarter of VDD, not a third.** The predrivers that
+  `glecor.size` gives (2.39/7.04 um) cross the schematic's lines at 0.22 to 0.26 of VDD at every
+  corner. The quad's switch conducts only while its gate is below 5 to 6% of VDD, so a low crossing is
+  what it needs. The template drivers' own row holds the crossing between 0.1 and 0.4.
+
 ## Error model
 
 These were met while building the error model, on the extracted core.
