@@ -134,7 +134,8 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: seq gates merged
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do start=$$(date +%s); signoff run $$config || status=1; \
+	echo "== $$config took $$(( $$(date +%s) - start )) s"; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # the datasheet from the last sign-off run, which it makes first on a fresh checkout

@@ -340,8 +340,9 @@ Review of the drawn core
 ------------------------
 
 The review of the drawn core read cir/, layout/, bench/, glecor/, signoff/ and doc/ with a clean-clone
-CI run, and ran its own `signoff sim` runs on the extracted core. Its findings are labelled R5 to R10;
-R7, R9 and R10 go with the layout of the remaining leaves.
+CI run, and ran its own `signoff sim` runs on the extracted core. Its findings are labelled R5 to R10.
+R6 (continued), R7, R9 and R10 went with the layout of the remaining leaves, and their status is that
+of the CI run of commit c9255cf, in which all six leaves are simulated from their extraction.
 
 .. list-table::
    :header-rows: 1
@@ -363,14 +364,33 @@ R7, R9 and R10 go with the layout of the remaining leaves.
        50 mV of its rail in the sleep bench, and the tail clamp fault is held to it.
      - CI run of commit 630e359: template_phase caught by corr_gain (0.37 to 2.13 V/V) and by model_gain (0 to 0.0018 V/V), tail_clamp caught by sleep_clamp (124 to 273 mV); sleep_clamp met without faults, worst 0.95 mV at ff_hot. Known answers in tests/test_model.py (a start past the window closes it) and tests/test_post.py (the clamp figure)
    * - R6
-     - The noise stretch row was never broken down by block.
+     - The noise stretch row was never broken down by block, and then never attempted.
      - moderate
      - The model bench runs the noise bench's circuit with a summary of every device at 500 MHz and
-       adds the shares by block, and it estimates one window's output noise: the front end through
-       the window gain over the square root of the window, with the followers' and ADC load's noise
-       sampled at both ends of the window. The datasheet gives both beside the stretch figure. The
-       noise bench is unchanged.
-     - the datasheet's Noise section from the same CI run: followers, sinks and ADC load 88 to 93% of the static figure's power, front end 3.8 to 4.5 nV/rtHz, one window 0.75 to 1.02 mV rms (3.9 to 4.7 nV/rtHz at the input). The stretch row stays missed and listed; its attempt comes with the followers' layout
+       adds the shares by block, and it estimates one window's output noise. The datasheet gives both
+       beside the stretch figure. One attempt went into the followers before they were drawn: the sinks
+       gave 45% of the output noise power at tt and the followers 29%, so the sinks went to gm/ID 8
+       (six units of 120 uA) and the followers to gm/ID 16 at 120 uA. With the bias and the drivers
+       still on their schematics, power rose by 0.07 mW in I mode and 0.15 mW in I and Q mode, and the
+       sinks keep 84 mV of saturation at ss_cold with O at 0.41 V.
+     - noise row, 8.6 to 12.6 nV/rtHz, worst at ss_hot (it was 11.5 to 17.3); active_power 8.98 mW and iq_power 17.72 mW. The
+       stretch row stays missed and listed, since the ADC load's resistors alone give about
+       1.4 nV/rtHz at the output against a gain near 0.31 at 500 MHz
+   * - R7
+     - wake_gain read 3.89 to 4.12% of 5%, blamed on a 5 ns reset that leaves the O common mode short.
+     - moderate
+     - A channel bench of four windows (5 ns resets, then 30 ns) showed the O common mode within
+       0.4 mV at every window's start, so the common mode was not the cause. The extracted reset lines
+       were: RSTI and rstb ran in the integrator's bias channels beside the CMFB tail, pcas and each
+       other, and a window after a 5 ns reset lost 2.1% of gain at ss_cold (0.5% on the schematic).
+       The reset lines now sit between the static, driven lines VDD, EN and ENB, clear of vref and the
+       bias lines, and the loss is 0.3 to 0.4% at ss_cold and ss_hot. In the wake bench the first window
+       still read 2.3% (ss_cold) and 2.7% (ss_hot) high with the other leaves on their schematics, and
+       it fell to 0.6% at ss_hot with the followers as resized for R6 (2.6% with the old followers
+       without their estimated wire loads). Moving the template or the echo 40 ns earlier changed
+       nothing. How the followers set the first window was not found. No common-mode path was added.
+     - wake_gain at every corner, 0.17 to 0.45%, worst at ss_cold (it was 4.12%); wake_after_ramp_vss 0.49% and wake_after_ramp_vdd
+       0.50%; wake_ocm 6.2 mV at ff_hot. Failure notes in doc/failures.md (Layout of every leaf)
    * - R8
      - `make typ`, `make corr` and `make wake` simulated the schematic leaves without wire loads
        (35.19 V/V at tt against 26.0 V/V signed off).
@@ -379,3 +399,30 @@ R7, R9 and R10 go with the layout of the remaining leaves.
        simulate the merged extraction of the drawn leaves as the sign-off does, and print which
        netlists they ran. glecor.run is gone.
      - `make typ`, `make corr` and `make wake` at tt on the clean clone of commit 630e359 printed the signed-off figures of that run: 25.51 V/V and 8.69 mW, 25.62 V/V and -1.79 dB, and READY at 385.3 ns with a first-window error of 1.86%
+   * - R9
+     - The integrator's O nodes carry about 230 fF of wiring, its cascodes have no dummies, and the
+       drawn transconductor gives 13% less gm_eff than its schematic.
+     - moderate
+     - Both cascode rows of the integrator now end in dummy fingers. Of about 207 fF on each O, 130 fF
+       is to VSS (about 28 fF of plate edge on each MIM unit), 33 fF to the other O through the reset
+       gate's stripes and the array's buses, 22 fF to the source cascode's source through its own
+       stripes and 10 fF to pcas; the bias lines fanned in from the right add under 2 fF, so the bias
+       devices stay in their columns. For the transconductor, removing the extracted capacitance of one
+       group of nets at a time (gmcm bench at ss_hot, quad extracted too, 5.46 against 6.42 mS) gave
+       back 6.0% for X to VDD and VBP, 5.6% for X to the other X and the gates, 2.4% for X to the
+       pair's sources and 2.8% each for the gate and source nets, mostly the fingers' own stripes side
+       by side. VDD now runs between XP and XN in the load row and the pair's straps are reordered, which
+       took XP to XN from 15.5 to 8.4 fF and gm_eff to 5.51 mS.
+     - gm_eff_1g (glecor_gm) 5.97 mS at ss_hot, against 5.92 before; integ_cm_stability (glecor_integ)
+       66.0 degrees at tt; DRC and LVS of both, SIGNOFF PASS. Failure notes in doc/failures.md
+   * - R10
+     - The three layout scripts carried three sets of the same helpers and ran to 452 to 848 lines.
+     - moderate
+     - layout/kit.py holds the shared helpers (Parts, Device, Placed, Layout, row, Row, Channel,
+       centroid, interleaved, bars, rails and via arrays) as a thin layer over the kit's generators,
+       and all six scripts use it. After the move the quad and the integrator drew the same GDS as
+       before (XOR of the flattened layouts empty) and the transconductor differed only by 5 nm on two
+       risers; all three passed DRC and LVS with their rows unchanged (gm_eff 5.9161 mS, quad gain
+       0.5597, phase margin 65.4 degrees), before the R7 and R9 changes above.
+     - `make layout` from a clean clone in CI; each leaf's configuration SIGNOFF PASS or OPEN with its
+       row listed; the scripts run to 145 (followers) to 499 (integrator) lines

@@ -19,7 +19,7 @@ Systems for Breast Cancer Detection*, section Ultra-Wideband Mixer.
 INP,INN -> Cin -> glecor_gm --X--> Cc -> glecor_quad --D--> glecor_integ --O--> glecor_obuf -> OUTP,OUTN
            (NMOS pair, 25 ohm      (200 uA PMOS        (folded NMOS cascode,    (native
             degeneration, split     sources, four       2.1 pF MIM a side,       followers,
-            self-biased load)       PMOS switches)      reset gate, CMFB)        100 uA)
+            self-biased load)       PMOS switches)      reset gate, CMFB)        120 uA)
 TPL -> glecor_tdrv -> LOP,LON (gated by EN and READY)
 INP,INN -> the same five leaves, woken by ENQ, with TPLQ -> OUTQP,OUTQN          (Q path)
 IREF -> glecor_bias -> 20 uA to every block, ENB; the Q path's lines switched by ENQ
@@ -32,74 +32,92 @@ datasheet` writes it from the last sign-off run.
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 630e359 (`.ci/run` on a clean clone,
+Every figure in this section comes from the CI run of commit c9255cf (`.ci/run` on a clean clone,
 `signoff run` on every configuration in signoff/), at the four corners of the specification: tt
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot
-(1.98 V, 85 C, low R and C). The transconductor, the quad and the integrator are simulated from
-their extracted layout (Magic's extraction with the fingers merged, see below). The bias, the template
-drivers and the followers are not drawn and come from the schematic with estimated wire loads, as do
-the wires between blocks. The worst corner is named. The macro benches (typ, wake, the two ramps and
-sleep) carry the whole macro with the Q path asleep (QEN low), and the channel benches (corr,
+(1.98 V, 85 C, low R and C). All six leaves are simulated from their extracted layout (Magic's
+extraction with the fingers merged, see below), which the tables call the extracted core. Only the
+wires between leaves carry estimated loads, in cir/glecor_channel.spice. The sign-off command marks
+the rows of benches that drive the macro through the kit's standard-cell buffers "met on the
+schematic", because those buffers (and, in the sleep bench, the sequencer's cells) have no layout of
+ours; every analog leaf in them is extracted. The worst corner is named. The macro benches (typ,
+wake, the two ramps and sleep) carry the whole macro with the Q path asleep (QEN low), and the channel benches (corr,
 compress, offset, model, noise and startup) carry the I path with only the asleep Q transconductor on
 INP and INN, which is exact for the I path while ENQ is low.
 
 | Row | Limit | Worst | Corner | Netlist | Status |
 |---|---|---|---|---|---|
-| Correlation gain at 1 GHz, macro with sequencer, typical | at least 15 V/V | 25.5 V/V | tt | extracted core | met |
-| Correlation gain at 1 GHz, macro with sequencer | at least 15 V/V | 19.5 V/V | ss_hot | extracted core | met |
-| Correlation gain at 1 GHz, 10 mV, 20 ns | at least 15 V/V | 19.1 V/V | ss_hot | extracted core | met |
-| Gain at 1 GHz against 100 MHz | within 3 dB | -2.51 dB | ss_hot | extracted core | met |
-| Input at 1 dB compression, 1 GHz | at least 25 mV | 43.7 mV | ff_hot | extracted core | met |
-| Power-down release to READY | at most 500 ns | 385.4 ns | ss_cold | extracted core | met |
-| First window after READY against settled | at most 5% | 4.12% | ss_cold | extracted core | met |
-| Zero-input output, mean and 3 sigma of 30 samples | within 60 mV | -56.9 mV | tt, 0 C | extracted core | met |
-| Active power | at most 10 mW | 8.69 mW | tt | extracted core | met |
-| Power-down supply current | at most 10 uA | 3.31 uA | ff_hot | extracted core, routed sequencer in kit cells | met |
-| Integrator common-mode loop phase margin | at least 45 deg | 65.4 deg | tt | extracted core | met |
-| Transconductor load loop phase margin | at least 45 deg | 100.7 deg | ss_hot | extracted gm and quad | met |
-| Common modes settled after a supply ramp, from either rail | at most 400 ns | 290.9 ns | ss_hot | extracted core | met |
-| Input-referred noise at 500 MHz (stretch) | at most 4 nV/rtHz | 17.3 nV/rtHz | ss_hot | extracted core | missed |
-| Error model against transistors | within 1 dB | +0.52 dB | ff_hot | model and extracted core | met |
+| Correlation gain at 1 GHz, macro with sequencer, typical | at least 15 V/V | 25.4 V/V | tt | extracted core | met |
+| Correlation gain at 1 GHz, macro with sequencer | at least 15 V/V | 19.0 V/V | ss_hot | extracted core | met |
+| Correlation gain at 1 GHz, 10 mV, 20 ns | at least 15 V/V | 19.3 V/V | ss_hot | extracted core | met |
+| Gain at 1 GHz against 100 MHz | within 3 dB | -2.42 dB | ss_hot | extracted core | met |
+| Input at 1 dB compression, 1 GHz | at least 25 mV | 44.1 mV | ff_hot | extracted core | met |
+| Power-down release to READY | at most 500 ns | 385.5 ns | ss_cold | extracted core | met |
+| First window after READY against settled | at most 5% | 0.45% | ss_cold | extracted core | met |
+| Zero-input output, mean and 3 sigma of 30 samples | within 60 mV | +49.4 mV | tt, 0 C | extracted core | met |
+| Active power | at most 10 mW | 8.98 mW | tt | extracted core | met |
+| Power-down supply current | at most 10 uA | 3.30 uA | ff_hot | extracted core, routed sequencer in kit cells | met |
+| Integrator common-mode loop phase margin | at least 45 deg | 66.2 deg | tt | extracted core | met |
+| Transconductor load loop phase margin | at least 45 deg | 101.7 deg | ss_hot | extracted gm and quad | met |
+| Common modes settled after a supply ramp, from either rail | at most 400 ns | 293.5 ns | ss_hot | extracted core | met |
+| Input-referred noise at 500 MHz (stretch) | at most 4 nV/rtHz | 12.6 nV/rtHz | ss_hot | extracted core | missed |
+| Error model against transistors | within 1 dB | +0.50 dB | ff_hot | model and extracted core | met |
 | Sequencer bench against its reference model | 0 mismatches | 0 | none | RTL | met |
 | Sequencer reset test, unknown outputs | 0 | 0 | none | RTL | met |
 | Sequencer flow, worst setup and hold slack, 5% derate | at least 0 ns | 0.159 ns | fast Liberty | routed sequencer | met |
 | Sequencer flow, routing and DRC violations | 0 | 0 | none | routed sequencer | met |
 
-The channel's configuration ends SIGNOFF OPEN, because two rows of our own in I and Q mode are
-missed and stand in signoff/pending (below). Every row of the specification is met, and every planted
-fault is caught. The three drawn blocks end SIGNOFF PASS.
+The channel's configuration ends SIGNOFF OPEN, because one row of our own in I and Q mode is missed
+and stands in signoff/pending (below). Every row of the specification is met, and every planted fault
+is caught. Five of the six leaves end SIGNOFF PASS in their own configurations, and the followers end
+SIGNOFF OPEN with their own slope row listed.
 
 Rows of our own guard the wake-up measurement, the error model and the power-down clamps.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Error model's correlation gain at 1 GHz | at least 15 V/V | 19.3 V/V | ss_hot | met |
-| Common modes settled ahead of the READY time of the counts | at least 0 ns | 89.0 ns | ss_hot | met |
-| Third and fourth windows after READY agree | at most 1% | 0.006% | ss_hot | met |
-| O common mode at READY against its settled value | within 10 mV | 6.7 mV | ff_hot | met |
-| First window after READY against settled, after a supply ramp from VSS | at most 5% | 4.65% | ss_cold | met |
-| First window after READY against settled, after a supply ramp from VDD | at most 5% | 4.21% | ss_hot | met |
+| Error model's correlation gain at 1 GHz | at least 15 V/V | 19.5 V/V | ss_hot | met |
+| Common modes settled ahead of the READY time of the counts | at least 0 ns | 86.5 ns | ss_hot | met |
+| Third and fourth windows after READY agree | at most 1% | 0.014% | ss_hot | met |
+| O common mode at READY against its settled value | within 10 mV | 6.2 mV | ff_hot | met |
+| First window after READY against settled, after a supply ramp from VSS | at most 5% | 0.49% | ss_cold | met |
+| First window after READY against settled, after a supply ramp from VDD | at most 5% | 0.50% | ss_hot | met |
 | Clamped bias lines of both paths against their rails in power-down | within 50 mV | 0.95 mV | ff_hot | met |
 
-The first-window error is the window-to-window memory of a 5 ns reset rather than the wake-up. The
-first window follows a long reset, while the fourth, which stands for settled gain, follows a reset of
-only 5 ns, in which the O common mode does not quite recover, and the bench keeps that stricter
-comparison. It grew from 3.89% at ss_hot in the CI run of commit 0a9f50f to 4.12% at ss_cold and 4.04% at ss_hot here, with the
-long tail reference of the transconductor (see Quadrature mode).
+The first window after READY follows a long reset, while the fourth, which stands for settled gain,
+follows a reset of only 5 ns, so the row also holds the window-to-window memory of a short reset. It
+read 4.12% at ss_cold in the CI run of commit 630e359. Two things brought it to 0.45%. The reset lines
+RSTI and rstb ran in the integrator's bias channels beside the CMFB tail, pcas and vref, and now sit
+between static, driven lines, which took the loss after a 5 ns reset from 2.1% to 0.3% in a channel
+bench. The rest went with the followers as resized for noise. doc/failures.md (Layout of every leaf)
+has both.
 
-Each drawn block also has a configuration of its own (kind analog), with zero DRC errors in Magic and
+Each leaf also has a configuration of its own (kind analog), with zero DRC errors in Magic and
 KLayout, an LVS match in netgen, and one row on its extracted netlist alone. These come from `signoff
-run` on signoff/glecor_gm.toml, glecor_quad.toml and glecor_integ.toml, all SIGNOFF PASS.
+run` on signoff/glecor_bias.toml, glecor_gm.toml, glecor_quad.toml, glecor_tdrv.toml,
+glecor_integ.toml and glecor_obuf.toml in the same CI run.
 
-| Block | Area | Wiring capacitance | Own row | Limit | Worst | Corner |
-|---|---|---|---|---|---|---|
-| glecor_gm | 9754 um2 | 1234 fF | gm_eff into the quad's drains at 1 GHz | at least 5 mS | 5.92 mS | ss_hot |
-| glecor_quad | 4183 um2 | 404 fF | commutated current gain at 1 GHz | at least 0.5 | 0.560 | ff_hot |
-| glecor_integ | 31909 um2 | 1645 fF | common-mode loop phase margin | at least 45 deg | 65.4 deg | tt |
+| Leaf | Area | Wiring capacitance | Own row | Limit | Worst | Corner | Verdict |
+|---|---|---|---|---|---|---|---|
+| glecor_bias | 2567 um2 | 424 fF | largest error of a bias line against IREF, both paths, each into its block's diode | at most 3% | 1.33% | ff_hot | PASS |
+| glecor_gm | 9754 um2 | 1234 fF | gm_eff into the quad's drains at 1 GHz | at least 5 mS | 5.97 mS | ss_hot | PASS |
+| glecor_quad | 4183 um2 | 404 fF | commutated current gain at 1 GHz | at least 0.5 | 0.560 | ff_hot | PASS |
+| glecor_tdrv | 657 um2 | 114 fF | LOP and LON crossing level into the switch gates at 1 GHz, fraction of VDD | 0.1 to 0.4 | 0.226 (0.255 at ss_cold) | tt | PASS |
+| glecor_integ | 32178 um2 | 1635 fF | common-mode loop phase margin | at least 45 deg | 66.0 deg | tt | PASS |
+| glecor_obuf | 795 um2 | 133 fF | least follower slope into the ADC load over the O range | at least 0.84 | 0.813 | ss_hot | OPEN, missed and listed |
+
+The bias row is held to 3% because the offset row keeps about 5% of margin and the integrator's
+currents set its offset. On 20 fixed mismatch samples of the extracted bias at tt, outside CI, the
+ratio of each line's I and Q currents had a sigma of 1.7 to 2.7%: the rows cancel gradients, and the
+random part is that of the L 1 units, which stayed at L 1 for start-up (see Quadrature mode). The
+template drivers' row keeps the crossing low, since the quad's switch conducts only while its gate is
+below 5 to 6% of VDD, and above 0.1 so that both switches of a pair are never on together. The
+followers' slope is 0.83 at the O common mode and 0.81 at the low end of O's range at ss_hot, from the
+native device's body effect, on the schematic as on the layout.
 
 The corr bench prints the operating points for the review. Just before the first window at ss_cold,
-X sits at 0.87 V, S at 1.05 V, D at 0.36 V and the O common mode at 0.80 V, with 0.167 V across the
-lower tail device and 0.223 V across the integrator's sinks.
+X sits at 0.88 V, S at 1.06 V, D at 0.35 V and the O common mode at 0.80 V, with 0.167 V across the
+lower tail device and 0.220 V across the integrator's sinks.
 
 In the sleep bench the sequencer is the flow's routed netlist in the kit's cells (`make gates`,
 bench/macro_gates.inc), on the macro's own supply and with the same kit buffers on its outputs, while
@@ -109,10 +127,10 @@ still the whole macro's current, both paths included. The figures are from the C
 
 | Corner | Whole macro | Sequencer | Clamped line farthest from its rail |
 |---|---|---|---|
-| tt | 0.75 uA | 0.72 uA | 0.006 mV |
-| ss_cold | 0.63 uA | 0.62 uA | 0.004 mV |
+| tt | 0.74 uA | 0.72 uA | 0.006 mV |
+| ss_cold | 0.62 uA | 0.62 uA | 0.0001 mV |
 | ss_hot | 0.68 uA | 0.64 uA | 0.037 mV |
-| ff_hot | 3.31 uA | 0.88 uA | 0.946 mV |
+| ff_hot | 3.30 uA | 0.88 uA | 0.946 mV |
 
 The sequencer's share follows the supply as the charge of about 4 fF at 100 MHz would, so it is the
 clock toggling the clock gate, which CLK reaches directly. EN, ENQ, READY and RSTI read 0, 0, 0 and
@@ -127,8 +145,12 @@ again for this core.
 
 The noise figure is a .noise estimate with the switches held static, since ngspice has no periodic
 noise analysis. The datasheet splits it by block and gives the model's estimate of one window's
-output noise. Every part of the specification is built. The unmet stretch row and the two missed rows
-of I and Q mode are listed, with their reasons, in signoff/pending, which CI prints.
+output noise. The followers, their sinks and the ADC load's resistors make 80 to 87% of the static
+figure's power, so one attempt at the stretch row went into the followers before they were drawn
+(sinks at gm/ID 8, followers at 120 uA and gm/ID 16), which took it from 11.5 to 17.3 nV/rtHz down to
+8.6 to 12.6 nV/rtHz. Every part of the specification is built. The unmet stretch row, the followers'
+slope row and the missed row of I and Q mode are listed, with their reasons, in signoff/pending, which
+CI prints.
 
 ## Quadrature mode
 
@@ -154,9 +176,9 @@ their power-down levels.
 
 | Mode | QEN | Paths awake | Power at tt, 1.8 V, 27 C |
 |---|---|---|---|
-| I | low | I | 8.69 mW (typ bench, row active_power) |
-| I and Q | high | I and Q | 17.14 mW (iq bench, row iq_power, limit 18 mW) |
-| Sleep | either | none | 3.31 uA at most, at ff_hot (row sleep_current) |
+| I | low | I | 8.98 mW (typ bench, row active_power) |
+| I and Q | high | I and Q | 17.72 mW (iq bench, row iq_power, limit 18 mW) |
+| Sleep | either | none | 3.30 uA at most, at ff_hot (row sleep_current) |
 
 For a sine echo TPLQ is TPL delayed by a quarter of the echo's period (250 ps at 1 GHz, 2.5 ns at
 100 MHz), so a fixed delay is in quadrature at one frequency only. For a pulse echo TPLQ is the sign
@@ -187,29 +209,29 @@ partial periods at its edges.
 
 | Corner | Gain I, Q | Match, 1 GHz | Match, 100 MHz | Quadrature error, 1 GHz | Quadrature error, 100 MHz (printed) | READY, I and Q | First-window error I, Q |
 |---|---|---|---|---|---|---|---|
-| tt | 25.88, 25.80 V/V | -0.018 dB, +0.025 deg | -0.013 dB, +0.065 deg | -0.017 deg | +4.58 deg | 385.3 ns | 0.051%, 0.052% |
-| ss_cold | 22.61, 22.54 V/V | -0.029 dB, +0.053 deg | -0.020 dB, +0.127 deg | -0.052 deg | +6.12 deg | 385.4 ns | 0.025%, 0.026% |
-| ss_hot | 19.43, 19.39 V/V | -0.016 dB, +0.041 deg | -0.009 dB, +0.093 deg | -0.070 deg | +6.09 deg | 385.4 ns | 0.052%, 0.053% |
-| ff_hot | 27.16, 27.11 V/V | -0.009 dB, +0.013 deg | -0.007 dB, +0.027 deg | +0.040 deg | +3.60 deg | 385.3 ns | 0.040%, 0.040% |
+| tt | 26.02, 26.00 V/V | -0.018 dB, +0.024 deg | -0.013 dB, +0.060 deg | -0.090 deg | +4.65 deg | 385.4 ns | 0.077%, 0.077% |
+| ss_cold | 22.84, 22.80 V/V | -0.029 dB, +0.055 deg | -0.021 dB, +0.104 deg | -0.081 deg | +5.90 deg | 385.5 ns | 0.023%, 0.023% |
+| ss_hot | 19.68, 19.67 V/V | -0.016 dB, +0.039 deg | -0.009 dB, +0.081 deg | -0.057 deg | +6.05 deg | 385.5 ns | 0.061%, 0.061% |
+| ff_hot | 27.33, 27.30 V/V | -0.009 dB, +0.012 deg | -0.007 dB, +0.025 deg | +0.107 deg | +3.56 deg | 385.4 ns | 0.106%, 0.105% |
 
 | Row (own) | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| I path's gain at 1 GHz in quadrature operation | at least 15 V/V | 19.4 V/V | ss_hot | met |
-| Q path's gain at 1 GHz in quadrature operation | at least 15 V/V | 19.4 V/V | ss_hot | met |
+| I path's gain at 1 GHz in quadrature operation | at least 15 V/V | 19.7 V/V | ss_hot | met |
+| Q path's gain at 1 GHz in quadrature operation | at least 15 V/V | 19.7 V/V | ss_hot | met |
 | Paths' gain match, same template, 1 GHz | within 0.2 dB | -0.029 dB | ss_cold | met |
-| Paths' phase match, same template, 1 GHz | within 1 deg | +0.053 deg | ss_cold | met |
-| Paths' gain match, same template, 100 MHz | within 0.2 dB | -0.020 dB | ss_cold | met |
-| Paths' phase match, same template, 100 MHz | within 1 deg | +0.127 deg | ss_cold | met |
-| Quadrature error, TPLQ a quarter period late, 1 GHz | within 2 deg | -0.070 deg | ss_hot | met |
-| Paths' gain match, 10 samples at tt, mean and 3 sigma | within 0.5 dB | -0.88 dB | tt | missed |
-| Paths' phase match, 10 samples at tt, mean and 3 sigma | within 3 deg | -1.91 deg | tt | met |
-| I path's zero-input output, 10 samples at tt, mean and 3 sigma | within 60 mV | +63.2 mV | tt | missed |
-| Q path's zero-input output, 10 samples at tt, mean and 3 sigma | within 60 mV | -47.8 mV | tt | met |
-| Power-down release to READY, I and Q mode | at most 500 ns | 385.4 ns | ss_cold | met |
-| I path's first window after READY against settled, I and Q mode | at most 5% | 0.052% | ss_hot | met |
-| Q path's first window after READY against settled, I and Q mode | at most 5% | 0.053% | ss_hot | met |
-| Echo phase of the iq wake bench against the settled peak | at most 3 deg | 0.46 deg | ss_cold | met |
-| Active power in I and Q mode | at most 18 mW | 17.14 mW | tt | met |
+| Paths' phase match, same template, 1 GHz | within 1 deg | +0.055 deg | ss_cold | met |
+| Paths' gain match, same template, 100 MHz | within 0.2 dB | -0.021 dB | ss_cold | met |
+| Paths' phase match, same template, 100 MHz | within 1 deg | +0.104 deg | ss_cold | met |
+| Quadrature error, TPLQ a quarter period late, 1 GHz | within 2 deg | +0.107 deg | ff_hot | met |
+| Paths' gain match, 10 samples at tt, mean and 3 sigma | within 0.5 dB | -3.85 dB | tt | missed |
+| Paths' phase match, 10 samples at tt, mean and 3 sigma | within 3 deg | -1.95 deg | tt | met |
+| I path's zero-input output, 10 samples at tt, mean and 3 sigma | within 60 mV | +39.0 mV | tt | met |
+| Q path's zero-input output, 10 samples at tt, mean and 3 sigma | within 60 mV | +43.2 mV | tt | met |
+| Power-down release to READY, I and Q mode | at most 500 ns | 385.5 ns | ss_cold | met |
+| I path's first window after READY against settled, I and Q mode | at most 5% | 0.106% | ff_hot | met |
+| Q path's first window after READY against settled, I and Q mode | at most 5% | 0.105% | ff_hot | met |
+| Echo phase of the iq wake bench against the settled peak | at most 3 deg | 0.29 deg | ss_cold | met |
+| Active power in I and Q mode | at most 18 mW | 17.72 mW | tt | met |
 
 The iq wake bench (glecor/iq_wake.py with bench/iq_wake.sp) wakes the whole macro on the sequencer
 with QEN high. A window gives one projection of a path's response, and a second macro taking the echo
@@ -221,11 +243,15 @@ iq_wake_alignment holds the echo within 3 degrees of the settled peak. A copy wi
 once at tt, read the same first-window errors within 0.001 points.
 
 The mismatch bench (bench/iq_mismatch.sp) runs 10 fixed-seed samples at tt with the same template on
-both paths at 1 GHz and reads the paths' match and each path's zero-input output. Two rows miss their
-limits and stand in signoff/pending: the gain match (-0.88 to +0.75 dB against 0.5 dB, one sample at -0.77 dB)
-and the I path's zero-input output (-48.0 to +63.2 mV against 60 mV). Three attempts at the gain match are recorded
-in doc/failures.md. The phase match (-1.91 to +1.59 degrees against 3 degrees) and the Q path's zero-input output
-(-47.8 to +45.3 mV) are met.
+both paths at 1 GHz and reads the paths' match and each path's zero-input output. The gain match
+misses its limit and stands in signoff/pending: -3.85 to +3.19 dB (mean and 3 sigma) against 0.5 dB.
+Nine samples sit within -0.19 and +0.28 dB. In sample 5 the Q integrator's O common mode rests at
+1.49 V in reset against 0.99 V on the I path, out of its CMFB's hold, and the Q path compresses
+(-3.65 dB). The samples are not those of the CI run of commit 630e359 (which read -0.88 to +0.75 dB),
+since the mismatch draws fall on other devices once every leaf is extracted. Three attempts at the
+gain match through the bias are recorded in doc/failures.md. The phase match (-1.95 to +1.57 degrees
+against 3 degrees) and both paths' zero-input outputs (-38.3 to +39.0 mV and -42.5 to +43.2 mV) are
+met.
 
 The error model and the datasheet do not describe the Q path yet, and signoff/pending lists both.
 
@@ -255,21 +281,21 @@ is scaled by h_D(0)/h_D(f). The model also predicts the echo phase that peaks th
 phases of Y_D and of the steering function, and gives it as the template delay that peaks the
 correlation.
 
-These figures come from the model bench in the CI run of commit 630e359. The transistor gain and
+These figures come from the model bench in the CI run of commit c9255cf. The transistor gain and
 delay are the two 1 GHz windows of the channel on the extracted core that the bench runs itself; every
 other figure is the model's.
 
 | Corner | Model gain | Transistors | Error | Y_D at 1 GHz | h_D(0)/h_D | C_eff | tau | t_reset, t_out | eta | I_os | Noise | Delay, model and transistors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 26.6 V/V | 25.6 V/V | +0.31 dB | 6.49 mS | 1.082 | 3.10 pF | 512 ns | 0.38, 0.84 ns | 0.9999 | -0.031 uA | 11.5 nV/rtHz | 375, 389 ps |
-| ss_cold | 22.6 V/V | 22.3 V/V | +0.13 dB | 6.13 mS | 1.069 | 3.45 pF | 566 ns | 0.22, 0.79 ns | 0.9997 | -0.050 uA | 11.9 nV/rtHz | 296, 309 ps |
-| ss_hot | 19.3 V/V | 19.2 V/V | +0.07 dB | 5.31 mS | 1.080 | 3.49 pF | 619 ns | 0.32, 0.93 ns | 0.9998 | -0.046 uA | 17.3 nV/rtHz | 310, 322 ps |
-| ff_hot | 28.7 V/V | 27.0 V/V | +0.52 dB | 6.29 mS | 1.103 | 2.80 pF | 454 ns | 0.47, 0.94 ns | 0.9999 | -0.017 uA | 12.8 nV/rtHz | 414, 429 ps |
+| tt | 26.6 V/V | 25.7 V/V | +0.29 dB | 6.54 mS | 1.082 | 3.16 pF | 524 ns | 0.31, 0.63 ns | 0.9999 | -0.036 uA | 8.6 nV/rtHz | 319, 334 ps |
+| ss_cold | 22.7 V/V | 22.4 V/V | +0.11 dB | 6.18 mS | 1.069 | 3.51 pF | 578 ns | 0.13, 0.59 ns | 0.9997 | -0.055 uA | 8.9 nV/rtHz | 213, 228 ps |
+| ss_hot | 19.5 V/V | 19.3 V/V | +0.05 dB | 5.35 mS | 1.080 | 3.55 pF | 632 ns | 0.24, 0.69 ns | 0.9997 | -0.050 uA | 12.6 nV/rtHz | 230, 244 ps |
+| ff_hot | 28.8 V/V | 27.1 V/V | +0.50 dB | 6.34 mS | 1.102 | 2.86 pF | 466 ns | 0.41, 0.71 ns | 0.9999 | -0.021 uA | 9.6 nV/rtHz | 370, 387 ps |
 
-The model's flatness (1 GHz against 100 MHz) is -1.30 dB at tt and -2.26 dB at ss_hot, against
--1.79 and -2.51 dB on the transistors in the corr bench. One bench run takes about two minutes at tt.
+The model's flatness (1 GHz against 100 MHz) is -1.28 dB at tt and -2.23 dB at ss_hot, against
+-1.73 and -2.42 dB on the transistors in the corr bench. One bench run takes about two minutes at tt.
 
-The model reads high by 0.07 to 0.52 dB and its delay is 12 to 15 ps early at every corner. In a metered
+The model reads high by 0.05 to 0.50 dB and its delay is 14 to 17 ps early at every corner. In a metered
 copy of the two tt windows, run once by hand on the core of commit 0a9f50f, the transistors' mean current into D was 4.3% above
 (2/pi) |Y_D| eta and 3.7% below it with the share h_D. The rest is the commutation's own dynamics: at
 every edge the gate lines kick the S nodes through the switches' gate capacitance and the switches' gm
@@ -284,10 +310,10 @@ The model bench also splits the noise bench's .noise figure by block at 500 MHz 
 window's output noise: the front end's density (the source's 50 ohm, both transconductors, the quad
 and the integrator) through the window gain over the square root of the window, and the noise of the
 followers and the ADC load at the ADC's capacitors, sampled at both ends of the window. The datasheet
-gives both at every corner.In the CI run above the followers, their sinks and the ADC
-load's resistors make 88 to 93% of the static figure's power, the front end alone gives 3.8 to 4.5
-nV/rtHz, and one window's output noise is 0.75 to 1.02 mV rms, which is 3.9 to 4.7 nV/rtHz referred back
-to the input.
+gives both at every corner. In the CI run above the followers, their sinks and the ADC load's
+resistors make 80 to 87% of the static figure's power, the front end alone gives 3.8 to 4.5 nV/rtHz,
+and one window's output noise is 0.74 to 1.01 mV rms, which is 3.9 to 4.7 nV/rtHz referred back to
+the input.
 
 `make model` (CORNER=tt by default) fits the model from its own block runs in build/model/CORNER, with
 the template drivers run at eight frequencies from 100 MHz to 1.5 GHz, in about a minute at tt. It then
@@ -303,8 +329,8 @@ sign-off run, with the corr bench's transistor points on the gain curves.
 <img src="doc/range_profile.png" width="380"> <img src="doc/gain_model.png" width="380">
 
 The sign of the third derivative steps three times, at the centre and at sqrt(3) sigma (276 ps) on
-either side, so the profile has a centre lobe where TPL leads the echo by 110 ps (+21.8 mV at tt) and
-two larger lobes of the other sign beside it. The largest is -49.7 mV at -445 ps, which is where the
+either side, so the profile has a centre lobe where TPL leads the echo by 165 ps (+21.5 mV at tt) and
+two larger lobes of the other sign beside it. The largest is -48.9 mV at -500 ps, which is where the
 command reports the peak.
 
 ## The drawn leaves
@@ -357,13 +383,13 @@ The time of each bench in CI is given under Using it.
 
 Each planted fault is a patch in tests/faults that the sign-off command applies to a copy of the
 project, rebuilding what it touches, and then reruns the row or check that should catch it. The
-figures are from the CI run of commit 630e359.
+figures are from the CI run of commit c9255cf.
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
 | quad_drain | one switch's drain crossed in the quad's layout script | LVS of glecor_quad | port DP lacks a source or drain |
-| template_phase | the switches on SN of the quad on the other template phase, in schematic and layout | corr_gain | 0.37 to 2.13 V/V |
-| template_phase_model | the same patch | model_gain | 0 to 0.0018 V/V |
+| template_phase | the switches on SN of the quad on the other template phase, in schematic and layout | corr_gain | 1.14 to 4.21 V/V |
+| template_phase_model | the same patch | model_gain | 0 to 0.0007 V/V |
 | ready_early | the sequencer's wait counter stops at 2, so READY rises one or two cycles early | logic_bench | 14613 mismatches |
 | tail_clamp | the transconductor's tail mirror without its power-down clamp (XMS1), in schematic and layout | sleep_clamp | 124 to 273 mV |
 
@@ -440,7 +466,7 @@ every port and the logic between them.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Logic bench, mismatches against the model | 0 | 0 of 959500 checks | CI run of commit 630e359 |
+| Logic bench, mismatches against the model | 0 | 0 of 959500 checks | CI run of commit c9255cf |
 | Reset test, unknown outputs | 0 | 0 of 13028 samples | same run |
 | Flow, worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.159 ns | same run |
 | Flow, routing and DRC violations | 0 | 0 | same run |
@@ -449,7 +475,8 @@ The flow bench in the same run printed these slacks for each corner.
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-0.159S
+| slow (ss, 1.60 V, 100 C) | 3.79 ns | 0.633 ns |
+| fast (ff, 1.95 V, -40 C) | 4.52 ns | 0.159 ns |
 
 The least setup slack is on the PD bound into the clock gate; the clocked paths have more. The
 least hold slack is between the two synchroniser flops at the fast corner. One parasitic extraction
@@ -468,13 +495,13 @@ Run the whole macro at typical, waking from power-down and correlating two windo
     make typ
 
 `make typ`, `make corr` and `make wake` run their bench through `signoff sim` on signoff/glecor.toml
-(CORNER=tt by default), after `make merged` has extracted the drawn leaves, so they simulate the same
-netlists as the sign-off: the merged extraction of glecor_gm, glecor_quad and glecor_integ, and the
-schematics of the other leaves. Each prints a line naming those netlists before the run, and
-`signoff` names the schematics it used in its last line. On the clean clone of commit 630e359,
-after its CI run, `make typ` printed 25.51 V/V and 8.69 mW, `make corr` 25.62 V/V and -1.79 dB of
-flatness, and `make wake` READY at 385.3 ns with a first-window error of 1.86%, the same figures as
-the sign-off at tt in the Results above.
+(CORNER=tt by default), after `make merged` has extracted the six leaves, so they simulate the same
+netlists as the sign-off: the merged extraction of every leaf, joined by the estimated wires of
+cir/glecor_channel.spice. Each prints a line naming those netlists before the run, and `signoff` names
+any schematic it used (the kit's standard cells) in its last line. On the clean clone of commit
+c9255cf, after its CI run, `make typ` printed 25.41 V/V and 8.98 mW, `make corr` 25.73 V/V and
+-1.73 dB of flatness, and `make wake` READY at 385.4 ns with a first-window error of 0.17%, the same
+figures as the sign-off at tt in the Results above.
 
 Run the tests, the sizing check and the whole sign-off, and write the datasheet from it:
 
@@ -482,31 +509,41 @@ Run the tests, the sizing check and the whole sign-off, and write the datasheet 
 
 CI runs exactly this through `.ci/run`. It must stay under 30 minutes on 8 cores and finish within
 120 minutes on a 2-core machine, so the whole run is kept under about 180 CPU minutes. The CI run of
-commit 630e359 (`.ci/run` on a clean clone with an empty HOME) took 1676 s of wall time on 8 cores and 163 CPU minutes (user and system time of
-`time bash .ci/run`). Of that wall time the channel's spec check took 1075 s, its planted faults
-253 s, the three drawn blocks' configurations about 70 s, and `make all` with pytest, then the
-datasheet's model fit, the rest. The benches below add up to 135 minutes, so a 2-core machine should
-need about 90 minutes; that was not run. A second CI run of the same code (commit 8bdbaa1, whose
-changes are in documents only) gave the same figures but took 2142 s and 194 CPU minutes, with the
-same benches taking 10 to 90% longer and the faults 508 s, so the 30 minutes on 8 cores is not held
-with margin and the run time varies by a quarter from run to run.
+commit c9255cf (`.ci/run` on a clean clone with an empty HOME) took 901 s of wall time on 8 cores and
+78 CPU minutes (user and system time of `time bash .ci/run`). Of that wall time the channel's
+configuration took 668 s (its spec check 506 s and its planted faults 161 s), the six leaves'
+own configurations 3 to 28 s each and 56 s together, and `make all` with pytest, the flow, the merged
+extraction and the datasheet's model fit the rest. The benches below add up to 61 minutes, so a
+2-core machine should need about 40 minutes; that was not run. Earlier CI runs of the same benches
+took 1676 s and 2142 s (commits 630e359 and 8bdbaa1, with three leaves extracted), so the run time
+varies from run to run with the machine's load.
+
+| Configuration | Time in the CI run of commit c9255cf |
+|---|---|
+| signoff/glecor.toml | 668 s |
+| signoff/glecor_bias.toml | 4 s |
+| signoff/glecor_gm.toml | 8 s |
+| signoff/glecor_integ.toml | 8 s |
+| signoff/glecor_obuf.toml | 3 s |
+| signoff/glecor_quad.toml | 28 s (with its planted fault) |
+| signoff/glecor_tdrv.toml | 5 s |
 
 | Bench | Runs | Time of all runs | Longest run |
 |---|---|---|---|
-| wake | 4 | 25.5 min | 6.8 min |
-| ramp_vss | 4 | 19.0 min | 5.0 min |
-| ramp_vdd | 4 | 18.5 min | 4.8 min |
-| offset | 60 | 12.6 min | 0.3 min |
-| sleep | 4 | 10.2 min | 2.6 min |
-| model | 4 | 9.6 min | 2.6 min |
-| iq_wake | 4 | 7.8 min | 2.0 min |
-| iq | 4 | 7.2 min | 1.9 min |
-| compress | 4 | 6.5 min | 1.7 min |
-| iq_mismatch | 10 | 6.2 min | 0.7 min |
-| typ | 4 | 5.8 min | 1.6 min |
-| corr | 4 | 2.3 min | 0.6 min |
-| startup | 4 | 2.0 min | 0.5 min |
-| flow | 1 | 1.9 min | 1.9 min |
+| wake | 4 | 8.4 min | 2.2 min |
+| ramp_vdd | 4 | 7.5 min | 2.0 min |
+| ramp_vss | 4 | 7.2 min | 1.9 min |
+| offset | 60 | 6.3 min | 0.1 min |
+| model | 4 | 5.2 min | 1.3 min |
+| sleep | 4 | 5.1 min | 1.4 min |
+| iq_wake | 4 | 4.3 min | 1.1 min |
+| iq | 4 | 4.1 min | 1.1 min |
+| iq_mismatch | 10 | 3.6 min | 0.4 min |
+| compress | 4 | 3.4 min | 0.9 min |
+| typ | 4 | 2.4 min | 0.6 min |
+| startup | 4 | 1.4 min | 0.4 min |
+| corr | 4 | 1.2 min | 0.3 min |
+| flow | 1 | 1.0 min | 1.0 min |
 
 The times are the spans of each run's files in the CI run's build/signoff/glecor/spec, with eight runs
 sharing the eight cores, so they are wall times under load. The macro benches step at 100 ps at most
@@ -526,8 +563,8 @@ sim BENCH=corr CORNER=ss_hot` runs one bench at one corner through `signoff sim`
 sign-off first on a fresh checkout. `make gates` converts the flow's gate netlist of the sequencer (FLOW_NETLIST, by
 default the stock flow's 6_final.v under build/flow) into the subcircuit glecor_seq_gates in
 build/seq, which the sleep bench includes, and `make seq-yosys` writes a Yosys netlist that can stand
-in for it (`make gates FLOW_NETLIST=build/seq_yosys/glecor_seq.v`). `make layout` draws the core,
-`make merged` extracts it, and `make pex` runs the sign-off command on the three drawn blocks and on
+in for it (`make gates FLOW_NETLIST=build/seq_yosys/glecor_seq.v`). `make layout` draws the six leaves,
+`make merged` extracts them, and `make pex` runs the sign-off command on the six leaves and on
 the channel. Two records run outside CI: `make crossings` writes doc/crossings.md, and `make
 offset-breakdown` splits one mismatch sample's offset by term (the split is in doc/design_review.rst).
 
@@ -536,7 +573,7 @@ offset-breakdown` splits one mismatch sample's offset by term (the split is in d
 | Folder | Contents |
 |---|---|
 | cir/ | one SPICE subcircuit a leaf, and glecor_channel.spice joining them |
-| layout/ | the gdstk scripts of the drawn blocks, the kit's generators through Magic, the picture script |
+| layout/ | one gdstk script a leaf, the shared helpers over the kit's generators (kit.py), the picture script |
 | rtl/ | glecor_seq.sv, the wake-up sequencer |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
 | bench/ | the ngspice decks that signoff runs, and the sequencer's Icarus benches |

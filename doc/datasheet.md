@@ -7,12 +7,13 @@ macro on SKY130 for 1.62 to 1.98 V and 0 to 85 C. The echo from the LNA is conve
 degenerated NMOS transconductor, multiplied by the sign of a pulse template in a folded PMOS switch
 quad that is fed through MIM capacitors, and integrated on 2.1 pF a side over a 20 ns window. Native
 source followers drive the ADC. A small sequencer wakes the channel from power-down and raises READY
-once it has settled. The macro draws 8.69 mW at 1.8 V and 27 C.
+once it has settled. The macro draws 8.98 mW at 1.8 V and 27 C.
 
 Every figure here comes from one sign-off run (`signoff run` on each configuration in signoff/) of
-commit 630e359, which ended glecor OPEN, glecor_gm PASS, glecor_quad PASS, glecor_integ PASS.
-The transconductor, the quad and the integrator are simulated from their extracted layout, the bias,
-the template drivers and the followers from their schematics with estimated wire loads.
+commit c9255cf, which ended glecor OPEN, glecor_bias PASS, glecor_gm PASS, glecor_quad PASS, glecor_tdrv PASS, glecor_integ PASS, glecor_obuf OPEN.
+All six leaves (the bias, the transconductor, the quad, the template drivers, the integrator and the
+followers) are simulated from their extracted layout, which this datasheet calls the extracted core,
+joined by estimated loads on the wires between them.
 Each row says whether its figure comes from the model, the extracted core or the sequencer's RTL
 and routed netlist.
 
@@ -54,10 +55,10 @@ the echo's current at the quad.
 
 | Corner | Peak delay, transistors | Peak delay, model | Range profile peak, model |
 |---|---|---|---|
-| tt | 389 ps | 375 ps | -49.7 mV at -445 ps |
-| ss_cold | 309 ps | 296 ps | -42.1 mV at -525 ps |
-| ss_hot | 322 ps | 310 ps | -37.0 mV at -515 ps |
-| ff_hot | 429 ps | 414 ps | -54.1 mV at -405 ps |
+| tt | 334 ps | 319 ps | -48.9 mV at -500 ps |
+| ss_cold | 228 ps | 213 ps | -41.6 mV at -610 ps |
+| ss_hot | 244 ps | 230 ps | -36.7 mV at -595 ps |
+| ff_hot | 387 ps | 370 ps | -53.3 mV at -445 ps |
 
 The delays come from the model bench at each corner. The transistors' figure is the phase of two
 1 GHz windows on the extracted core, 90 degrees apart, and the model's comes from its own phases. The
@@ -78,67 +79,70 @@ stops its flops. After PD falls, the events follow the rising edges of CLK.
 | common-mode settling | 3 + max(CNT_BIAS, 1) | RSTI still high, the CMFB settles O in reset |
 | ready | 3 + max(CNT_BIAS, 1) + max(CNT_CM, 1) | READY high, the template drivers follow TPL, RSTI follows RSTW |
 
-With CNT_BIAS = 24 and CNT_CM = 12, READY rose 385.3 ns after PD fell at tt, with CLK at 100 MHz.
+With CNT_BIAS = 24 and CNT_CM = 12, READY rose 385.4 ns after PD fell at tt, with CLK at 100 MHz.
 
 ## Performance
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| Whole channel with its sequencer, correlation gain at 1 GHz, typical | at least 15 V/V | 25.5 | V/V | tt | extracted core, sequencer RTL in d_cosim | met |
-| Whole channel with its sequencer, correlation gain at 1 GHz | at least 15 V/V | 19.5 | V/V | ss_hot | extracted core, sequencer RTL in d_cosim | met |
-| Correlation gain, 1 GHz, 10 mV peak differential, 20 ns window | at least 15 V/V | 19.1 | V/V | ss_hot | extracted core | met |
-| Correlation gain at 1 GHz relative to 100 MHz | within 3 dB | -2.51 | dB | ss_hot | extracted core | met |
-| Input at 1 dB compression of the integrated output, 1 GHz, 20 ns windows, peak differential | at least 25 mV | 43.7 | mV | ff_hot | extracted core | met |
-| Power-down release to READY | at most 500 ns | 385 | ns | ss_cold | extracted core, sequencer RTL in d_cosim | met |
-| Gain in the first window after READY, error against settled | at most 5 % | 4.12 | % | ss_cold | extracted core, sequencer RTL in d_cosim | met |
-| Zero-input differential output after a 20 ns window, untrimmed, mean and 3 sigma | within 60 mV | -56.9 | mV | tt temp=0, 3sigma of 30 samples | extracted core | met |
-| Active power, 1.8 V, 27 C | at most 10 mW | 8.69 | mW | tt | extracted core, sequencer RTL in d_cosim | met |
-| Power-down supply current, reference current gated off | at most 10 uA | 3.31 | uA | ff_hot | extracted core and the synthesised sequencer as kit cells | met |
-| Input-referred noise at 500 MHz, .noise estimate with the switches held static | at most 4 nV/rtHz | 17.3 | nV/rtHz | ss_hot | extracted core | missed (stretch, gates nothing) |
-| Phase margin of the integrator common-mode loop | at least 45 deg | 65.4 | deg | tt | extracted core | met |
-| Phase margin of the transconductor's self-biased load, common-mode loop | at least 45 deg | 101 | deg | ss_hot | extracted transconductor and quad | met |
-| Supply ramp under power-down, then release, from every node at VSS and at VDD: time until the transconductor and integrator common modes stay within 10 mV of final | at most 400 ns | 291 | ns | ss_hot | extracted core | met |
-| Error model against the transistors, correlation gain at 1 GHz | within 1 dB | 0.522 | dB | ff_hot | model, with the extracted core's transistors for comparison | met |
+| Whole channel with its sequencer, correlation gain at 1 GHz, typical | at least 15 V/V | 25.4 | V/V | tt | extracted core, sequencer RTL in d_cosim | met |
+| Whole channel with its sequencer, correlation gain at 1 GHz | at least 15 V/V | 19.0 | V/V | ss_hot | extracted core, sequencer RTL in d_cosim | met |
+| Correlation gain, 1 GHz, 10 mV peak differential, 20 ns window | at least 15 V/V | 19.3 | V/V | ss_hot | extracted core | met |
+| Correlation gain at 1 GHz relative to 100 MHz | within 3 dB | -2.42 | dB | ss_hot | extracted core | met |
+| Input at 1 dB compression of the integrated output, 1 GHz, 20 ns windows, peak differential | at least 25 mV | 44.1 | mV | ff_hot | extracted core | met |
+| Power-down release to READY | at most 500 ns | 386 | ns | ss_cold | extracted core, sequencer RTL in d_cosim | met |
+| Gain in the first window after READY, error against settled | at most 5 % | 0.453 | % | ss_cold | extracted core, sequencer RTL in d_cosim | met |
+| Zero-input differential output after a 20 ns window, untrimmed, mean and 3 sigma | within 60 mV | 49.4 | mV | tt temp=0, 3sigma of 30 samples | extracted core | met |
+| Active power, 1.8 V, 27 C | at most 10 mW | 8.98 | mW | tt | extracted core, sequencer RTL in d_cosim | met |
+| Power-down supply current, reference current gated off | at most 10 uA | 3.30 | uA | ff_hot | extracted core and the synthesised sequencer as kit cells | met |
+| Input-referred noise at 500 MHz, .noise estimate with the switches held static | at most 4 nV/rtHz | 12.6 | nV/rtHz | ss_hot | extracted core | missed (stretch, gates nothing) |
+| Phase margin of the integrator common-mode loop | at least 45 deg | 66.2 | deg | tt | extracted core | met |
+| Phase margin of the transconductor's self-biased load, common-mode loop | at least 45 deg | 102 | deg | ss_hot | extracted transconductor and quad | met |
+| Supply ramp under power-down, then release, from every node at VSS and at VDD: time until the transconductor and integrator common modes stay within 10 mV of final | at most 400 ns | 294 | ns | ss_hot | extracted core | met |
+| Error model against the transistors, correlation gain at 1 GHz | within 1 dB | 0.500 | dB | ff_hot | model, with the extracted core's transistors for comparison | met |
 | Self-checking sequencer bench around the reference model, mismatches | at most 0 | 0 |  | none | RTL in Icarus | met |
 | Sequencer reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | none | RTL in Icarus | met |
 | Sequencer after the stock OpenROAD flow, worst setup and hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.159 | ns | slow and fast Liberty | routed sequencer | met |
 | Sequencer after the stock OpenROAD flow, routing violations | at most 0 | 0 |  | none | routed sequencer | met |
-| Common modes settled before the READY time that the wake-up counts give, from either rail | at least 0 ns | 89.0 | ns | ss_hot | extracted core | met |
-| The third and fourth windows after READY agree, so the fourth stands for settled gain | at most 1 % | 0.0056 | % | ss_hot | extracted core, sequencer RTL in d_cosim | met |
-| Integrator output common mode at READY against its settled value in reset | within 10 mV | 6.73 | mV | ff_hot | extracted core, sequencer RTL in d_cosim | met |
-| Gain in the first window after READY against settled, after a supply ramp under power-down from every node at VSS | at most 5 % | 4.65 | % | ss_cold | extracted core | met |
-| Gain in the first window after READY against settled, after a supply ramp under power-down from every node at VDD | at most 5 % | 4.21 | % | ss_hot | extracted core | met |
+| Common modes settled before the READY time that the wake-up counts give, from either rail | at least 0 ns | 86.5 | ns | ss_hot | extracted core | met |
+| The third and fourth windows after READY agree, so the fourth stands for settled gain | at most 1 % | 0.0138 | % | ss_hot | extracted core, sequencer RTL in d_cosim | met |
+| Integrator output common mode at READY against its settled value in reset | within 10 mV | 6.23 | mV | ff_hot | extracted core, sequencer RTL in d_cosim | met |
+| Gain in the first window after READY against settled, after a supply ramp under power-down from every node at VSS | at most 5 % | 0.485 | % | ss_cold | extracted core | met |
+| Gain in the first window after READY against settled, after a supply ramp under power-down from every node at VDD | at most 5 % | 0.501 | % | ss_hot | extracted core | met |
 | Every bias line that a power-down clamp holds, both paths, against its rail in power-down | at most 50 mV | 0.946 | mV | ff_hot | extracted core and the synthesised sequencer as kit cells | met |
-| The error model's correlation gain at 1 GHz, from the block simulations, against the specification's 15 V/V | at least 15 V/V | 19.3 | V/V | ss_hot | model, with the extracted core's transistors for comparison | met |
-| I and Q mode, I path's correlation gain at 1 GHz, 10 mV peak differential, 20 ns window, TPLQ a quarter period late | at least 15 V/V | 19.4 | V/V | ss_hot | extracted core | met |
-| I and Q mode, Q path's correlation gain at 1 GHz, 10 mV peak differential, 20 ns window, TPLQ a quarter period late | at least 15 V/V | 19.4 | V/V | ss_hot | extracted core | met |
-| Q path's gain over the I path's at 1 GHz, same template on TPL and TPLQ, zero-input window taken off | within 0.2 dB | -0.0286 | dB | ss_cold | extracted core | met |
-| Q path's phase less the I path's at 1 GHz, same template on TPL and TPLQ, zero-input window taken off | within 1 deg | 0.0534 | deg | ss_cold | extracted core | met |
-| Q path's gain over the I path's at 100 MHz, same template on TPL and TPLQ, zero-input window taken off | within 0.2 dB | -0.0201 | dB | ss_cold | extracted core | met |
-| Q path's phase less the I path's at 100 MHz, same template on TPL and TPLQ, zero-input window taken off | within 1 deg | 0.127 | deg | ss_cold | extracted core | met |
-| Quadrature error phase(I) - phase(Q) - 90 degrees at 1 GHz, TPLQ a quarter period late, zero-input windows taken off | within 2 deg | -0.0697 | deg | ss_hot | extracted core | met |
-| Q path's gain over the I path's at 1 GHz, same template on both, zero-input window taken off, mean and 3 sigma | within 0.5 dB | -0.884 | dB | tt, 3sigma of 10 samples | extracted core | missed |
-| Q path's phase less the I path's at 1 GHz, same template on both, zero-input window taken off, mean and 3 sigma | within 3 deg | -1.91 | deg | tt, 3sigma of 10 samples | extracted core | met |
-| I and Q mode, I path's zero-input differential output after a 20 ns window at 1 GHz, mean and 3 sigma | within 60 mV | 63.2 | mV | tt, 3sigma of 10 samples | extracted core | missed |
-| I and Q mode, Q path's zero-input differential output after a 20 ns window at 1 GHz, mean and 3 sigma | within 60 mV | -47.8 | mV | tt, 3sigma of 10 samples | extracted core | met |
-| I and Q mode, power-down release to READY | at most 500 ns | 385 | ns | ss_cold | extracted core | met |
-| I and Q mode, I path's gain in the first window after READY, error against settled | at most 5 % | 0.0520 | % | ss_hot | extracted core | met |
-| I and Q mode, Q path's gain in the first window after READY, error against settled | at most 5 % | 0.0526 | % | ss_hot | extracted core | met |
-| Echo phase of the iq wake bench against each path's settled peak, near which one window gives the first-window gain error | at most 3 deg | 0.462 | deg | ss_cold | extracted core | met |
-| I and Q mode, active power at 1 GHz, 1.8 V, 27 C | at most 18 mW | 17.1 | mW | tt | extracted core | met |
+| The error model's correlation gain at 1 GHz, from the block simulations, against the specification's 15 V/V | at least 15 V/V | 19.5 | V/V | ss_hot | model, with the extracted core's transistors for comparison | met |
+| I and Q mode, I path's correlation gain at 1 GHz, 10 mV peak differential, 20 ns window, TPLQ a quarter period late | at least 15 V/V | 19.7 | V/V | ss_hot | extracted core | met |
+| I and Q mode, Q path's correlation gain at 1 GHz, 10 mV peak differential, 20 ns window, TPLQ a quarter period late | at least 15 V/V | 19.7 | V/V | ss_hot | extracted core | met |
+| Q path's gain over the I path's at 1 GHz, same template on TPL and TPLQ, zero-input window taken off | within 0.2 dB | -0.0288 | dB | ss_cold | extracted core | met |
+| Q path's phase less the I path's at 1 GHz, same template on TPL and TPLQ, zero-input window taken off | within 1 deg | 0.0551 | deg | ss_cold | extracted core | met |
+| Q path's gain over the I path's at 100 MHz, same template on TPL and TPLQ, zero-input window taken off | within 0.2 dB | -0.0205 | dB | ss_cold | extracted core | met |
+| Q path's phase less the I path's at 100 MHz, same template on TPL and TPLQ, zero-input window taken off | within 1 deg | 0.104 | deg | ss_cold | extracted core | met |
+| Quadrature error phase(I) - phase(Q) - 90 degrees at 1 GHz, TPLQ a quarter period late, zero-input windows taken off | within 2 deg | 0.107 | deg | ff_hot | extracted core | met |
+| Q path's gain over the I path's at 1 GHz, same template on both, zero-input window taken off, mean and 3 sigma | within 0.5 dB | -3.85 | dB | tt, 3sigma of 10 samples | extracted core | missed |
+| Q path's phase less the I path's at 1 GHz, same template on both, zero-input window taken off, mean and 3 sigma | within 3 deg | -1.95 | deg | tt, 3sigma of 10 samples | extracted core | met |
+| I and Q mode, I path's zero-input differential output after a 20 ns window at 1 GHz, mean and 3 sigma | within 60 mV | 39.0 | mV | tt, 3sigma of 10 samples | extracted core | met |
+| I and Q mode, Q path's zero-input differential output after a 20 ns window at 1 GHz, mean and 3 sigma | within 60 mV | 43.2 | mV | tt, 3sigma of 10 samples | extracted core | met |
+| I and Q mode, power-down release to READY | at most 500 ns | 386 | ns | ss_cold | extracted core | met |
+| I and Q mode, I path's gain in the first window after READY, error against settled | at most 5 % | 0.106 | % | ff_hot | extracted core | met |
+| I and Q mode, Q path's gain in the first window after READY, error against settled | at most 5 % | 0.105 | % | ff_hot | extracted core | met |
+| Echo phase of the iq wake bench against each path's settled peak, near which one window gives the first-window gain error | at most 3 deg | 0.287 | deg | ss_cold | extracted core | met |
+| I and Q mode, active power at 1 GHz, 1.8 V, 27 C | at most 18 mW | 17.7 | mW | tt | extracted core | met |
 
-In power-down the macro drew 3.31 uA at ff_hot with CLK running, of which
+In power-down the macro drew 3.30 uA at ff_hot with CLK running, of which
 0.88 uA went to the sequencer, simulated as its routed netlist in the kit's
 cells. The offset row is the mean and 3 sigma of 30 fixed-seed mismatch samples at 0 and 85 C.
 
-The drawn blocks are also signed off alone, from their own extraction, with zero DRC errors in Magic
-and KLayout and an LVS match in netgen.
+Each leaf is also signed off alone, from its own extraction, with zero DRC errors in Magic and KLayout
+and an LVS match in netgen, and one row of its own.
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| Transconductance at 1 GHz into the quad's drains, the drawn transconductor alone | at least 5 mS | 5.92 | mS | ss_hot | extracted glecor_gm | met |
+| Largest error of a bias line against IREF, both paths, each into its block's diode, the drawn bias alone; within the offset row's 5% margin | at most 3 % | 1.33 | % | ff_hot | extracted glecor_bias | met |
+| Transconductance at 1 GHz into the quad's drains, the drawn transconductor alone | at least 5 mS | 5.97 | mS | ss_hot | extracted glecor_gm | met |
 | Commutated current gain at 1 GHz, drains against X, template from its drivers, the drawn quad alone | at least 0.5 | 0.560 |  | ff_hot | extracted glecor_quad | met |
-| Phase margin of the integrator's common-mode loop, the drawn integrator alone | at least 45 deg | 65.4 | deg | tt | extracted glecor_integ | met |
+| LOP and LON crossing level into the quad's switch gates at 1 GHz, higher edge, fraction of VDD, the drawn drivers alone, kept low so one switch of a pair takes over as the other lets go | 0.1 to 0.4 | 0.226 |  | tt | extracted glecor_tdrv | met |
+| Phase margin of the integrator's common-mode loop, the drawn integrator alone | at least 45 deg | 66.0 | deg | tt | extracted glecor_integ | met |
+| Follower slope OUTP - OUTN over OP - ON into the ADC load, least of O at its common mode and at both ends of its range, the drawn followers alone; the channel's gain budget takes 0.84 | at least 0.84 V/V | 0.813 | V/V | ss_hot | extracted glecor_obuf | missed |
 
 ## Noise
 
@@ -158,10 +162,10 @@ figure.
 
 | Corner | .noise figure | Source | Transconductor | Q transconductor, asleep | Quad | Integrator | Bias and drivers | Followers | ADC load | Front end | One window, model | Window, input-referred |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11.5 | 1.29 | 2.80 | 0.11 | 0.71 | 2.22 | 0.00 | 9.83 | 4.50 | 3.86 | 0.87 mV | 4.0 |
-| ss_cold | 11.9 | 1.23 | 2.71 | 0.10 | 0.70 | 2.22 | 0.00 | 10.26 | 4.67 | 3.78 | 0.75 mV | 3.9 |
-| ss_hot | 17.3 | 1.41 | 3.22 | 0.12 | 0.84 | 2.72 | 0.00 | 15.06 | 7.10 | 4.53 | 0.80 mV | 4.7 |
-| ff_hot | 12.8 | 1.41 | 3.06 | 0.13 | 0.79 | 2.42 | 0.00 | 10.97 | 5.10 | 4.22 | 1.02 mV | 4.3 |
+| tt | 8.6 | 1.29 | 2.79 | 0.11 | 0.71 | 2.21 | 0.00 | 7.06 | 3.15 | 3.85 | 0.86 mV | 3.9 |
+| ss_cold | 8.9 | 1.23 | 2.70 | 0.10 | 0.69 | 2.21 | 0.00 | 7.36 | 3.26 | 3.77 | 0.74 mV | 3.9 |
+| ss_hot | 12.6 | 1.41 | 3.22 | 0.12 | 0.84 | 2.71 | 0.00 | 10.63 | 4.91 | 4.51 | 0.79 mV | 4.7 |
+| ff_hot | 9.6 | 1.41 | 3.05 | 0.13 | 0.78 | 2.41 | 0.00 | 7.86 | 3.56 | 4.21 | 1.01 mV | 4.3 |
 
 ## Error model
 
@@ -174,10 +178,10 @@ corner in the model bench, which also runs the two 1 GHz windows on the transist
 
 | Corner | Model gain | Transistor gain | Model error | Model flatness | C_eff | tau | Offset current | Input noise, 500 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | 26.6 V/V | 25.6 V/V | +0.31 dB | -1.30 dB | 3.10 pF | 512 ns | -0.03 uA | 11.5 nV/rtHz |
-| ss_cold | 22.6 V/V | 22.3 V/V | +0.13 dB | -1.80 dB | 3.45 pF | 566 ns | -0.05 uA | 11.9 nV/rtHz |
-| ss_hot | 19.3 V/V | 19.2 V/V | +0.07 dB | -2.26 dB | 3.49 pF | 619 ns | -0.05 uA | 17.3 nV/rtHz |
-| ff_hot | 28.7 V/V | 27.0 V/V | +0.52 dB | -0.92 dB | 2.80 pF | 454 ns | -0.02 uA | 12.8 nV/rtHz |
+| tt | 26.6 V/V | 25.7 V/V | +0.29 dB | -1.28 dB | 3.16 pF | 524 ns | -0.04 uA | 8.6 nV/rtHz |
+| ss_cold | 22.7 V/V | 22.4 V/V | +0.11 dB | -1.78 dB | 3.51 pF | 578 ns | -0.05 uA | 8.9 nV/rtHz |
+| ss_hot | 19.5 V/V | 19.3 V/V | +0.05 dB | -2.23 dB | 3.55 pF | 632 ns | -0.05 uA | 12.6 nV/rtHz |
+| ff_hot | 28.8 V/V | 27.1 V/V | +0.50 dB | -0.91 dB | 2.86 pF | 466 ns | -0.02 uA | 9.6 nV/rtHz |
 
 ![Correlation gain against frequency](datasheet_gain.png)
 
@@ -203,8 +207,8 @@ The transconductor, the quad and the integrator, from left to right (`make pictu
 
 These are the open items of the sign-off at this commit.
 
-- noise_stretch: the stretch row reads 11.3 to 17.1 nV/rtHz (worst ss_hot) against 4 nV/rtHz, a .noise estimate with the switches static on the extracted core; the model bench's breakdown by block (datasheet, Noise) puts about 89% of its power in the followers, their sinks and the ADC load's resistors, and the front end alone gives about 3.9 nV/rtHz at tt; no attempt at the stretch row has been made yet, since it comes with the followers' layout
+- noise_stretch: the stretch row reads 8.6 to 12.6 nV/rtHz (worst ss_hot) against 4 nV/rtHz, a .noise estimate with the switches static on the extracted core; one attempt was made with the followers' layout (doc/failures.md): sinks at gm/ID 8 and followers at 120 uA and gm/ID 16 took it from 11.5 to 17.3 nV/rtHz down to these figures within the power budgets; the ADC load's resistors alone give about 1.4 nV/rtHz at the output against a gain near 0.31 at 500 MHz, and the front end alone gives 3.8 to 4.5 nV/rtHz, so the row stays out of reach of the followers
 - model_quadrature: the error model predicts the I path only; its block runs, its match and quadrature-error prediction with the window term (from t_reset and t_out), and the |I + jQ| range profile for the Q path are not built
 - datasheet_quadrature: the datasheet does not describe the Q path yet (modes, TPLQ timing, the iq figures and how window timing removes the window term at low frequencies); the README's quadrature section stands in until then
-- glecor:spec:iq_match_gain_mismatch: the paths' gain match over 10 mismatch samples at tt reads -0.88 to +0.75 dB (mean and 3 sigma) against 0.5 dB, one sample at -0.77 dB; three attempts are recorded in doc/failures.md (long tail reference and quad diode as built; whole bias families long, -0.31 to +0.26 dB but start-up 417 ns at ss_cold against 400; long copies on the tail and quad lines only, -0.65 to +0.49 dB with start-up from VDD failing to solve); the bias lines' ratio stays near 2% sigma until the bias can drive larger units fast enough
-- glecor:spec:iq_offset_i: the I path's zero-input output in I and Q mode reads -48.0 to +63.2 mV (mean and 3 sigma of 10 samples at tt) against 60 mV; two samples sit at 33 and 37 mV, and the Q path reads -47.8 to +45.3 mV; the I mode offset row (30 samples at 0 and 85 C) is met
+- glecor_obuf:spec:obuf_slope: the followers' least slope into the ADC load over the O range reads 0.8125 (ss_hot, O at the low end of its range; 0.833 at the common mode) against 0.84, on the extracted followers and on the schematic alike; the native follower's body effect (gmb/gm 0.14 to 0.17) and its output conductance set it, and the old sizing read the same, so no attempt at the row has been made yet
+- glecor:spec:iq_match_gain_mismatch: the paths' gain match over 10 mismatch samples at tt reads -3.85 to +3.19 dB (mean and 3 sigma) against 0.5 dB; nine samples sit within -0.19 to +0.28 dB, and in sample 5 the Q integrator's O common mode rests at 1.49 V in reset against 0.99 V on the I path, with its CMFB sense node at 1.14 V against 0.71 V, so the Q path compresses (-3.65 dB); the sample set changed when every leaf came to be simulated from its extraction, and the earlier set read -0.88 to +0.75 dB; three attempts on the bias are recorded in doc/failures.md (long tail reference and quad diode as built; whole bias families long, -0.31 to +0.26 dB but start-up 417 ns at ss_cold against 400; long copies on the tail and quad lines only, -0.65 to +0.49 dB with start-up from VDD failing to solve); the integrator's current sources and its CMFB range against mismatch are not yet sized

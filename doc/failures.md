@@ -124,11 +124,14 @@ bias, the template drivers and the followers.
   lifted the O common mode by up to 12 mV over a few windows. RSTI and rstb now sit between the static,
   driven lines VDD, EN and ENB, and the loss is 0.3 to 0.4% at ss_cold and ss_hot. A larger local
   inverter for rstb (4/8 and 8/16 um) had recovered only a quarter of the loss and was put back.
-- **The wake bench's first window still reads 1.4 to 2.7% high.** With the reset lines moved, the wake
-  bench at ss_cold went from 4.1 to 2.3% and at ss_hot from 4.0 to 2.7%. Starting the template 40 ns
-  earlier, or the echo 40 ns earlier, changed the ss_hot figure by less than 0.05 points, and the bias
-  lines and the X, S and D nodes sat within a few millivolts of their later values at the first
-  window. The cause is not found, and the first-window row keeps its margin at 2.3 points.
+- **The wake bench's first window still read 2.3 to 2.7% high after that.** With the reset lines moved
+  and the bias, drivers and followers still on their schematics, the wake bench at ss_cold went from
+  4.1 to 2.3% and at ss_hot from 4.0 to 2.7%. Starting the template 40 ns earlier, or the echo 40 ns
+  earlier, changed the ss_hot figure by less than 0.05 points, and the bias lines and the X, S and D
+  nodes sat within a few millivolts of their later values at the first window. The followers as
+  resized for noise (below) brought it to 0.6% at ss_hot, where the old followers without their
+  estimated wire loads gave 2.6%, so it was the followers and not their wiring. How the followers
+  set the first window's gain was not found.
 - **The drawn transconductor's gm_eff stays 14% under its schematic.** With the quad extracted too, the
   gmcm bench at ss_hot read 5.46 mS extracted against 6.42 mS on the schematic. Removing the extracted
   capacitance of groups of nets one at a time gave back 6.0% for X to VDD and VBP, 5.6% for X to the
