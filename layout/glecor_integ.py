@@ -17,7 +17,6 @@ GAP = 0.46          # between bar centres
 RAIL_WIDTH = 1.2
 ROW_GAP = 2.0
 ARRAY_GAP = 1.44    # between capacitor units
-RESET = ("RSTI", "rstb")
 
 
 requests = kit.Parts(CELL)
@@ -134,13 +133,16 @@ def main():
 
     # The reset lines switch rail to rail at every window. In each channel they sit between static,
     # driven lines (VDD, EN, ENB) and apart from the bias and common-mode lines, whose high-impedance
-    # nodes (vref above all) their edges would kick.
-    def apart(nets, order):
-        nets = [net for net in dict.fromkeys(nets) if net not in order]
-        return nets + order if order[-1] == RESET[0] else order + nets
+    # nodes (vref above all) their edges would kick. The P channel ends with its reset group and the N
+    # channel starts with its own, so the two RSTI lines face each other across the gap.
+    p_reset = [None, "rstb", "EN", "RSTI"]
+    n_reset = ["RSTI", "ENB", "rstb", "VDD", "EN", None]
 
-    p_channel = kit.Channel(layout, apart(p_nets, [None, "rstb", "EN", "RSTI"]), p_edge + across(p_members) + 1.5, PITCH, LINE)
-    n_channel = kit.Channel(layout, apart(n_nets, ["RSTI", "ENB", "rstb", "VDD", "EN", None]), p_channel.right + 1.2, PITCH, LINE)
+    def others(nets, group):
+        return [net for net in dict.fromkeys(nets) if net not in group]
+
+    p_channel = kit.Channel(layout, others(p_nets, p_reset) + p_reset, p_edge + across(p_members) + 1.5, PITCH, LINE)
+    n_channel = kit.Channel(layout, n_reset + others(n_nets, n_reset), p_channel.right + 1.2, PITCH, LINE)
     n_edge = kit.snap(n_channel.right + 1.5 + across(n_members))
 
     def channel(net):
