@@ -515,8 +515,10 @@ configuration took 668 s (its spec check 506 s and its planted faults 161 s), th
 own configurations 3 to 28 s each and 56 s together, and `make all` with pytest, the flow, the merged
 extraction and the datasheet's model fit the rest. The benches below add up to 61 minutes, so a
 2-core machine should need about 40 minutes; that was not run. Earlier CI runs of the same benches
-took 1676 s and 2142 s (commits 630e359 and 8bdbaa1, with three leaves extracted), so the run time
-varies from run to run with the machine's load.
+took 1676 s and 2142 s (commits 630e359 and 8bdbaa1, with three leaves extracted), and a second run
+after this one, on commit 842b5b4 (a change of names in one layout script, same GDS), gave the same
+values.csv in 1123 s and 99 CPU minutes, with the channel's configuration at 835 s and the leaves' at
+6 to 33 s. The run time varies from run to run with the machine's load.
 
 | Configuration | Time in the CI run of commit c9255cf |
 |---|---|
