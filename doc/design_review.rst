@@ -379,13 +379,15 @@ of the CI run of commit c9255cf, in which all six leaves are simulated from thei
    * - R7
      - wake_gain read 3.89 to 4.12% of 5%, blamed on a 5 ns reset that leaves the O common mode short.
      - moderate
-     - A channel bench of four windows (5 ns resets, then 30 ns) showed the O common mode within
+     - A scratch channel bench of four windows (5 ns resets, then 30 ns), outside CI on the extracted
+       core of commits 5075e40 to 14c21be, showed the O common mode within
        0.4 mV at every window's start, so the common mode was not the cause. The extracted reset lines
        were: RSTI and rstb ran in the integrator's bias channels beside the CMFB tail, pcas and each
        other, and a window after a 5 ns reset lost 2.1% of gain at ss_cold (0.5% on the schematic).
        The reset lines now sit between the static, driven lines VDD, EN and ENB, clear of vref and the
        bias lines, and the loss is 0.3 to 0.4% at ss_cold and ss_hot. In the wake bench the first window
-       still read 2.3% (ss_cold) and 2.7% (ss_hot) high with the other leaves on their schematics, and
+       still read 2.3% (ss_cold) and 2.7% (ss_hot) high with the other leaves on their schematics
+       (`signoff sim` at commit 14c21be), and
        it fell to 0.6% at ss_hot with the followers as resized for R6 (2.6% with the old followers
        without their estimated wire loads). Moving the template or the echo 40 ns earlier changed
        nothing. How the followers set the first window was not found. No common-mode path was added.
@@ -403,12 +405,14 @@ of the CI run of commit c9255cf, in which all six leaves are simulated from thei
      - The integrator's O nodes carry about 230 fF of wiring, its cascodes have no dummies, and the
        drawn transconductor gives 13% less gm_eff than its schematic.
      - moderate
-     - Both cascode rows of the integrator now end in dummy fingers. Of about 207 fF on each O, 130 fF
+     - Both cascode rows of the integrator now end in dummy fingers. In its extraction at commit
+       14c21be, of about 207 fF on each O, 130 fF
        is to VSS (about 28 fF of plate edge on each MIM unit), 33 fF to the other O through the reset
        gate's stripes and the array's buses, 22 fF to the source cascode's source through its own
        stripes and 10 fF to pcas; the bias lines fanned in from the right add under 2 fF, so the bias
        devices stay in their columns. For the transconductor, removing the extracted capacitance of one
-       group of nets at a time (gmcm bench at ss_hot, quad extracted too, 5.46 against 6.42 mS) gave
+       group of nets at a time (scratch gmcm runs at ss_hot on the extraction of commit 5075e40, quad
+       extracted too, 5.46 against 6.42 mS) gave
        back 6.0% for X to VDD and VBP, 5.6% for X to the other X and the gates, 2.4% for X to the
        pair's sources and 2.8% each for the gate and source nets, mostly the fingers' own stripes side
        by side. VDD now runs between XP and XN in the load row and the pair's straps are reordered, which

@@ -1,8 +1,8 @@
 """Each block's shortest bench at the crossings of the specification's ranges, outside sign-off.
 
 `python -m glecor.crossings [--extracted] [--jobs N]` runs every bench of BENCHES at every corner of
-spice.CROSSINGS and writes doc/crossings.md. With --extracted the drawn leaves come from their merged
-extraction in build/merged (`make merged`), as in the channel's sign-off, and the rest from cir/.
+spice.CROSSINGS and writes doc/crossings.md. With --extracted every leaf comes from its merged
+extraction in build/merged (`make merged`), as in the channel's sign-off.
 """
 
 import argparse
@@ -59,7 +59,7 @@ def verdict(value, limits):
 
 def table(results, extracted, commit):
     corners = list(spice.CROSSINGS)
-    netlist = "the drawn leaves extracted (build/merged), the others from cir/" if extracted else "every leaf from cir/ (schematic)"
+    netlist = "every leaf extracted (build/merged)" if extracted else "every leaf from cir/ (schematic)"
     lines = [
         "# Crossing runs",
         "",

@@ -484,7 +484,7 @@ def main(argv):
     parser.add_argument("--run", default=str(RUN))
     parser.add_argument("--out", default=str(DOC))
     args = parser.parse_args(argv)
-    configs = [ROOT / "signoff/glecor.toml"] + [ROOT / f"signoff/{name}.toml" for name in deck.DRAWN]
+    configs = [ROOT / "signoff/glecor.toml"] + [ROOT / f"signoff/{name}.toml" for name in deck.LEAVES]
     data = collect(args.run, configs)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

@@ -10,7 +10,6 @@ from glecor.spice import ROOT
 CHANNEL = ROOT / "cir/glecor_channel.spice"
 WINDOW = ROOT / "bench/window.inc"
 LEAVES = ("glecor_bias", "glecor_gm", "glecor_quad", "glecor_tdrv", "glecor_integ", "glecor_obuf")
-DRAWN = LEAVES
 
 
 def resolved(path, root=ROOT):
@@ -52,10 +51,11 @@ def title_and_body(text, drop_leaves=False):
 
 def corner_inputs(corner, folder, extracted=True):
     """The model header and the leaves' includes of one corner, written into folder as sign-off would give
-    them to a command bench. With extracted the drawn leaves come from build/merged (make merged)."""
+    them to a command bench. With extracted every leaf comes from its merged extraction in build/merged
+    (make merged)."""
     lines = []
     for cell in LEAVES:
-        path = ROOT / "build/merged" / f"{cell}.spice" if extracted and cell in DRAWN else ROOT / "cir" / f"{cell}.spice"
+        path = ROOT / ("build/merged" if extracted else "cir") / f"{cell}.spice"
         if not path.exists():
             raise spice.SimulationError(f"no netlist {path}: run make merged first")
         lines.append(f".include {path}")

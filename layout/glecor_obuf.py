@@ -68,27 +68,14 @@ def followers(layout, devices, y):
 
 def clamp(layout, device, row):
     """The power-down clamp right of the sink row, holding IBO at VSS while ENB is high."""
-    placed = layout.place(device, row.right + CLAMP_GAP + device.frame.x1, row.y)
-    source, drain = placed.stripes()
-
-    # source up through the clamp's ring to the row's top tie, carried over on met1
-    ring = kit.ring_strap(layout, [placed], "top")
-    leg = source[0] - 0.3
-    layout.rect("met1", leg - 0.2, source[1], source[2], source[3])
-    layout.rect("met1", leg - 0.2, source[1], leg, row.ties[1][3])
-    layout.rect("met1", row.ties[1][0], row.ties[1][1], ring[2], row.ties[1][3])
+    x = row.right + CLAMP_GAP + device.frame.x1
+    _, pad, enb = kit.side_clamp(layout, device, x, row.y, row.ties[1])
 
     # drain on IBO, over to the end of the upper gate bar on met2
-    pad = layout.via("met1", *drain)
     bar = row.bar[1]
     layout.rect("met2", bar[2] - 0.5, bar[1], pad[2], bar[3])
     layout.rect("met2", pad[0], pad[1], pad[2], bar[3])
-
-    # top gate pad widened to its minimum area, the bottom one down to the ENB pin
-    upper = placed.pads(1)[0]
-    layout.rect("met1", upper[0], upper[1], upper[2] + 0.3, upper[3])
-    lower = placed.pads(-1)[0]
-    return layout.rect("met1", lower[0] - 0.1, placed.outline.y0 - 0.8, lower[2] + 0.1, lower[3])
+    return enb
 
 
 def main():

@@ -197,28 +197,14 @@ def sources(layout, devices, bottom):
 
 def clamp(layout, device, row):
     """The power-down clamp to the right of the source row, tying IBQ to VDD while EN is low."""
-    placed = layout.place(device, row["right"] + CLAMP_GAP + device.outline.x1, row["y"])
-    source, drain = placed.stripes()
-
-    # source out to the left and up to the clamp's ring, then on to the row's ring
-    ring = kit.ring_strap(layout, [placed], "top")
-    leg = source[0] - 0.3
-    layout.rect("met1", leg - 0.2, source[1], source[2], source[3])
-    layout.rect("met1", leg - 0.2, source[1], leg, row["edges"][1][3])
-    layout.rect("met1", row["edges"][1][0], row["edges"][1][1], ring[2], row["edges"][1][3])
+    x = row["right"] + CLAMP_GAP + device.outline.x1
+    _, pad, en = kit.side_clamp(layout, device, x, row["y"], row["edges"][1])
 
     # drain on IBQ, over to the sources' gate bar on met2
-    pad = layout.via("met1", *drain)
     gate = row["gate_bars"][1]
     landing = layout.via("met1", gate[2] - 0.4, gate[1], gate[2], gate[3])
     ibq = layout.rect("met2", landing[0], landing[1], pad[2], landing[3])
     layout.rect("met2", pad[0], pad[1], pad[2], landing[3])
-
-    # gate: the top pad widened to its minimum area, the bottom one down to the EN pin
-    upper = placed.pads(1)[0]
-    layout.rect("met1", upper[0], upper[1], upper[2] + 0.3, upper[3])
-    lower = placed.pads(-1)[0]
-    en = layout.rect("met1", lower[0] - 0.1, placed.outline[1] - 0.8, lower[2] + 0.1, lower[3])
     return {"ibq": ibq, "en": en}
 
 

@@ -41,7 +41,7 @@ RUN_DROP = 1.0
 SIDES = {"glc": 0, "grc": 0}
 
 
-class Channel:
+class Tracks:
     """Met2 tracks between two rows, one level for each net, that met1 leads drop onto by via1."""
 
     def __init__(self, layout, bottom, levels):
@@ -218,7 +218,7 @@ def main():
     split_n = [place(layout, parts, device[n], x, n_edge - device[n].ring["top"].cy, left, n)
                for x, (n, left, _, _) in zip((-half, half), SPLIT)]
     n_all = n_rows[-1][::-1] + split_n + n_rows[1]
-    channel = Channel(layout, max(unit.ring("top").y1 for unit in n_all), LEVEL)
+    channel = Tracks(layout, max(unit.ring("top").y1 for unit in n_all), LEVEL)
     p_edge = channel.top + device["1P1"].ring["bottom"].cy - device["1P1"].ring["bottom"].y0
     p_rows = {side: chain(layout, parts, device, side, P_CHAIN, 2 * half, p_edge, "bottom") for side in (-1, 1)}
     split_p = [place(layout, parts, device[p], x, p_edge - device[p].ring["bottom"].cy, left, p)
@@ -232,7 +232,7 @@ def main():
              for x, n, left, _, _ in RUN_GATE]
     run_vss = kit.ring_strap(layout, n_run, "top")
     layout.rect("met1", run_vss.x0, run_vss.y0, run_vss.x1, vss.y1)
-    below = Channel(layout, min(unit.ring("bottom").y0 for unit in n_run) - Channel.height(RUN_LEVEL), RUN_LEVEL)
+    below = Tracks(layout, min(unit.ring("bottom").y0 for unit in n_run) - Tracks.height(RUN_LEVEL), RUN_LEVEL)
     p_low = below.bottom - max(device[p].ring["top"].y1 - device[p].ring["bottom"].cy for *_, p, _ in RUN_GATE)
     p_run = [place(layout, parts, device[p], x * half, p_low - device[p].ring["bottom"].cy, left, p)
              for x, _, _, p, left in RUN_GATE]

@@ -587,6 +587,25 @@ def rail(layout, parts, side, width):
     return Box(strap[0], y0, strap[2], y1)
 
 
+def side_clamp(layout, device, x, y, tie):
+    """A one-finger power-down clamp beside a row, at (x, y): its source up to its own ring and over
+    to the row's top tie on met1, its top gate pad widened to the met1 area rule and the bottom one run
+    down as the gate pin. Gives the placed clamp, a via pad on its drain and the gate pin."""
+    placed = layout.place(device, x, y)
+    source, drain = placed.stripes()
+    ring = ring_strap(layout, [placed], "top")
+    leg = source[0] - 0.3
+    layout.rect("met1", leg - 0.2, source[1], source[2], source[3])
+    layout.rect("met1", leg - 0.2, source[1], leg, tie[3])
+    layout.rect("met1", tie[0], tie[1], ring[2], tie[3])
+    pad = layout.via("met1", *drain)
+    upper = placed.pads(1)[0]
+    layout.rect("met1", upper[0], upper[1], upper[2] + 0.3, upper[3])
+    lower = placed.pads(-1)[0]
+    pin = layout.rect("met1", lower[0] - 0.1, placed.outline.y0 - 0.8, lower[2] + 0.1, lower[3])
+    return placed, pad, pin
+
+
 def at(stripes, fraction, height):
     """A bar's y range at a fraction of the way up the stripes' common met1."""
     low, high = max(s[1] for s in stripes), min(s[3] for s in stripes)

@@ -88,8 +88,8 @@ The first window after READY follows a long reset, while the fourth, which stand
 follows a reset of only 5 ns, so the row also holds the window-to-window memory of a short reset. It
 read 4.12% at ss_cold in the CI run of commit 630e359. Two things brought it to 0.45%. The reset lines
 RSTI and rstb ran in the integrator's bias channels beside the CMFB tail, pcas and vref, and now sit
-between static, driven lines, which took the loss after a 5 ns reset from 2.1% to 0.3% in a channel
-bench. The rest went with the followers as resized for noise. doc/failures.md (Layout of every leaf)
+between static, driven lines, which took the loss after a 5 ns reset from 2.1% to 0.3% in a scratch channel
+bench outside CI. The rest went with the followers as resized for noise. doc/failures.md (Layout of every leaf)
 has both.
 
 Each leaf also has a configuration of its own (kind analog), with zero DRC errors in Magic and
@@ -107,7 +107,8 @@ glecor_integ.toml and glecor_obuf.toml in the same CI run.
 | glecor_obuf | 795 um2 | 133 fF | least follower slope into the ADC load over the O range | at least 0.84 | 0.813 | ss_hot | OPEN, missed and listed |
 
 The bias row is held to 3% because the offset row keeps about 5% of margin and the integrator's
-currents set its offset. On 20 fixed mismatch samples of the extracted bias at tt, outside CI, the
+currents set its offset. On 20 fixed mismatch samples of the extracted bias of commit b0033c8 at tt,
+outside CI, the
 ratio of each line's I and Q currents had a sigma of 1.7 to 2.7%: the rows cancel gradients, and the
 random part is that of the L 1 units, which stayed at L 1 for start-up (see Quadrature mode). The
 template drivers' row keeps the crossing low, since the quad's switch conducts only while its gate is

@@ -115,7 +115,9 @@ These were met while putting the layout scripts on the shared helpers of layout/
 bias, the template drivers and the followers.
 
 - **A 5 ns reset cost the next window 2% of its gain on the extracted integrator.** The schematic lost
-  0.5%. In a channel bench of four windows (5 ns resets, then a 30 ns one) at ss_cold the O common mode
+  0.5%. In a scratch channel bench of four windows (5 ns resets, then a 30 ns one), run outside CI on
+  the extracted gm, quad and integrator of commit 5075e40 with the other leaves on their schematics,
+  at ss_cold the O common mode
   at each window's start agreed within 0.4 mV, so it was not the cause. Removing the extracted
   capacitance of the reset lines RSTI and rstb brought the loss back to 0.5%. In the bias channels
   RSTI ran beside rstb (18 fF), the CMFB tail (7 fF) and pcas (4 fF), and rstb beside pcas (6 fF). The
@@ -125,22 +127,24 @@ bias, the template drivers and the followers.
   driven lines VDD, EN and ENB, and the loss is 0.3 to 0.4% at ss_cold and ss_hot. A larger local
   inverter for rstb (4/8 and 8/16 um) had recovered only a quarter of the loss and was put back.
 - **The wake bench's first window still read 2.3 to 2.7% high after that.** With the reset lines moved
-  and the bias, drivers and followers still on their schematics, the wake bench at ss_cold went from
-  4.1 to 2.3% and at ss_hot from 4.0 to 2.7%. Starting the template 40 ns earlier, or the echo 40 ns
+  and the bias, drivers and followers still on their schematics, the wake bench (`signoff sim` at
+  commit 14c21be, outside CI) at ss_cold went from 4.1 to 2.3% and at ss_hot from 4.0 to 2.7%. Starting the template 40 ns earlier, or the echo 40 ns
   earlier, changed the ss_hot figure by less than 0.05 points, and the bias lines and the X, S and D
   nodes sat within a few millivolts of their later values at the first window. The followers as
   resized for noise (below) brought it to 0.6% at ss_hot, where the old followers without their
   estimated wire loads gave 2.6%, so it was the followers and not their wiring. How the followers
   set the first window's gain was not found.
 - **The drawn transconductor's gm_eff stays 14% under its schematic.** With the quad extracted too, the
-  gmcm bench at ss_hot read 5.46 mS extracted against 6.42 mS on the schematic. Removing the extracted
+  gmcm bench at ss_hot read 5.46 mS on the extraction of commit 5075e40 against 6.42 mS on the
+  schematic (scratch runs outside CI). Removing the extracted
   capacitance of groups of nets one at a time gave back 6.0% for X to VDD and VBP, 5.6% for X to the
   other X and the gates, 2.4% for X to the pair's sources, and 2.8% each for the gate and the source
   nets. Most of it is the fingers' own met1 stripes side by side (drain beside source in the load and
   the pair), which the schematic's junction areas do not carry. The one part the layout could mend was
   XP beside XN: VDD now runs between them in the load row and the pair's straps are reordered, which
   took XP to XN from 15.5 to 8.4 fF and gave 5.51 mS (+0.8%).
-- **The integrator's O wiring is mostly its own devices.** Of about 207 fF on each O, 130 fF is to VSS
+- **The integrator's O wiring is mostly its own devices.** In the extraction of commit 14c21be, of about
+  207 fF on each O, 130 fF is to VSS
   (Magic counts about 28 fF of plate edge on each of the four MIM units), 33 fF to the other O through
   the reset gate's interleaved stripes and the array's buses, 22 fF to the source cascode's source
   through its own stripes, and 10 fF to pcas. The bias lines fanned in from the right edge add less
@@ -150,7 +154,9 @@ bias, the template drivers and the followers.
 - **The noise stretch row, one attempt through the followers.** A .noise breakdown at tt gave the sinks
   45% of the output noise power, the followers 29% and the ADC load's resistors 15%, with the sinks' gm
   as large as the followers'. The sinks went to gm/ID 8 and six units of 120 uA, and the followers to
-  gm/ID 16 at 120 uA. The row went from 11.5 to 8.6 nV/rtHz at tt and from 17.3 to 12.5 at ss_hot, with
+  gm/ID 16 at 120 uA. In `signoff sim` runs of the channel with the gm, quad and integrator extracted
+  and the other leaves on their schematics, before commit b0033c8, the row went from 11.5 to 8.6
+  nV/rtHz at tt and from 17.3 to 12.5 at ss_hot, with
   the gain, flatness and compression unchanged within 0.3% and power 8.76 mW (I mode) and 17.29 mW (I and
   Q mode) at tt. The sinks keep 84 mV of saturation at ss_cold with O at 0.41 V. The row stays missed:
   the ADC load's resistors alone give about 1.4 nV/rtHz at the output against a gain near 0.31 at
