@@ -1,4 +1,4 @@
-* glecor bias: cascoded 20 uA mirrors with power-down clamps
+* glecor bias: cascoded 20 uA mirrors with power-down clamps and the paths' joins
 * w, l and nf of the devices listed in glecor.size, and ad, as, pd and ps of every MOSFET, are set by python -m glecor.size
 .subckt glecor_bias VDD VSS IREF EN ENB IBG IBQ IBIN IBIP IBO ENQ ENQB IBGQ IBQQ IBINQ IBIPQ IBOQ
 
@@ -61,6 +61,20 @@ XMNQQS IBQQ ENQ SWQQ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 XMNIPQ2 SWIPQ VCN SNIPQ VSS sky130_fd_pr__nfet_01v8 w=5.98 l=0.5 nf=1 ad=1.734 as=1.734 pd=12.54 ps=12.54 $ cascode unit, gm/ID 15
 XMNIPQ1 SNIPQ IREF VSS VSS sky130_fd_pr__nfet_01v8 w=11.7 l=1 nf=2 ad=1.696 as=3.393 pd=12.28 ps=24.56 $ mirror unit, gm/ID 15
 XMNIPQS IBIPQ ENQ SWIPQ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, a few mV at 20 uA
+
+* path joins
+* ENQ puts each Q diode in parallel with its I diode behind the lines, so both paths copy one
+* gate voltage. Each switch carries only the difference of the two feeds.
+XMJG1 IBG ENQ IBGQ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ join, well under the 5 kOhm of a 20 uA diode
+XMJG2 IBG ENQB IBGQ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, twice the NMOS
+XMJQ1 IBQ ENQ IBQQ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ join, well under the 5 kOhm of a 20 uA diode
+XMJQ2 IBQ ENQB IBQQ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, twice the NMOS
+XMJIN1 IBIN ENQ IBINQ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ join, well under the 5 kOhm of a 20 uA diode
+XMJIN2 IBIN ENQB IBINQ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, twice the NMOS
+XMJIP1 IBIP ENQ IBIPQ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ join, well under the 5 kOhm of a 20 uA diode
+XMJIP2 IBIP ENQB IBIPQ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, twice the NMOS
+XMJO1 IBO ENQ IBOQ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ join, well under the 5 kOhm of a 20 uA diode
+XMJO2 IBO ENQB IBOQ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, twice the NMOS
 
 * power-down clamps
 XMCL1 IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down clamp

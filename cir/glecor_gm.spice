@@ -3,12 +3,12 @@
 .subckt glecor_gm VDD VSS INP INN XP XN IBG EN ENB
 
 * tail reference, Sooch cascode on IBG
-XMT0 TR IBG VSS VSS sky130_fd_pr__nfet_01v8 w=7.24 l=3 nf=2 ad=1.05 as=2.1 pd=7.82 ps=15.64 $ tail reference, 20 uA, 22 um2 for 1 % between the paths
-XMC0 IBG IBG TR VSS sky130_fd_pr__nfet_01v8_lvt w=24.68 l=0.3 nf=4 ad=3.579 as=5.368 pd=25.84 ps=38.76 $ four cascode units, lvt, so the long reference sees 0.24 V
+XMT0 TR IBG VSS VSS sky130_fd_pr__nfet_01v8 w=2.02 l=0.3 nf=1 ad=0.5858 as=0.5858 pd=4.62 ps=4.62 $ tail unit, 20 uA
+XMC0 IBG IBG TR VSS sky130_fd_pr__nfet_01v8_lvt w=6.17 l=0.3 nf=1 ad=1.789 as=1.789 pd=12.92 ps=12.92 $ cascode unit, lvt and wide so the tail unit keeps 0.16 V
 
 * PMOS reference
-XMT1 TB IBG VSS VSS sky130_fd_pr__nfet_01v8 w=7.24 l=3 nf=2 ad=1.05 as=2.1 pd=7.82 ps=15.64 $ copy of XMT0
-XMC1 VBP IBG TB VSS sky130_fd_pr__nfet_01v8_lvt w=24.68 l=0.3 nf=4 ad=3.579 as=5.368 pd=25.84 ps=38.76 $ copy of XMC0
+XMT1 TB IBG VSS VSS sky130_fd_pr__nfet_01v8 w=2.02 l=0.3 nf=1 ad=0.5858 as=0.5858 pd=4.62 ps=4.62 $ tail unit, 20 uA
+XMC1 VBP IBG TB VSS sky130_fd_pr__nfet_01v8_lvt w=6.17 l=0.3 nf=1 ad=1.789 as=1.789 pd=12.92 ps=12.92 $ cascode unit
 XMP0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.51 l=0.5 nf=1 ad=1.018 as=1.018 pd=7.6 ps=7.6 $ load unit, 20 uA
 
 * input gate reference

@@ -9,7 +9,7 @@ XCCN1 XN SN sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, 
 XCCN2 XN SN sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on S
 
 * sources
-XM0 IBQ IBQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28.08 l=2.35 nf=8 ad=4.072 as=5.09 pd=30.4 ps=38 $ diode, 20 uA, 66 um2 for 1 % between the paths
+XM0 IBQ IBQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.51 l=0.5 nf=1 ad=1.018 as=1.018 pd=7.6 ps=7.6 $ diode unit, 20 uA
 XM1 SP IBQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=35.1 l=0.5 nf=10 ad=5.09 as=6.107 pd=38 ps=45.6 $ source, 10 units, 200 uA
 XM2 SN IBQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=35.1 l=0.5 nf=10 ad=5.09 as=6.107 pd=38 ps=45.6 $ source, 10 units, 200 uA
 

@@ -55,21 +55,18 @@ TARGETS = {
         **_pair("xm1", "xm2", Target(N, 15, 0.2, 1.2e-3, 24)),
         "xmr": Follow("xm1", 2),
         **_pair("xm5", "xm6", Target(N, 12, 0.3, 1.2e-3, 60)),
-        # The tail reference is long for matching between the paths. Its gm/ID puts the tail at 60 units
-        # in the circuit at tt; the longer L moves that ratio by up to 10 % at the corners.
-        "xmt0": Target(N, 7.5, 3, 20e-6, 2),
-        "xmt1": Follow("xmt0", 2),
+        "xmt0": Follow("xm5", 1),
+        "xmt1": Follow("xm5", 1),
         **_pair("xm3", "xm4", Target(NLVT, 17.5, 0.3, 1.2e-3, 60)),
-        "xmc0": Follow("xm3", 4),
-        "xmc1": Follow("xm3", 4),
+        "xmc0": Follow("xm3", 1),
+        "xmc1": Follow("xm3", 1),
         **_pair("xm7", "xm8", Target(PLVT, 6, 0.5, 1.0e-3, 50)),
         **_pair("xm9", "xm10", Follow("xm7", 10)),
         **{f"xmp{unit}": Follow("xm7", 1) for unit in range(6)},
     },
     "glecor_quad": {
         **_pair("xm1", "xm2", Target(PLVT, 6, 0.5, 200e-6, 10)),
-        # a long diode for matching, at the sources' finger; gm/ID set for their 200 uA in the circuit at tt
-        "xm0": Target(PLVT, 7.18, 2.35, 20e-6, 8),
+        "xm0": Follow("xm1", 1),
         **{f"xm{switch}": Target(P, 11.5, 0.15, 200e-6, 8) for switch in range(3, 7)},
     },
     "glecor_integ": {
