@@ -3,10 +3,11 @@
 .include macro.inc
 
 * PD falls at 10 ns, and READY rises 35 ns plus cnt_bias + cnt_cm cycles of CLK from the start, so the
-* windows follow the counts of the macro: the first opens 25 ns after READY, then after 20 ns resets
-* two settled windows, the first with the echo at phase and the second at phase + 90 degrees. Both
-* paths take the same template, so one echo phase near their settled peak serves both. The iq_wake
-* command bench finds that phase and sets it.
+* windows follow the counts of the macro: the first opens 25 ns after READY, and four more follow
+* after 5 ns resets each, as in the wake bench. The fourth window stands for settled gain, with the
+* echo at phase, and the fifth has the echo at phase + 90 degrees. Both paths take the same template,
+* so one echo phase near their settled peak serves both. The iq_wake command bench finds that phase
+* and sets it.
 .param amp=10m freq=1e9 qen=1 phase=0
 .param first = {35n + 10n * (cnt_bias + cnt_cm) + 25n}
 
@@ -24,22 +25,24 @@ VDD vdd 0 {vdd}
 VPD pd 0 pwl(0 0 1n 0 1.1n {vdd} 10n {vdd} 10.1n 0)
 IREF vdd iref pwl(0 0 10n 0 11n 20u)
 VRSTW rstw 0 pwl(0 {vdd} {first} {vdd} {first + 50p} 0 {first + 20n} 0 {first + 20.05n} {vdd}
-+ {first + 40n} {vdd} {first + 40.05n} 0 {first + 60n} 0 {first + 60.05n} {vdd}
-+ {first + 80n} {vdd} {first + 80.05n} 0 {first + 100n} 0 {first + 100.05n} {vdd})
++ {first + 25n} {vdd} {first + 25.05n} 0 {first + 45n} 0 {first + 45.05n} {vdd}
++ {first + 50n} {vdd} {first + 50.05n} 0 {first + 70n} 0 {first + 70.05n} {vdd}
++ {first + 75n} {vdd} {first + 75.05n} 0 {first + 95n} 0 {first + 95.05n} {vdd}
++ {first + 100n} {vdd} {first + 100.05n} 0 {first + 120n} 0 {first + 120.05n} {vdd})
 VTPL tpl_s 0 pulse(0 {vdd} {first - 20n} 50p 50p {0.5/freq-50p} {1/freq})
 RTPL tpl_s tpl 50
 VTPLQ tplq_s 0 pulse(0 {vdd} {first - 20n} 50p 50p {0.5/freq-50p} {1/freq})
 RTPLQ tplq_s tplq 50
 
 * echo from 50 ohm a side, absent until after READY, turned 90 degrees for the last window
-BINP inp_s 0 v = time < {first - 10n} ? 0 : amp/2 * sin(2*pi*freq*time + pi/180 * (time < {first + 70n} ? {phase} : {phase + 90}))
+BINP inp_s 0 v = time < {first - 10n} ? 0 : amp/2 * sin(2*pi*freq*time + pi/180 * (time < {first + 97.5n} ? {phase} : {phase + 90}))
 BINN inn_s 0 v = -v(inp_s)
 RINP inp_s inp 50
 RINN inn_s inn 50
 
 * A step limit of 100 ps reads the first-window errors within 0.02 points of 25 ps, at two thirds of
 * the time, since both windows see the same steps.
-.tran 5p {first + 100.1n} 0 100p
+.tran 5p {first + 120.1n} 0 100p
 .control
 save v(outp) v(outn) v(outqp) v(outqn) v(ready) v(half) v(amp_ref) v(first_ref)
 run
@@ -52,10 +55,10 @@ echo "ready_ns = $&ready_ns"
 * window edges, and the first window's lead over READY
 let first = v(first_ref)[0] * 1e-9
 let first_end = first + 20n
-let second = first + 40n
-let second_end = first + 60n
-let third = first + 80n
-let third_end = first + 100n
+let second = first + 75n
+let second_end = first + 95n
+let third = first + 100n
+let third_end = first + 120n
 let ready_margin_ns = (first - t_ready) * 1e9
 echo "ready_margin_ns = $&ready_margin_ns"
 
