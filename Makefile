@@ -102,12 +102,14 @@ crossings: merged
 offset-breakdown: deps
 	$(PYTHON) -m glecor.offset --seed 1
 
-# error model: its block runs at one corner on the extracted core, then the range profile and the
-# gain plot, which are committed for tt
+# error model: its block runs at one corner on the extracted core, the I path on the channel and both
+# paths on the macro, then the range profiles and the gain plot, which are committed for tt
+MODEL_SOURCES := $(wildcard glecor/model*.py) glecor/offset.py glecor/deck.py bench/window.inc bench/iq.inc
+
 model: build/model/$(CORNER)/parameters.json
 	$(PYTHON) -m glecor.model profile --corner $(CORNER)
 
-build/model/%/parameters.json: glecor/model.py glecor/offset.py glecor/deck.py bench/window.inc $(wildcard cir/*.spice) $(patsubst %,build/merged/%.spice,$(DRAWN)) | build/deps.stamp
+build/model/%/parameters.json: $(MODEL_SOURCES) $(wildcard cir/*.spice) $(patsubst %,build/merged/%.spice,$(DRAWN)) | build/deps.stamp
 	$(PYTHON) -m glecor.model fit --corner $*
 
 # the platform's benches at one corner, on the netlists that the sign-off simulates: every leaf from
