@@ -15,7 +15,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-from glecor import deck, model, spice, startup
+import numpy as np
+
+from glecor import deck, model, model_profile, spice, startup
 
 ROOT = spice.ROOT
 RUN = ROOT / "build/signoff"
@@ -221,14 +223,17 @@ PINS = """| Pin | Direction | Level | Function |
 | VDD, VSS | supply | 1.62 to 1.98 V | supply and ground |
 | INP, INN | input | AC-coupled inside | echo from the LNA, differential, each side driven from 50 ohm |
 | TPL | input | CMOS, 50 ps edges | template sign, high for the positive half of the template |
+| TPLQ | input | CMOS, 50 ps edges | the Q path's template sign, driven like TPL |
 | IREF | input | 20 uA into the pin | bias reference, turned off by the platform in sleep |
 | PD | input | CMOS | power-down, high to sleep, asynchronous |
 | CLK | input | CMOS, 100 MHz | sequencer clock, may keep running in sleep |
 | RSTW | input | CMOS | window reset, high holds the integrator in reset |
 | CNT_BIAS[4:0] | input | CMOS, static | bias settling count, in CLK cycles |
 | CNT_CM[4:0] | input | CMOS, static | common-mode settling count, in CLK cycles |
+| QEN | input | CMOS, static | mode, high for I and Q, low for I alone; sampled on the edge that raises EN, ignored while awake |
 | READY | output | CMOS, kit buf_2 | high once the channel has settled |
-| OUTP, OUTN | output | analog | integrated output for the ADC, which loads each with 100 ohm and 1 pF |"""
+| OUTP, OUTN | output | analog | integrated output for the ADC, which loads each with 100 ohm and 1 pF |
+| OUTQP, OUTQN | output | analog | the Q path's integrated output, into the same ADC load |"""
 
 WAKE = """| Event | Rising CLK edge after PD falls | Outputs |
 |---|---|---|
@@ -240,15 +245,17 @@ WAKE = """| Event | Rising CLK edge after PD falls | Outputs |
 
 
 def corner_models(run):
-    """The error model of each corner, as the model bench fitted it in the sign-off run."""
-    found = {}
+    """The error model of each corner, as the model bench fitted it in the sign-off run: the I path on
+    the channel, and both paths of I and Q mode on the macro."""
+    found, paths = {}, {}
     for corner in CORNERS:
-        path = Path(run) / "glecor/spec/model" / corner / "parameters.json"
+        folder = Path(run) / "glecor/spec/model" / corner
         try:
-            found[corner] = model.Model(model.load_parameters(path))
+            found[corner] = model.Model(model.load_parameters(folder / "parameters.json"))
+            paths[corner] = model.load_paths(folder / "parameters_iq.json")
         except model.ModelError as error:
             raise DatasheetError(str(error)) from None
-    return found
+    return found, paths
 
 
 def verdict(run, name):
@@ -273,6 +280,11 @@ def pending():
 
 MODEL_NAMES = ("gain_vv", "transistor_gain_vv", "error_db", "flatness_db", "c_eff_pf", "tau_ns", "i_os_ua",
                "noise_nv", "delay_ps", "transistor_delay_ps")
+IQ_MODEL_NAMES = ("iq_delay_i_ps", "iq_delay_q_ps", "iq_t_reset_i_ns", "iq_t_out_i_ns", "iq_match_db_1g", "iq_match_deg_1g",
+                  "iq_quad_error_1g_deg", "iq_quad_error_100m_deg", "iq_window_term_100m_deg", "iq_timed_stretch_ns",
+                  "iq_quad_error_100m_timed_deg", "iq_best_stretch_ns", "iq_quad_error_100m_best_deg")
+IQ_ROWS = ("iq_gain_i", "iq_gain_q", "iq_match_gain", "iq_match_phase", "iq_match_gain_100m", "iq_match_phase_100m",
+           "iq_quadrature")
 NOISE_NAMES = ("noise_source_nv", "noise_gm_nv", "noise_gmq_nv", "noise_quad_nv", "noise_integ_nv", "noise_bias_nv",
                "noise_tdrv_nv", "noise_obuf_nv", "noise_adc_nv", "noise_front_end_nv", "noise_followers_mv",
                "window_noise_mv", "window_noise_nv")
@@ -283,7 +295,9 @@ def collect(run, configs):
     data = {"revision": revision(run.parent.parent), "verdicts": {Path(config).stem: verdict(run, Path(config).stem) for config in configs}}
     data["rows"] = performance(configs, run)
     data["values"] = values(run / "glecor/spec/values.csv")
-    data["model"] = {corner: log_figures(command_log(run, "model", corner), MODEL_NAMES + NOISE_NAMES) for corner in CORNERS}
+    data["model"] = {corner: log_figures(command_log(run, "model", corner), MODEL_NAMES + NOISE_NAMES + IQ_MODEL_NAMES)
+                     for corner in CORNERS}
+    data["iq_printed"] = {corner: log_figures(command_log(run, "iq", corner), ("quad_error_100m_deg",)) for corner in CORNERS}
     data["compression"] = {}
     for corner in CORNERS:
         path = command_log(run, "compress", corner)
@@ -293,8 +307,11 @@ def collect(run, configs):
     for corner in CORNERS:
         figures = log_figures(command_log(run, "corr", corner), ("gain_vv", "gain_100m_vv"))
         data["points"][corner] = [(1e9, figures["gain_vv"]), (100e6, figures["gain_100m_vv"])]
-    data["models"] = corner_models(run)
-    data["profiles"] = {corner: (model.PROFILE_DELAYS, model.range_profile(fitted)) for corner, fitted in data["models"].items()}
+    data["models"], data["paths"] = corner_models(run)
+    data["profiles"] = {corner: (model_profile.PROFILE_DELAYS, model_profile.range_profile(fitted))
+                        for corner, fitted in data["models"].items()}
+    data["envelopes"] = {corner: (model_profile.PROFILE_DELAYS, model_profile.envelope(paths["i"], paths["q"]))
+                         for corner, paths in data["paths"].items()}
     data["sleep"] = log_figures(run / "glecor/spec/sleep/ff_hot/run.log", ("idd_ua", "seq_ua"))
     data["pending"] = pending()
     return data
@@ -328,9 +345,65 @@ def noise_table(data):
 def delay_table(data):
     text = ["| Corner | Peak delay, transistors | Peak delay, model | Range profile peak, model |", "|---|---|---|---|"]
     for corner, figures in data["model"].items():
-        where, height = model.peak(*data["profiles"][corner])
+        where, height = model_profile.peak(*data["profiles"][corner])
         text.append(f"| {corner} | {figures['transistor_delay_ps']:.0f} ps | {figures['delay_ps']:.0f} ps "
                     f"| {height * 1e3:+.1f} mV at {where * 1e12:.0f} ps |")
+    return "\n".join(text)
+
+
+def envelope_table(data):
+    text = ["| Corner | Envelope peak, model | Envelope at the I profile's centre lobe |", "|---|---|---|"]
+    for corner, (delays, values) in data["envelopes"].items():
+        where, height = model_profile.peak(delays, values)
+        _, profile = data["profiles"][corner]
+        lobe = model_profile.peak(delays, np.where(np.sign(profile) == np.sign(model_profile.peak(delays, profile)[1]),
+                                                   0.0, profile))[0]
+        at_lobe = float(np.interp(lobe, delays, values))
+        text.append(f"| {corner} | {height * 1e3:.1f} mV at {where * 1e12:.0f} ps | {at_lobe * 1e3:.1f} mV at {lobe * 1e12:.0f} ps |")
+    return "\n".join(text)
+
+
+def modes_table(data):
+    """Supply current in each mode, from the typ, iq and sleep rows of the sign-off run."""
+    supply = spice.CORNERS["tt"][2]
+    single = row_value(data, "active_power", "tt") / supply
+    both = row_value(data, "iq_power", "tt") / supply
+    return "\n".join([
+        "| Mode | QEN | PD | Paths awake | Outputs | Supply current |",
+        "|---|---|---|---|---|---|",
+        f"| I | low | low | I | OUTP, OUTN; OUTQP and OUTQN at their power-down levels | {single:.2f} mA at tt (typ bench) |",
+        f"| I and Q | high | low | I and Q | all four | {both:.2f} mA at tt (iq bench) |",
+        f"| Sleep | either | high | none | power-down levels | {data['sleep']['idd_ua']:.2f} uA at ff_hot (sleep bench) |",
+    ])
+
+
+def iq_table(data):
+    """Both paths' figures at each corner: the iq bench on the extracted core and the model's prediction."""
+    text = ["| Corner | Gain I, Q | Match, 1 GHz | Match, 100 MHz | Quadrature error, 1 GHz | Quadrature error, 100 MHz "
+            "| Model: match, quadrature error at 1 GHz and 100 MHz |", "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        value = {name: row_value(data, name, corner) for name in IQ_ROWS}
+        figures = data["model"][corner]
+        text.append(
+            f"| {corner} | {value['iq_gain_i']:.2f}, {value['iq_gain_q']:.2f} V/V "
+            f"| {value['iq_match_gain']:+.3f} dB, {value['iq_match_phase']:+.3f} deg "
+            f"| {value['iq_match_gain_100m']:+.3f} dB, {value['iq_match_phase_100m']:+.3f} deg "
+            f"| {value['iq_quadrature']:+.2f} deg | {data['iq_printed'][corner]['quad_error_100m_deg']:+.2f} deg "
+            f"| {figures['iq_match_db_1g']:+.3f} dB, {figures['iq_quad_error_1g_deg']:+.2f} and "
+            f"{figures['iq_quad_error_100m_deg']:+.2f} deg |")
+    return "\n".join(text)
+
+
+def timing_table(data):
+    """TPL and TPLQ against the echo at 1 GHz, and the model's read delays that take the window term off."""
+    text = ["| Corner | Peak delay I, Q | t_reset, t_out | Window term, 100 MHz "
+            "| Read after whole periods | Best read delay |", "|---|---|---|---|---|---|"]
+    for corner, figures in data["model"].items():
+        text.append(
+            f"| {corner} | {figures['iq_delay_i_ps']:.0f}, {figures['iq_delay_q_ps']:.0f} ps "
+            f"| {figures['iq_t_reset_i_ns']:.2f}, {figures['iq_t_out_i_ns']:.2f} ns | {figures['iq_window_term_100m_deg']:+.2f} deg "
+            f"| {figures['iq_timed_stretch_ns']:.2f} ns later, {figures['iq_quad_error_100m_timed_deg']:+.2f} deg "
+            f"| {figures['iq_best_stretch_ns']:.2f} ns later, {figures['iq_quad_error_100m_best_deg']:+.2f} deg |")
     return "\n".join(text)
 
 
@@ -358,7 +431,9 @@ macro on SKY130 for 1.62 to 1.98 V and 0 to 85 C. The echo from the LNA is conve
 degenerated NMOS transconductor, multiplied by the sign of a pulse template in a folded PMOS switch
 quad that is fed through MIM capacitors, and integrated on 2.1 pF a side over a 20 ns window. Native
 source followers drive the ADC. A small sequencer wakes the channel from power-down and raises READY
-once it has settled. The macro draws {power:.2f} mW at 1.8 V and 27 C.
+once it has settled. A second path of the same blocks, Q, correlates the same echo with a second
+template, TPLQ, when QEN is high, so that one window gives the in-phase and the quadrature output.
+The macro draws {power:.2f} mW at 1.8 V and 27 C with the Q path asleep.
 
 Every figure here comes from one sign-off run (`signoff run` on each configuration in signoff/) of
 commit {data['revision']}, which ended {verdicts}.
@@ -398,7 +473,12 @@ The delays come from the model bench at each corner. The transistors' figure is 
 1 GHz windows on the extracted core, 90 degrees apart, and the model's comes from its own phases. The
 range profile is a model figure for five echoes in one window, 4 ns apart, each a first-derivative
 Gaussian pulse of 10 mV peak centred on 1 GHz, against the sign of a third-derivative Gaussian
-template with the same repetition. Its largest lobe is given, and the whole profile is plotted below.
+template with the same repetition. Its largest lobe is given, and the whole profile is plotted below
+beside the envelope |I + jQ| of both paths, with TPLQ the sign of the Hilbert transform of the
+template. The triangles mark each envelope's peak. With one-bit templates the envelope does not peak at
+the echo's delay. It has two peaks on either side of it, as the table below gives.
+
+{envelope_table(data)}
 
 ## Wake-up
 
@@ -408,6 +488,59 @@ stops its flops. After PD falls, the events follow the rising edges of CLK.
 {WAKE}
 
 With CNT_BIAS = {counts[0]} and CNT_CM = {counts[1]}, READY rose {ready:.1f} ns after PD fell at tt, with CLK at 100 MHz.
+
+## Modes
+
+{modes_table(data)}
+
+QEN is sampled on the CLK edge that raises EN after PD falls, and it is ignored while the macro is
+awake, so the mode changes only through power-down. RSTI and READY serve both paths, so both windows
+open and close on the same edges, and the wake-up counts above hold in both modes. In I mode the Q
+path's bias branches are switched off and clamped as in sleep.
+
+### TPLQ timing
+
+TPLQ has the level and edges of TPL and drives its own template drivers. For a sine echo TPLQ is TPL
+delayed by a quarter of the echo's period (250 ps at 1 GHz, 2.5 ns at 100 MHz), so a fixed delay is
+in quadrature at one frequency only. For a pulse echo TPLQ is the sign of the Hilbert transform of the
+template. The Q path then reads the quadrature projection, and the magnitude |I + jQ| and the echo's
+phase atan2(Q, I) come from one window. The quadrature error is phase(I) - phase(Q) - 90 degrees,
+wrapped to +-180, with each phase taken from two windows with the echo 90 degrees apart, so a Q path
+that lags I by exactly a quarter period reads 0 and a swapped TPLQ reads 180. Each window's zero-input
+output is taken off first, since a path's offset alone would move its phase by degrees.
+
+### Figures in I and Q mode
+
+The iq bench runs the macro with both paths awake, one 20 ns window per run, first with the same
+template on TPL and TPLQ (the paths' match, the Q path's complex gain over the I path's) and then with
+TPLQ a quarter period late (the quadrature error). Its figures below come from the extracted core in
+the sign-off run named above. The 100 MHz quadrature error is printed by the bench and held by no row.
+The last column is the error model's prediction from its own block runs at the same corner, and the
+model bench holds it within 0.1 dB and 0.5 degrees of its own run of the 1 GHz windows.
+
+{iq_table(data)}
+
+### Window timing at low frequencies
+
+A window integrates from t_reset after RSTI falls (the reset switch opening), and its output reaches
+OUTP - OUTN through the followers about t_out later. So over a 20 ns window each path integrates
+20 ns - t_reset - t_out, which is not a whole number of template periods. The product of the echo and
+the template's sign carries a ripple at twice the echo frequency, and the partial period at the window's
+edges keeps some of it. Since TPLQ is a quarter period late, the Q path's ripple is in antiphase with
+the I path's, so I and Q move apart. At 1 GHz the window holds about 19 periods and the term is a few
+tenths of a degree, but at 100 MHz it holds fewer than two and the term is several degrees. It is the
+same in every window with the same timing, and the paths' match, taken with one template on both,
+carries none of it.
+
+The platform removes most of the term by timing the ADC's sample. Reading OUTP - OUTN after the 20 ns
+window plus the time that makes 20 ns - t_reset - t_out up to whole periods brings the model's 100 MHz
+error down to the column below, and the best read delay within one ripple period brings it lower still.
+The rest is the followers' lag, which ends the window more softly than the reset starts it. RSTI
+follows RSTW through the sequencer's logic, so a sample timed from RSTW adds that delay to t_reset.
+A longer window shrinks the term in proportion to its number of periods. These are figures of the
+model at each corner, and the later reads were not run on the transistors.
+
+{timing_table(data)}
 
 ## Performance
 
@@ -442,12 +575,16 @@ figure.
 
 ## Error model
 
-The model gives the correlation gain as (2/pi) |Y_D h_D(0) / h_D(f)| (T_w / C_eff) eta L(T_w). Y_D
+The model gives each path's correlation gain as (2/pi) |Y_D h_D(0) / h_D(f)| (T_w / C_eff) eta L(T_w). Y_D
 is the current that the quad delivers into the integrator per volt of echo, h_D the share of it that
 passes the drain node, C_eff the integrator's capacitance seen at the output, eta the commutation loss
 of the template's finite edges and L the integrator's leakage. T_w is the 20 ns window less the
 reset's release and the followers' delay. The parameters come from block simulations at the same
-corner in the model bench, which also runs the two 1 GHz windows on the transistors.
+corner in the model bench, which also runs the two 1 GHz windows on the transistors. The table is
+the I path on the channel. For I and Q mode the bench fits both paths again on the macro, and predicts
+each path's phase from the phases of Y_D and of its steering function, and the window term by
+integrating the echo current times the template's sign from t_reset to the end of the window through
+a first-order lag of t_out.
 
 {corner_table(data)}
 
@@ -492,7 +629,7 @@ def main(argv):
     curves = {corner: (frequencies, [fitted.gain(frequency) for frequency in frequencies], data["points"][corner])
               for corner, fitted in data["models"].items()}
     model.plot_gain(curves, out / "datasheet_gain.png", GENERATOR)
-    model.plot_profile(data["profiles"], out / "datasheet_profile.png", GENERATOR)
+    model.plot_profile(data["profiles"], out / "datasheet_profile.png", GENERATOR, data["envelopes"])
     plot_compression(data["compression"], out / "datasheet_compression.png")
     (out / "datasheet.md").write_text(document(data))
     print(f"wrote {out / 'datasheet.md'}")

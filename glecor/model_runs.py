@@ -248,6 +248,27 @@ def integration_start(times, steady, injected, start=WINDOW_START + 5e-9, end=WI
     return -intercept / slope
 
 
+def release_width(times, steady, injected, opened, settled=(2.5e-9, 3e-9)):
+    """How long the reset takes to let go: the rise of the injected ramp's slope from 10% to 90% of
+    its settled value, the last rise through 10% before 90% is first reached, over 0.8 as for a linear
+    rise. The settled slope is taken from settled after the window opens."""
+    times = np.asarray(times, float)
+    slope = np.gradient(np.asarray(injected, float) - np.asarray(steady, float), times)
+    after = times - opened
+    late = (after >= settled[0]) & (after <= settled[1])
+    if np.count_nonzero(late) < 3 or not np.mean(slope[late]) > 0:
+        raise ModelError("the injected current gives no settled ramp at O")
+    share = slope / np.mean(slope[late])
+    inside = np.nonzero((after >= 0) & (share >= 0.9))[0]
+    if len(inside) == 0:
+        raise ModelError("the ramp never reaches 90% of its settled slope")
+    top = inside[0]
+    low = np.nonzero((after[:top] >= -1e-9) & (share[:top] < 0.1))[0]
+    if len(low) == 0:
+        raise ModelError("the ramp's slope starts above 10%")
+    return float(times[top] - times[low[-1]]) / 0.8
+
+
 def template_deck(header, netlist, frequency, name):
     """The template drivers at frequency into the quad, with no echo and the integrator held in reset."""
     period = 1 / frequency
@@ -508,13 +529,14 @@ def fit_paths(header, netlist, folder, eta_frequencies=BENCH_FREQUENCIES):
         r_out, c_eff, t_out = output_terms(load_frequencies, impedance)
         injected, steady = ramps[path]
         start = integration_start(times, steady, injected, IQ_START + 5e-9, end - 2e-9)
+        width = release_width(times, steady, injected, IQ_START)
         found[path] = {
             "frequencies_hz": frequencies.tolist(),
             "y_a_re": phase_a[index].real.tolist(), "y_a_im": phase_a[index].imag.tolist(),
             "y_b_re": phase_b[index].real.tolist(), "y_b_im": phase_b[index].imag.tolist(),
             "share_re": share.real.tolist(), "share_im": share.imag.tolist(),
             "r_out_ohm": r_out, "c_eff_f": c_eff, "t_out_s": t_out, "t_reset_s": start - IQ_START,
-            "eta_frequencies_hz": sorted(eta_frequencies), "eta": [eta for eta, _ in steering[path]],
+            "t_release_s": width, "eta_frequencies_hz": sorted(eta_frequencies), "eta": [eta for eta, _ in steering[path]],
             "steering_re": [value.real for _, value in steering[path]],
             "steering_im": [value.imag for _, value in steering[path]],
         }

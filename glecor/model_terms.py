@@ -19,6 +19,9 @@ TEMPLATE_EDGE = 50e-12
 # difference. eta moves by less than 0.1% for any span from 0.05 to 0.4 V at 1 GHz.
 STEERING_SPAN = 0.2
 
+# hard starts that stand for the reset's release, within 0.1% of the linear release's ripple at 2 GHz
+RELEASE_POINTS = 41
+
 # noise by block
 BREAKDOWN_FREQUENCY = 500e6
 BLOCKS = ("source", "xbias", "xgm", "xgmq", "xquad", "xtdrv", "xinteg", "xobuf", "adc")
@@ -198,6 +201,7 @@ class SignalPath:
         self.delivered_list = self.y_d * self.share[0] / self.share
         self.r_out, self.c_eff = float(found["r_out_ohm"]), float(found["c_eff_f"])
         self.t_out, self.t_reset = float(found["t_out_s"]), float(found["t_reset_s"])
+        self.t_release = self._release(parameters)
         self.eta_frequencies, self.etas = found["eta_frequencies_hz"], found["eta"]
         self.steering_coefficients = found["steering_re"] + 1j * found["steering_im"]
         if not self.c_eff > 0 or not self.r_out > 0:
@@ -207,6 +211,17 @@ class SignalPath:
         # of integration outside the window. Such a window integrates nothing, so it is closed at zero.
         self.effective_window = min(window, max(0.0, window - self.t_reset - self.t_out))
         self.leak = leakage(self.effective_window, self.tau)
+
+    @staticmethod
+    def _release(parameters):
+        """The reset's release time, zero where the fit gives none."""
+        try:
+            value = float(parameters.get("t_release_s", 0.0))
+        except (TypeError, ValueError):
+            raise ModelError("parameter t_release_s is not numeric") from None
+        if not 0 <= value < 5e-9:
+            raise ModelError(f"the reset's release time must lie between 0 and 5 ns, not {value:g} s")
+        return value
 
     def transconductance(self, frequency):
         """Y_D, as the meters read it with the quad in one static phase."""
@@ -266,20 +281,26 @@ class SignalPath:
         """V(0) + jV(90) per volt of echo with the window term. The echo current at the quad, times a sign
         at the steering function's phase and of its fundamental's size, is integrated with the leak
         from t_reset after the window opens at start, and the output is read stretch after the 20 ns
-        through a first-order lag of t_out. The quad's drain share is taken at DC for every product term."""
+        through a first-order lag of t_out. The reset lets go linearly over t_release around t_reset.
+        The quad's drain share is taken at DC for every product term."""
         if not 0 <= self.t_out < self.tau:
             raise ModelError(f"the output lag must lie between zero and tau, not {self.t_out:g} s")
         read = start + self.window + stretch
-        opened = start + self.t_reset
-        if read <= opened:
+        if read <= start + self.t_reset + self.t_release / 2:
             return 0j
         coefficient = self.steering_coefficient(frequency, late)
         phase = float(np.angle(coefficient))
 
-        # leak of the integrator less the lag's own response, so a steady ramp reads t_out late
-        integral = sign_window(frequency, phase, opened, read, self.tau)
-        if self.t_out > 0:
-            integral = (integral - sign_window(frequency, phase, opened, read, self.t_out)) / (1 - self.t_out / self.tau)
+        # A linear release is the mean of hard starts spread evenly over it. The leak of the integrator
+        # less the lag's own response makes a steady ramp read t_out late.
+        count = RELEASE_POINTS if self.t_release > 0 else 1
+        integral = 0j
+        for index in range(count):
+            opened = start + self.t_reset + self.t_release * ((index + 0.5) / count - 0.5)
+            part = sign_window(frequency, phase, opened, read, self.tau)
+            if self.t_out > 0:
+                part = (part - sign_window(frequency, phase, opened, read, self.t_out)) / (1 - self.t_out / self.tau)
+            integral += part / count
 
         # V(phase) = Re(carried exp(j(phase - 90 degrees))), so V(0) is its imaginary part
         carried = self.delivered(frequency) * abs(coefficient) / IDEAL_SIGN * integral / self.c_eff

@@ -537,3 +537,41 @@ def test_envelope_bounds_the_profile_and_moves_with_the_channel():
     assert flat == pytest.approx(flat[::-1], rel=5e-3)
     late = profile.envelope(path(group=200e-12), path(group=200e-12), step=0.5e-12, delays=delays + 200e-12)
     assert late == pytest.approx(flat, rel=1e-3, abs=1e-4 * np.max(flat))
+
+
+def test_release_over_one_ripple_period_carries_no_start_term():
+    # A linear release over exactly one period of the 2 GHz ripple averages the start's ripple away, so
+    # where the release sits no longer turns the paths, while a hard start does.
+    def soft(start, release=0.5e-9):
+        return terms.SignalPath(dict(ideal(t_reset=start), t_release_s=release))
+
+    hard_early, hard_late = (terms.quadrature_error(path(t_reset=start), path(t_reset=start), 1e9) for start in (0.3e-9, 0.45e-9))
+    assert abs(hard_early - hard_late) > 0.5
+    soft_early, soft_late = (terms.quadrature_error(soft(start), soft(start), 1e9) for start in (0.3e-9, 0.45e-9))
+    assert soft_early == pytest.approx(soft_late, abs=0.01)
+    assert abs(soft(0.3e-9).window_response(1e9)) == pytest.approx(abs(path(t_reset=0.3e-9).window_response(1e9)), rel=2e-3)
+    for value in (-1e-12, 6e-9, "soon"):
+        with pytest.raises(terms.ModelError):
+            soft(0.3e-9, value)
+
+
+def ramps(rise=0.5e-9, opened=10e-9, delay=0.4e-9):
+    # injected ramp whose slope rises linearly from zero to 1 mV/ns over rise, centred delay after opened
+    times = np.arange(0, 30e-9, 5e-12)
+    slope = np.clip((times - opened - delay) / rise + 0.5, 0, 1) * 1e6
+    injected = np.concatenate([[0.0], np.cumsum((slope[1:] + slope[:-1]) / 2 * np.diff(times))])
+    return times, np.full_like(times, 0.2e-3), injected + 0.2e-3
+
+
+@pytest.mark.parametrize("rise", [0.3e-9, 0.5e-9, 1.0e-9])
+def test_release_width_known_answer(rise):
+    times, steady, injected = ramps(rise)
+    assert runs.release_width(times, steady, injected, 10e-9) == pytest.approx(rise, abs=15e-12)
+
+
+def test_release_width_refuses_a_flat_or_swapped_ramp():
+    times, steady, injected = ramps()
+    with pytest.raises(terms.ModelError):
+        runs.release_width(times, steady, steady, 10e-9)
+    with pytest.raises(terms.ModelError):
+        runs.release_width(times, injected, steady, 10e-9)
