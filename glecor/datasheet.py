@@ -352,7 +352,7 @@ def delay_table(data):
 
 
 def envelope_table(data):
-    text = ["| Corner | Envelope peak, model | Envelope at the I profile's centre lobe |", "|---|---|---|"]
+    text = ["| Corner | Envelope peak, model | Envelope at the I profile's centre lobe, model |", "|---|---|---|"]
     for corner, (delays, values) in data["envelopes"].items():
         where, height = model_profile.peak(delays, values)
         _, profile = data["profiles"][corner]
@@ -475,8 +475,9 @@ range profile is a model figure for five echoes in one window, 4 ns apart, each 
 Gaussian pulse of 10 mV peak centred on 1 GHz, against the sign of a third-derivative Gaussian
 template with the same repetition. Its largest lobe is given, and the whole profile is plotted below
 beside the envelope |I + jQ| of both paths, with TPLQ the sign of the Hilbert transform of the
-template. The triangles mark each envelope's peak. With one-bit templates the envelope does not peak at
-the echo's delay. It has two peaks on either side of it, as the table below gives.
+template. The triangles mark each envelope's peak. With one-bit templates the envelope does not peak
+at the echo's delay through the channel, where the I profile has its centre lobe. It dips there and
+peaks on either side of it, as the table below gives.
 
 {envelope_table(data)}
 

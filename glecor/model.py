@@ -83,6 +83,7 @@ def iq_figures(paths, frequency=1e9, low=100e6):
         found[f"iq_delay_{name}_ps"] = wrapped(path.peak_phase_deg(frequency) / 360 / frequency, frequency) * 1e12
         found[f"iq_t_reset_{name}_ns"] = path.t_reset * 1e9
         found[f"iq_t_out_{name}_ns"] = path.t_out * 1e9
+        found[f"iq_t_release_{name}_ns"] = path.t_release * 1e9
     for band, name in ((frequency, "1g"), (low, "100m")):
         found[f"iq_match_db_{name}"], found[f"iq_match_deg_{name}"] = match(in_phase, quadrature, band)
         error = quadrature_error(in_phase, quadrature, band)
@@ -244,6 +245,7 @@ def profile_command(corner):
     where, height = peak(delays, magnitude)
     print(f"envelope_peak_delay_ps = {where * 1e12:.1f}")
     print(f"envelope_peak_mv = {height * 1e3:.4g}")
+    print(f"envelope_at_centre_lobe_mv = {np.interp(centre, delays, magnitude) * 1e3:.4g}")
 
     frequencies = np.linspace(100e6, 1.5e9, 57)
     gains = [model.gain(frequency) for frequency in frequencies]

@@ -1,7 +1,10 @@
+import json
+
 import pytest
 
 from glecor import datasheet
 from glecor.spice import ROOT
+from test_model import ideal
 
 CASES = ROOT / "tests/cases/datasheet"
 GAIN = {"name": "corr_gain", "min": 15}
@@ -78,3 +81,47 @@ def test_missing_run_fails(tmp_path):
         datasheet.verdict(tmp_path, "glecor")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.command_log(tmp_path, "model", "tt")
+
+
+# I and Q mode
+
+def iq_data():
+    corners = datasheet.CORNERS
+    rows = {"active_power": 9.0, "iq_power": 18.0, "iq_gain_i": 26.0, "iq_gain_q": 25.5, "iq_match_gain": -0.02,
+            "iq_match_phase": 0.03, "iq_match_gain_100m": -0.01, "iq_match_phase_100m": 0.06, "iq_quadrature": -0.09}
+    figures = dict.fromkeys(datasheet.IQ_MODEL_NAMES, 0.5) | {"iq_delay_i_ps": 318.0, "iq_delay_q_ps": 321.0}
+    return {"values": {name: [(corner, value, "") for corner in corners] for name, value in rows.items()},
+            "model": {corner: figures for corner in corners},
+            "iq_printed": {corner: {"quad_error_100m_deg": 4.65} for corner in corners},
+            "sleep": {"idd_ua": 3.3, "seq_ua": 0.1}}
+
+
+def test_modes_table_gives_each_mode_its_current():
+    text = datasheet.modes_table(iq_data())
+    # 9 mW and 18 mW at 1.8 V
+    assert "| I | low | low | I |" in text and "5.00 mA at tt" in text
+    assert "| I and Q | high | low |" in text and "10.00 mA at tt" in text
+    assert "3.30 uA at ff_hot" in text
+
+
+def test_iq_tables_take_every_corner():
+    data = iq_data()
+    text = datasheet.iq_table(data)
+    assert text.count("| 26.00, 25.50 V/V |") == 4 and "+4.65 deg" in text
+    assert datasheet.timing_table(data).count("| 318, 321 ps |") == 4
+
+
+@pytest.mark.parametrize("name", ["iq_power", "iq_quadrature"])
+def test_iq_tables_need_their_rows(name):
+    data = iq_data()
+    del data["values"][name]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.modes_table(data) if name == "iq_power" else datasheet.iq_table(data)
+
+
+def test_iq_figures_need_the_model_bench_paths(tmp_path):
+    folder = tmp_path / "glecor/spec/model/tt"
+    folder.mkdir(parents=True)
+    (folder / "parameters.json").write_text(json.dumps(ideal()))
+    with pytest.raises(datasheet.DatasheetError, match="parameters_iq"):
+        datasheet.corner_models(tmp_path)
