@@ -149,5 +149,10 @@ def test_q_branches_copy_their_i_branches():
     # every mirror copy on IREF takes the master's unit, so the lines' ratios hold at every corner
     assert all(bias[name] == size.Follow("xmnr1", bias["xmnr1"].fingers)
                for name in ("xmni1", "xmnp1", "xmnq1", "xmnip1", "xmnqq1", "xmnipq1"))
-    gm = size.TARGETS["glecor_gm"]
-    assert gm["xmt1"] == size.Follow("xmt0", gm["xmt0"].fingers) and gm["xmc0"] == gm["xmc1"]
+
+
+def test_references_copy_at_their_outputs_length():
+    gm, quad = size.TARGETS["glecor_gm"], size.TARGETS["glecor_quad"]
+    assert gm["xmt0"] == gm["xmt1"] == size.Follow("xm5", 1)
+    assert gm["xmc0"] == gm["xmc1"] == size.Follow("xm3", 1)
+    assert quad["xm0"] == size.Follow("xm1", 1)
