@@ -36,6 +36,16 @@ def clamp(layout, device, x, y, mirror, nets, drop=1.6, reach=1.5):
     return tie, (end, y), (x, y - drop)
 
 
+def piece(row, net, dy, x0, x1, height=0.32):
+    """A met2 track of one net over part of a row, with via1 only onto that net's stripes inside it."""
+    y0, y1 = row.y + dy - height / 2, row.y + dy + height / 2
+    row.layout.track(net, x0, y0, x1, y1)
+    for unit in row.units:
+        for name, stripe in row.netted(unit):
+            if name == net and x0 <= stripe[0] and stripe[2] <= x1:
+                row.layout.via("met1", stripe[0], y0, stripe[2], y1)
+
+
 def main():
     parts = kit.Parts("glecor_gm")
 
@@ -45,8 +55,8 @@ def main():
         "load": parts.units("XM7", 2), "common_mode": parts.units("XM9", 2),
         "pair_dummy": parts.mos("XM1", 2), "cascode_dummy": parts.mos("XM3", 2), "tail_dummy": parts.mos("XM5", 2),
         "load_dummy": parts.mos("XM7", 2),
-        "reference_load": parts.units("XMP0", 1), "reference_cascode": parts.units("XMC0", 2),
-        "reference_tail": parts.units("XMT0", 2), "replica": parts.units("XMR", 1),
+        "reference_load": parts.units("XMP0", 1), "reference_cascode": parts.mos("XMC0"),
+        "reference_tail": parts.mos("XMT0"), "replica": parts.units("XMR", 1),
         "clamp_n": parts.units("XMS1", 1), "clamp_p": parts.units("XMS3", 1),
         "degeneration": parts.resistor("XRD1"), "sense": parts.resistor("XRSP"),
         "gate_bias": parts.resistor("XRBP"), "tail_resistor": parts.resistor("XRT"),
@@ -63,10 +73,10 @@ def main():
 
     layout = kit.Layout("glecor_gm")
 
-    def matched(unit, dummy, a, b, rail_net):
-        """Dummy A B | B A dummy, so both halves share one centroid."""
+    def matched(unit, dummy, a, b, rail_net, middle=()):
+        """Dummy A B | B A dummy, so both halves share one centroid, with any `middle` units at the centre."""
         end = (device[dummy], {"S": rail_net, "D": rail_net, "G": rail_net, "dummy": True})
-        return [end, (device[unit], a), (device[unit], b), (device[unit], b), (device[unit], a), end]
+        return [end, (device[unit], a), (device[unit], b), *middle, (device[unit], b), (device[unit], a), end]
 
     # floorplan, bottom up: input capacitors, tail, cascode, pair, common-mode load, sense, load
     gap = 6.0
@@ -90,10 +100,16 @@ def main():
                              {"S": "VDD", "D": "XN", "G": "G"}, "VDD"), 0, y_cm)
     pair = kit.Row(layout, matched("pair", "pair_dummy", {"S": "SP", "D": "XP", "G": "GP"},
                                {"S": "SN", "D": "XN", "G": "GN"}, "VSS"), 0, y_pair)
+    # The tail references are single units at the centres of the rows they copy to: XMT0 and XMT1
+    # among the tail units, XMC0 and XMC1 among the cascodes.
+    references = [(device["reference_cascode"], {"S": "TR", "D": "IBG", "G": "IBG"}),
+                  (device["reference_cascode"], {"S": "TB", "D": "VBP", "G": "IBG"})]
     cascode = kit.Row(layout, matched("cascode", "cascode_dummy", {"S": "TP", "D": "SP", "G": "IBG"},
-                                  {"S": "TN", "D": "SN", "G": "IBG"}, "VSS"), 0, y_cascode)
+                                  {"S": "TN", "D": "SN", "G": "IBG"}, "VSS", references), 0, y_cascode)
+    references = [(device["reference_tail"], {"S": "VSS", "D": "TR", "G": "IBG"}),
+                  (device["reference_tail"], {"S": "VSS", "D": "TB", "G": "IBG"})]
     tail = kit.Row(layout, matched("tail", "tail_dummy", {"S": "VSS", "D": "TP", "G": "IBG"},
-                               {"S": "VSS", "D": "TN", "G": "IBG"}, "VSS"), 0, y_tail)
+                               {"S": "VSS", "D": "TN", "G": "IBG"}, "VSS", references), 0, y_tail)
 
     # side devices of the pair row: degeneration, cross-coupled capacitor, gate bias, mirror images
     degeneration_width = device["degeneration"].outline[2]
@@ -108,19 +124,6 @@ def main():
                     + [(device["reference_load"], {"S": "VDD", "D": "REF", "G": "VBP"})] * 5,
                     x_reference + 6.5, y_cm)
 
-    # Tail references, two units each: the cascodes as ABBA and the long tail units as a 2 x 2 cross,
-    # so both references share one centroid. Every row ends in a dummy unit.
-    def flanked(name, order):
-        end = (device[name], {"S": "VSS", "D": "VSS", "G": "VSS", "dummy": True})
-        return [end] + [(device[name], nets) for nets in order] + [end]
-
-    x_block = x_reference - 4.8
-    tr, tb = {"S": "VSS", "D": "TR", "G": "IBG"}, {"S": "VSS", "D": "TB", "G": "IBG"}
-    cr, cb = {"S": "TR", "D": "IBG", "G": "IBG"}, {"S": "TB", "D": "VBP", "G": "IBG"}
-    cascodes = kit.Row(layout, flanked("reference_cascode", (cr, cb, cb, cr)), x_block, y_upper)
-    tail_pitch = 2 * half["reference_tail"] + 1.0
-    tails = [kit.Row(layout, flanked("reference_tail", order), x_block, y_upper - 7.5 - index * tail_pitch)
-             for index, order in enumerate(((tr, tb), (tb, tr)))]
     replica = kit.Row(layout, [(device["replica"], {"S": "RT", "D": "REF", "G": "REF"})], -x_reference + 2.5, y_upper)
     x_ibg, x_vbp = x_reference - 2.5, x_reference + 2.5
 
@@ -131,9 +134,6 @@ def main():
     tail.bars("IBG")
     pair.gates()
     reference.bars("VBP", reach=(x_vbp - 0.3, x_vbp + 0.3))
-    cascodes.bars("IBG", reach=(x_ibg - 0.5, x_ibg + 0.5))
-    for row in tails:
-        row.bars("IBG", reach=(x_ibg - 0.5, x_ibg + 0.5))
     replica.bars("REF", reach=(replica.x - 0.4, replica.x + 0.4))
 
     # source and drain straps; the supply straps run out to the rails
@@ -160,13 +160,24 @@ def main():
         cascode.straps(net, dy)
     tail.straps("TP", 0.6, height=0.4)
     tail.straps("TN", 0.0, height=0.4)
-    tail.straps("VSS", -0.6, height=0.4, x0=-edge, x1=edge)
-    for net, dy in (("IBG", 2.25), ("VBP", 0.75), ("TR", -0.75), ("TB", -2.25)):
-        cascodes.straps(net, dy, x1=x_vbp + 0.5)
-    for row in tails:
-        row.straps("TR", 0.6, height=0.4)
-        row.straps("TB", 0.0, height=0.4)
-        row.straps("VSS", -0.6, height=0.4, x0=-edge)
+
+    # The reference drains face each other at the centre and leave on met3 at the drains' x. The
+    # tail row's VSS strap is parted there for them, and the cascode row has free levels between its
+    # four straps: TR and TB at -1.5, IBG at 0 and VBP at 1.5, which runs out to the VBP riser.
+    drains = {net: stripe for unit in tail.units for net, stripe in tail.netted(unit) if net in ("TR", "TB")}
+    x_tr, x_tb = drains["TR"].cx, drains["TB"].cx
+    piece(tail, "VSS", -0.6, -edge, x_tr - 0.42, height=0.4)
+    piece(tail, "VSS", -0.6, x_tb + 0.42, edge, height=0.4)
+    piece(tail, "TR", -0.6, x_tr - 0.25, x_tr + 0.25, height=0.4)
+    piece(tail, "TB", -0.6, x_tb - 0.25, x_tb + 0.25, height=0.4)
+    sources = {net: stripe for unit in cascode.units for net, stripe in cascode.netted(unit) if net in ("TR", "TB")}
+    piece(cascode, "TR", -1.5, sources["TR"][0], x_tr + 0.25)
+    piece(cascode, "TB", -1.5, x_tb - 0.25, sources["TB"][2])
+    piece(cascode, "IBG", 0.0, x_tr - 0.25, x_tr + 0.25)
+    piece(cascode, "VBP", 1.5, x_vbp - 0.3, x_tb + 0.25)
+    layout.riser("TR", x_tr, y_tail - 0.9, y_cascode - 1.2, width=0.4)
+    layout.riser("TB", x_tb, y_tail - 0.9, y_cascode - 1.2, width=0.4)
+    layout.riser("IBG", x_tr, y_cascode - 0.2, cascode.bar[1][3], width=0.4)
     replica.straps("REF", 1.0, x1=x_bias + 0.3)
     replica.straps("RT", -1.0, x1=-x_reference + 8.3)
 
@@ -221,7 +232,7 @@ def main():
                               {"S": "VDD", "D": "VBP", "G": "EN"}, drop=1.5)
     tie4, drain4, gate4 = clamp(layout, device["clamp_p"], cm.right + 3.1, cm.bar[1][1] + 0.25, True,
                                    {"S": "VDD", "D": "G", "G": "EN"})
-    tie1, drain1, gate1 = clamp(layout, device["clamp_n"], x_reference, tails[-1].ring[1] - 3.5, True,
+    tie1, drain1, gate1 = clamp(layout, device["clamp_n"], x_reference, y_upper - 12.0, True,
                                    {"S": "VSS", "D": "IBG", "G": "ENB"}, reach=2.5)
     tie2, drain2, gate2 = clamp(layout, device["clamp_n"], replica.x - 3.0, y_upper - 12.0, False,
                                    {"S": "VSS", "D": "REF", "G": "ENB"})
@@ -250,8 +261,6 @@ def main():
     layout.riser("RT", resistor_unit.x, upper[1] + 0.5, replica.y - 0.75)
     rail(layout, (lower[0], lower[1] + 0.55, lower[2], lower[1] + 1.35), rail_x)
     rail(layout, kit.ring_strap(layout, [resistor_unit], "bottom"), rail_x)
-    layout.riser("TR", x_reference - 0.8, tails[-1].y + 0.4, cascodes.y - 0.5)
-    layout.riser("TB", x_reference + 0.8, tails[-1].y - 0.2, cascodes.y - 2.0)
 
     # input capacitors, a 2 x 2 cross with the bottom plate contacts outwards. The gates go on the
     # top plates, so the bottom plates' capacitance to the substrate loads the 50 ohm source and not
@@ -287,7 +296,7 @@ def main():
         layout.riser(s_net, side * 6, y_cascode + 0.5, y_pair - 1.25)
         layout.riser(t_net, side * 6, y_tail - 0.25, y_cascode - 0.5)
     layout.riser("G", 0, y_cm - 2.5, y_sense + 0.3)
-    layout.riser("VBP", x_vbp, cascodes.y + 0.5, y_load + 2.5)
+    layout.riser("VBP", x_vbp, y_cascode + 1.2, y_load + 2.5)
     layout.riser("IBG", x_ibg, drain1[1] - 0.4, y_cascode + 3.8)
 
     # GP and GN from the upper top plates on met4, two levels above the straps they cross
@@ -303,7 +312,7 @@ def main():
         layout.rect("met1", x - 0.145, cascode.ties[1][1], x + 0.145, pair.ties[0][3])
     for span in reference.ties:
         layout.rect("met1", span[2], span[1], cm.ties[0][0], span[3])
-    for span in tail.ties + cascodes.ties + tails[0].ties + tails[1].ties + [tie1, tie3]:
+    for span in tail.ties + [tie1, tie3]:
         rail(layout, span, -rail_x)
     for span in tail.ties + replica.ties + [tie2, tie4]:
         rail(layout, span, rail_x)

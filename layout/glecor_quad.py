@@ -157,7 +157,7 @@ def sources(layout, devices, bottom):
     kit.bar(layout, sp, *bars["SP"])
     for group in lower:
         extent = kit.bar(layout, group, *bars["SN"])
-        # The long diode parts the xm2 units, so their bars run in over it to the SN risers.
+        # The diode parts the xm2 units, so their bars run in over it to the SN risers.
         if group in inner:
             side = 1 if extent[0] > 0 else -1
             layout.rect("met2", side * (SN_RISER - RISER_HALF), bars["SN"][0], extent[2 if side < 0 else 0],
