@@ -29,13 +29,13 @@ VMIPQ lipq ibipq 0
 
 * the transconductor's tail reference, glecor_gm XMC0 over XMT0
 .subckt tail_load ibg
-xmc0 ibg ibg tr 0 sky130_fd_pr__nfet_01v8_lvt w=24.68 l=0.3 nf=4 ad=3.579 as=5.368 pd=25.84 ps=38.76
-xmt0 tr ibg 0 0 sky130_fd_pr__nfet_01v8 w=7.24 l=3 nf=2 ad=1.05 as=2.1 pd=7.82 ps=15.64
+xmc0 ibg ibg tr 0 sky130_fd_pr__nfet_01v8_lvt w=6.17 l=0.3 nf=1 ad=1.789 as=1.789 pd=12.92 ps=12.92
+xmt0 tr ibg 0 0 sky130_fd_pr__nfet_01v8 w=2.02 l=0.3 nf=1 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
 .ends
 
 * the quad's source diode, glecor_quad XM0
 .subckt quad_load vdd ibq
-xm0 ibq ibq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.08 l=2.35 nf=8 ad=4.072 as=5.09 pd=30.4 ps=38
+xm0 ibq ibq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.51 l=0.5 nf=1 ad=1.018 as=1.018 pd=7.6 ps=7.6
 .ends
 
 * the integrator's diodes, glecor_integ XM1 and XM2
@@ -48,7 +48,7 @@ xm2 ibip ibip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.79 l=1 nf=1 ad=3.419 as=3
 
 * the followers' diode, glecor_obuf XM1
 .subckt follower_load ibo
-xm1 ibo ibo 0 0 sky130_fd_pr__nfet_01v8 w=6.16 l=1 nf=1 ad=1.786 as=1.786 pd=12.9 ps=12.9
+xm1 ibo ibo 0 0 sky130_fd_pr__nfet_01v8 w=2.82 l=1 nf=1 ad=0.8178 as=0.8178 pd=6.22 ps=6.22
 .ends
 
 xlg lg tail_load

@@ -13,6 +13,17 @@ NMOS_CASCODES = ("XMNIP2", "XMNQ2", "XMNR2", "XMNI2", "XMNQQ2", "XMNIPQ2")
 PMOS_CASCODES = ("XMPO2", "XMPIN2", "XMPG2", "XMPR2", "XMPGQ2", "XMPINQ2", "XMPOQ2")
 PMOS_SWITCHES = ("XMPGQS", "XMPINQS", "XMPOQS")
 
+# Path joins, a transmission gate a line: the lines sourced by the PMOS cascodes in a band over the
+# PMOS units, the sunk lines in a band under the NMOS units. Each gate sits in its band's row at x,
+# and each side of its line has a met3 level of its own in the band (I, Q), so no two lines meet.
+JOINS = {
+    "top": {"IBIN": (-6.6, (-0.35, 0.35)), "IBG": (0.0, (-1.75, -1.05)), "IBO": (6.6, (1.05, 1.75))},
+    "bottom": {"IBIP": (-3.3, (0.35, 1.05)), "IBQ": (3.3, (-1.05, -0.35))},
+}
+JOIN_DEVICES = {"IBG": "XMJG", "IBQ": "XMJQ", "IBIN": "XMJIN", "IBIP": "XMJIP", "IBO": "XMJO"}
+ENQ_JOIN_X, ENQB_JOIN_X = 2.5, -1.5
+SUPPLY_X = 18.9
+
 # spines that run past the cascode rows, and the switches' gate stubs
 VCP_X, VCN_X = -8.0, 7.6
 ENQ_X, ENQB_X = 6.4, 9.0
@@ -127,19 +138,78 @@ class Bias:
 
 
 def draw_devices(parts):
+    njoins = [f"{name}1" for name in JOIN_DEVICES.values()]
+    pjoins = [f"{name}2" for name in JOIN_DEVICES.values()]
     for group in (NMOS_UNITS[1:], PMOS_UNITS[1:], NMOS_CASCODES, PMOS_CASCODES, ("XMNR3", "XMNI3"),
-                  ("XMEN1", "XMENQ1", "XMNQQS", "XMNIPQS"), ("XMEN2", "XMENQ2", *PMOS_SWITCHES),
+                  ("XMEN1", "XMENQ1", "XMNQQS", "XMNIPQS"), ("XMEN2", "XMENQ2", *PMOS_SWITCHES, *pjoins), njoins,
                   ("XMCL1", "XMCL2"), ("XMCL3", "XMCL4")):
         parts.alike(*group)
     keys = {
         "nunit": parts.units("XMNR1", 2), "punit": parts.units("XMPR1", 2),
         "ncascode": parts.mos("XMNR2"), "pcascode": parts.mos("XMPR2"),
         "startup": parts.mos("XMNR3"), "nswitch": parts.mos("XMNQQS"), "pswitch": parts.mos("XMPGQS"),
-        "nclamp": parts.mos("XMCL1"), "pclamp": parts.mos("XMCL3"),
+        "nclamp": parts.mos("XMCL1"), "pclamp": parts.mos("XMCL3"), "njoin": parts.mos("XMJG1"),
         "ndiode": parts.mos("XMDN"), "pdiode": parts.mos("XMDP"),
     }
     drawn = parts.draw()
     return {name: drawn[key] for name, key in keys.items()}
+
+
+def joins(bias, lines, y, ports, supply):
+    """One band of path joins centred at height y. Each gate is its NMOS and PMOS side by side, the
+    I stripes on one met2 bridge and the Q stripes on another; met3 runs each side to its line's met4
+    riser at x_I or x_Q, which climbs to the port at ports[net]. The NMOS gates take ENQ from the
+    top, the PMOS gates ENQB from the bottom; `supply` names the rail reached on met4 and its side."""
+    layout, devices = bias.layout, bias.devices
+    risers = []
+    for net, (x, (level_i, level_q)) in lines.items():
+        nmos = layout.place(devices["njoin"], x - 1.4, y)
+        pmos = layout.place(devices["pswitch"], x + 1.4, y)
+        prefix = JOIN_DEVICES[net]
+        for name, unit in ((f"{prefix}1", nmos), (f"{prefix}2", pmos)):
+            drain, _, source = bias.nets(name)
+            if (drain, source) != (net, f"{net}Q"):
+                raise kit.LayoutError(f"{name} does not join {net} to {net}Q")
+
+        # bridges, each run out past its end of the gate to a via onto its met3 level
+        for level, stripe, reach in ((level_i, 0, x - 2.7), (level_q, 1, x + 2.7)):
+            ends = [unit.stripes()[stripe] for unit in (nmos, pmos)]
+            for end in ends:
+                layout.via("met1", end.x0, y + level - 0.16, end.x1, y + level + 0.16)
+            low, high = min(ends[0].x0, reach - 0.25), max(ends[1].x1, reach + 0.25)
+            layout.rect("met2", low, y + level - 0.16, high, y + level + 0.16)
+            layout.via("met2", reach - 0.25, y + level - 0.185, reach + 0.25, y + level + 0.185)
+            target = ports[net if stripe == 0 else f"{net}Q"]
+            layout.rect("met3", min(reach, target[0]) - 0.2, y + level - 0.18, max(reach, target[0]) + 0.2, y + level + 0.18)
+            layout.via("met3", target[0] - 0.2, y + level - 0.2, target[0] + 0.2, y + level + 0.2)
+            risers.append((target, y + level))
+
+        # gates: ENQ on the NMOS top pads, ENQB on the PMOS bottom pads, each out to its met4 line
+        bias.gates("ENQ", [nmos], 1, reach=[ENQ_JOIN_X])
+        bias.gates("ENQB", [pmos], -1, reach=[ENQB_JOIN_X])
+
+        # rings: the NMOS on VSS, the PMOS on VDD, each towards its rail
+        for unit, net in ((nmos, "VSS"), (pmos, "VDD")):
+            side, edge = supply[net]
+            ring = kit.ring_strap(layout, [unit], "top" if side > 0 else "bottom")
+            layout.rect("met1", ring.cx - 0.25, min(ring.cy, edge), ring.cx + 0.25, max(ring.cy, edge))
+            if supply.get("bus") == net:
+                layout.stack("met1", "met4", ring.cx - 0.3, edge - 0.3, ring.cx + 0.3, edge + 0.3)
+
+    # gate tabs clear of the met3 levels, stacked up to the ENQ and ENQB lines
+    tabs = {}
+    for net, x, side in (("ENQ", ENQ_JOIN_X, 1), ("ENQB", ENQB_JOIN_X, -1)):
+        strap = y + side * 2.35
+        tab = y + side * 3.3
+        layout.rect("met2", x - 0.3, min(strap, tab), x + 0.3, max(strap, tab))
+        layout.stack("met2", "met4", x - 0.3, tab - 0.3, x + 0.3, tab + 0.3)
+        tabs[net] = tab
+
+    # met4 risers of both sides, each from its port's spine to its met3 level
+    for (x, port), level in risers:
+        layout.via("met3", x - 0.2, port - 0.2, x + 0.2, port + 0.2)
+        layout.rect("met4", x - 0.2, min(port, level) - 0.2, x + 0.2, max(port, level) + 0.2)
+    return tabs
 
 
 def main():
@@ -329,6 +399,38 @@ def main():
         layout.rect("met1", ring.cx - 0.25, below.cy, ring.cx + 0.25, ring.cy)
     for ring in (pair_ring, diode_p_ring, inverter_p_ring, *pswitch_rings):
         layout.rect("met1", ring.cx - 0.25, ring.cy, ring.cx + 0.25, pcas_ring["bottom"].cy)
+
+    # path joins, in a band over the PMOS units and a band under the NMOS units
+    ports = {net: (x[net], y) for y, nets in ((port_n, ("IBQ", "IBIP", "IBQQ", "IBIPQ")),
+                                              (port_i, ("IBG", "IBIN", "IBO")),
+                                              (port_q, ("IBGQ", "IBINQ", "IBOQ"))) for net in nets}
+    # the upper band's wells 1.27 um or more from the units' well
+    top_band = y6 + height["punit"] + 1.7 + height["pswitch"]
+    bottom_band = y1 - height["nunit"] - 1.2 - height["pswitch"]
+    vdd_bus, vss_bus = bottom_band - 4.6, top_band + 4.6
+    top_tabs = joins(bias, JOINS["top"], top_band, ports,
+                     {"VSS": (1, vss_bus), "VDD": (-1, pring["top"].cy), "bus": "VSS"})
+    bottom_tabs = joins(bias, JOINS["bottom"], bottom_band, ports,
+                        {"VSS": (1, nring["bottom"].cy), "VDD": (-1, vdd_bus), "bus": "VDD"})
+
+    # ENQ and ENQB on met4 from band to band, stacked onto their buses in channel C
+    for net, x_line in (("ENQ", ENQ_JOIN_X), ("ENQB", ENQB_JOIN_X)):
+        layout.stack("met2", "met4", x_line - 0.3, bus[net] - 0.2, x_line + 0.3, bus[net] + 0.2)
+        layout.rect("met4", x_line - 0.3, bottom_tabs[net] - 0.3, x_line + 0.3, top_tabs[net] + 0.3)
+
+    # the far rails on met4: VDD down to the lower band's PMOS rings, VSS up to the upper band's NMOS
+    for net, x_rail, near, far in (("VDD", -SUPPLY_X, pring["top"].cy, vdd_bus),
+                                   ("VSS", SUPPLY_X, nring["bottom"].cy, vss_bus)):
+        # a tab off the row's outer ring, clear of the dummies' met1
+        outward = 1 if net == "VDD" else -1
+        tab = near + outward * 0.75
+        layout.rect("met1", x_rail - 0.3, min(near, tab + outward * 0.25), x_rail + 0.3, max(near, tab + outward * 0.25))
+        layout.stack("met1", "met4", x_rail - 0.3, tab - 0.25, x_rail + 0.3, tab + 0.25)
+        near = tab
+        xs = [unit_x for lines in JOINS.values() for unit_x, _ in lines.values()]
+        low, high = min(xs) - 2.0, max(xs) + 2.0
+        layout.rect("met4", min(x_rail, low) - 0.3, far - 0.3, max(x_rail, high) + 0.3, far + 0.3)
+        layout.rect("met4", x_rail - 0.3, min(near, far) - 0.3, x_rail + 0.3, max(near, far) + 0.3)
 
     layout.check()
 
