@@ -6,6 +6,37 @@
 * echo, which post-processing takes off its echo windows.
 .include iq.inc
 
+* tail and quad meters of both paths, replicas at the bench as in the corr bench
+ETAILG tail_g 0 xdut.ibg 0 1
+ETAILP tail_p 0 xdut.xgm.tp 0 1
+ETAILN tail_n 0 xdut.xgm.tn 0 1
+ETAILQG tailq_g 0 xdut.ibgq 0 1
+ETAILQP tailq_p 0 xdut.xgmq.tp 0 1
+ETAILQN tailq_n 0 xdut.xgmq.tn 0 1
+VMTAILP tail_p tail_pm 0
+VMTAILN tail_n tail_nm 0
+VMTAILQP tailq_p tailq_pm 0
+VMTAILQN tailq_n tailq_nm 0
+XTAILP tail_pm tail_g 0 0 sky130_fd_pr__nfet_01v8 w=121.2 l=0.3 nf=60 ad=17.57 as=18.16 pd=138.6 ps=143.2
+XTAILN tail_nm tail_g 0 0 sky130_fd_pr__nfet_01v8 w=121.2 l=0.3 nf=60 ad=17.57 as=18.16 pd=138.6 ps=143.2
+XTAILQP tailq_pm tailq_g 0 0 sky130_fd_pr__nfet_01v8 w=121.2 l=0.3 nf=60 ad=17.57 as=18.16 pd=138.6 ps=143.2
+XTAILQN tailq_nm tailq_g 0 0 sky130_fd_pr__nfet_01v8 w=121.2 l=0.3 nf=60 ad=17.57 as=18.16 pd=138.6 ps=143.2
+EQUADS quad_s 0 vdd 0 1
+EQUADG quad_g 0 xdut.ibq 0 1
+EQUADP quad_p 0 xdut.xquad.sp 0 1
+EQUADN quad_n 0 xdut.xquad.sn 0 1
+EQUADQG quadq_g 0 xdut.ibqq 0 1
+EQUADQP quadq_p 0 xdut.xquadq.sp 0 1
+EQUADQN quadq_n 0 xdut.xquadq.sn 0 1
+VMQUADP quad_pm quad_p 0
+VMQUADN quad_nm quad_n 0
+VMQUADQP quadq_pm quadq_p 0
+VMQUADQN quadq_nm quadq_n 0
+XQUADP quad_pm quad_g quad_s quad_s sky130_fd_pr__pfet_01v8_lvt w=35.1 l=0.5 nf=10 ad=5.09 as=6.107 pd=38 ps=45.6
+XQUADN quad_nm quad_g quad_s quad_s sky130_fd_pr__pfet_01v8_lvt w=35.1 l=0.5 nf=10 ad=5.09 as=6.107 pd=38 ps=45.6
+XQUADQP quadq_pm quadq_g quad_s quad_s sky130_fd_pr__pfet_01v8_lvt w=35.1 l=0.5 nf=10 ad=5.09 as=6.107 pd=38 ps=45.6
+XQUADQN quadq_nm quadq_g quad_s quad_s sky130_fd_pr__pfet_01v8_lvt w=35.1 l=0.5 nf=10 ad=5.09 as=6.107 pd=38 ps=45.6
+
 * At 1 GHz the window opens at 10 ns, which reads the same windows as 20 ns within 0.02%, and the step
 * limit is 20 ps, which reads the same gains as the corr bench's 5 ps within 0.05% and the same match
 * and quadrature error within 0.05 degrees. At 100 MHz a step limit of 100 ps reads the same figures
@@ -13,6 +44,7 @@
 .tran 20p 40.1n
 .control
 save v(outp) v(outn) v(outqp) v(outqn) v(amp_ref) v(vdd) i(vdd)
++ i(vmtailp) i(vmtailn) i(vmtailqp) i(vmtailqn) i(vmquadp) i(vmquadn) i(vmquadqp) i(vmquadqn)
 
 * runs: frequency, Q template a quarter period late, echo on, echo phase, window start, step limit
 compose run_freqs values 1e9 1e9 1e9 1e9 1e9 1e9 100e6 100e6 100e6 100e6 100e6 100e6
@@ -49,6 +81,26 @@ foreach label match_zero_hi match_0_hi match_90_hi quad_zero_hi quad_0_hi quad_9
   let q_window = q_end - q_start
   echo "i_$label = $&i_window"
   echo "q_$label = $&q_window"
+
+  * both paths' meters in reset before the first echo window, summed by glecor.post iq
+  if run_index = 1
+    meas tran tail_p_a avg i(vmtailp) from=5n to=9n
+    meas tran tail_n_a avg i(vmtailn) from=5n to=9n
+    meas tran tailq_p_a avg i(vmtailqp) from=5n to=9n
+    meas tran tailq_n_a avg i(vmtailqn) from=5n to=9n
+    meas tran quad_p_a avg i(vmquadp) from=5n to=9n
+    meas tran quad_n_a avg i(vmquadn) from=5n to=9n
+    meas tran quadq_p_a avg i(vmquadqp) from=5n to=9n
+    meas tran quadq_n_a avg i(vmquadqn) from=5n to=9n
+    echo "tail_p_a = $&tail_p_a"
+    echo "tail_n_a = $&tail_n_a"
+    echo "tailq_p_a = $&tailq_p_a"
+    echo "tailq_n_a = $&tailq_n_a"
+    echo "quad_p_a = $&quad_p_a"
+    echo "quad_n_a = $&quad_n_a"
+    echo "quadq_p_a = $&quadq_p_a"
+    echo "quadq_n_a = $&quadq_n_a"
+  end
 
   * supply power over the window, I and Q at 1 GHz in quadrature
   if run_index = 4

@@ -135,6 +135,14 @@ def compression_point(gain_at, low, high, small_gain, steps=5, drop_db=1.0):
     return math.exp(math.log(low) + share * math.log(high / low)), tried, False
 
 
+def branch_current(*halves):
+    """A branch's current from the meters of its halves, each of which must carry current."""
+    _finite(*halves)
+    if not halves or min(halves) <= 0:
+        raise MeasureError(f"every half of a branch carries current, not {halves}")
+    return sum(halves)
+
+
 def _response(value):
     if not isinstance(value, complex):
         raise MeasureError(f"a path's response is complex, not {value!r}")

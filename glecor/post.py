@@ -16,7 +16,26 @@ def corr(values):
     high = measure.correlation_gain(values["v0_hi"], values["v90_hi"], amplitude)
     low = measure.correlation_gain(values["v0_lo"], values["v90_lo"], amplitude)
     return {"gain_vv": high, "gain_100m_vv": low, "flatness_db": measure.flatness_db(high, low),
-            "phase_deg": measure.phase_deg(values["v0_hi"], values["v90_hi"])}
+            "phase_deg": measure.phase_deg(values["v0_hi"], values["v90_hi"]), **_currents(values, ("",))}
+
+
+# the meters of the transconductor's two tail sinks and the quad's two sources, as the corr and iq
+# benches print them, in A
+CURRENTS = {"tail": ("ma", 1e3), "quad": ("ua", 1e6)}
+
+
+def _meters(paths):
+    return tuple(f"{branch}{path}_{half}_a" for path in paths for branch in CURRENTS for half in "pn")
+
+
+def _currents(values, paths):
+    """Each path's tail current in mA and quad source current in uA."""
+    found = {}
+    for path in paths:
+        for branch, (unit, scale) in CURRENTS.items():
+            halves = (values[f"{branch}{path}_p_a"], values[f"{branch}{path}_n_a"])
+            found[f"{branch}{'_' + path if path else ''}_{unit}"] = scale * measure.branch_current(*halves)
+    return found
 
 
 def typ(values):
@@ -63,7 +82,12 @@ def iq(values):
     found["quad_error_deg"] = measure.quadrature_error_deg(quadrature["i"], quadrature["q"])
     low = _paths(values, "quad", "lo")
     found["quad_error_100m_deg"] = measure.quadrature_error_deg(low["i"], low["q"])
-    return found
+    # The iq bench prints every meter or none. A log with some of them is refused.
+    meters = _meters(("", "q"))
+    present = [name for name in meters if name in values]
+    if present and len(present) < len(meters):
+        raise spice.SimulationError(f"the iq log holds {len(present)} of the {len(meters)} current meters")
+    return found | (_currents(values, ("", "q")) if present else {})
 
 
 def iq_mismatch(values):
@@ -78,7 +102,7 @@ def _windows(settings, bands):
 
 
 NEEDS = {
-    corr: ("amp_v", "v0_hi", "v90_hi", "v0_lo", "v90_lo"),
+    corr: ("amp_v", "v0_hi", "v90_hi", "v0_lo", "v90_lo", *_meters(("",))),
     typ: ("amp_v", "v0", "v90"),
     wake: ("amp_v", "v0_w1", "v90_w1", "v0_w3", "v90_w3", "v0_w4", "v90_w4"),
     sleep: ("supply_v", *(f"low_{line}" for line in HELD_LOW), *(f"high_{line}" for line in HELD_HIGH)),
