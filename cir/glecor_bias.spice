@@ -65,15 +65,15 @@ XMNIPQS IBIPQ ENQ SWIPQ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0
 * path joins
 * ENQ puts each Q diode in parallel with its I diode behind the lines, so both paths copy one
 * gate voltage. Each switch carries only the difference of the two feeds.
-XMJG1 IBG ENQ IBGQ VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, strong on the lines near VSS, a few hundred ohms against a 20 uA diode's 5 kOhm
+XMJG1 IBG ENQ IBGQ VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, lvt for a few hundred ohms on the lines near VSS even at ss and 1.62 V
 XMJG2 IBG ENQB IBGQ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, strong on the lines near VDD
-XMJQ1 IBQ ENQ IBQQ VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, strong on the lines near VSS, a few hundred ohms against a 20 uA diode's 5 kOhm
+XMJQ1 IBQ ENQ IBQQ VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, lvt for a few hundred ohms on the lines near VSS even at ss and 1.62 V
 XMJQ2 IBQ ENQB IBQQ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, strong on the lines near VDD
-XMJIN1 IBIN ENQ IBINQ VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, strong on the lines near VSS, a few hundred ohms against a 20 uA diode's 5 kOhm
+XMJIN1 IBIN ENQ IBINQ VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, lvt for a few hundred ohms on the lines near VSS even at ss and 1.62 V
 XMJIN2 IBIN ENQB IBINQ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, strong on the lines near VDD
-XMJIP1 IBIP ENQ IBIPQ VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, strong on the lines near VSS, a few hundred ohms against a 20 uA diode's 5 kOhm
+XMJIP1 IBIP ENQ IBIPQ VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, lvt for a few hundred ohms on the lines near VSS even at ss and 1.62 V
 XMJIP2 IBIP ENQB IBIPQ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, strong on the lines near VDD
-XMJO1 IBO ENQ IBOQ VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, strong on the lines near VSS, a few hundred ohms against a 20 uA diode's 5 kOhm
+XMJO1 IBO ENQ IBOQ VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, lvt for a few hundred ohms on the lines near VSS even at ss and 1.62 V
 XMJO2 IBO ENQB IBOQ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join, strong on the lines near VDD
 
 * power-down clamps
