@@ -1,4 +1,4 @@
-"""glecor_bias: mirror units in common-centroid rows, their cascodes, the Q switches, clamps and inverters."""
+"""glecor_bias: mirror units in common-centroid rows, cascodes, Q switches, path joins, clamps and inverters."""
 
 from layout import kit
 from layout.kit import span
