@@ -7,10 +7,10 @@ XM1 IBIN IBIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 XM2 IBIP IBIP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.79 l=1 nf=1 ad=3.419 as=3.419 pd=24.16 ps=24.16 $ IBIP diode, lvt keeps the pin above 0.45 V at ss
 
 * sink and source masters
-XM3 nbias IBIP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=37.72 l=1 nf=4 ad=5.469 as=8.204 pd=38.88 ps=58.32 $ 64 uA boost, slews the sink gate line
-XM4 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=30.75 l=2 nf=3 ad=5.945 as=5.945 pd=42.16 ps=42.16 $ sink master, three sink fingers
+XM3 nbias IBIP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=35.36 l=1 nf=4 ad=5.127 as=7.691 pd=36.52 ps=54.78 $ 60 uA boost, slews the sink gate line
+XM4 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=29.16 l=2 nf=3 ad=5.638 as=5.638 pd=40.04 ps=40.04 $ sink master, three sink fingers
 XM5 pbias IBIN VSS VSS sky130_fd_pr__nfet_01v8 w=6.6 l=1 nf=2 ad=0.957 as=1.914 pd=7.18 ps=14.36 $ 33 uA boost, slews the source gate line
-XM6 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=42.24 l=1.5 nf=4 ad=6.125 as=9.187 pd=43.4 ps=65.1 $ source master, four source fingers
+XM6 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=37.72 l=2 nf=4 ad=5.469 as=8.204 pd=38.88 ps=58.32 $ source master, four source fingers
 
 * cascode gate references
 XM7 ncas IBIP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.9 l=1 nf=1 ad=1.711 as=1.711 pd=12.38 ps=12.38 $ 10 uA
@@ -24,8 +24,8 @@ XM14 pcas pcas pcasfoot VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 a
 XM15 pcasfoot pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ triode, sets source VSD near 0.25 V
 
 * sinks
-XM16 sinkp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=164 l=2 nf=16 ad=23.78 as=26.75 pd=168.6 ps=189.7 $ 330 uA, gm/ID 11, L for matching
-XM17 sinkn nbias VSS VSS sky130_fd_pr__nfet_01v8 w=164 l=2 nf=16 ad=23.78 as=26.75 pd=168.6 ps=189.7 $ 330 uA, gm/ID 11, L for matching
+XM16 sinkp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=155.5 l=2 nf=16 ad=22.55 as=25.37 pd=160.1 ps=180.2 $ 313 uA, gm/ID 11, L for matching
+XM17 sinkn nbias VSS VSS sky130_fd_pr__nfet_01v8 w=155.5 l=2 nf=16 ad=22.55 as=25.37 pd=160.1 ps=180.2 $ 313 uA, gm/ID 11, L for matching
 XM18 DP ncas sinkp VSS sky130_fd_pr__nfet_01v8 w=59.52 l=0.3 nf=6 ad=8.63 as=11.51 pd=61.26 ps=81.68 $ short, keeps sink drain cap off D
 XM19 DN ncas sinkn VSS sky130_fd_pr__nfet_01v8 w=59.52 l=0.3 nf=6 ad=8.63 as=11.51 pd=61.26 ps=81.68 $ short, keeps sink drain cap off D
 
@@ -34,8 +34,8 @@ XM20 OP cgate DP VSS sky130_fd_pr__nfet_01v8 w=19.18 l=0.25 nf=2 ad=2.781 as=5.5
 XM21 ON cgate DN VSS sky130_fd_pr__nfet_01v8 w=19.18 l=0.25 nf=2 ad=2.781 as=5.562 pd=19.76 ps=39.52 $ gm/ID 13, short for low Cgs at D
 
 * cascoded sources
-XM22 sourcep pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=253.4 l=1.5 nf=24 ad=36.74 as=39.8 pd=260.4 ps=282.1 $ 190 uA, gm/ID 8.5, L for matching
-XM23 sourcen pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=253.4 l=1.5 nf=24 ad=36.74 as=39.8 pd=260.4 ps=282.1 $ 190 uA, gm/ID 8.5, L for matching
+XM22 sourcep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=226.3 l=2 nf=24 ad=32.81 as=35.55 pd=233.3 ps=252.7 $ 190 uA, gm/ID 8.5, regular and long for matching
+XM23 sourcen pbias VDD VDD sky130_fd_pr__pfet_01v8 w=226.3 l=2 nf=24 ad=32.81 as=35.55 pd=233.3 ps=252.7 $ 190 uA, gm/ID 8.5, regular and long for matching
 XM24 OP pcas sourcep VDD sky130_fd_pr__pfet_01v8_lvt w=216.6 l=0.5 nf=20 ad=31.41 as=34.55 pd=222.4 ps=244.6 $ gm/ID 11.5
 XM25 ON pcas sourcen VDD sky130_fd_pr__pfet_01v8_lvt w=216.6 l=0.5 nf=20 ad=31.41 as=34.55 pd=222.4 ps=244.6 $ gm/ID 11.5
 
@@ -75,13 +75,13 @@ XR4 vref divfoot VSS sky130_fd_pr__res_high_po w=0.35 l=170 $ 5.6 uA divider
 XM36 divfoot EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ divider off in sleep
 
 * CMFB pair, steering part of the sink current
-XM37 tail IBIP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=23.58 l=1 nf=2 ad=3.419 as=6.838 pd=24.16 ps=48.32 $ 40 uA tail
-XM38 foldp sensecm tail VDD sky130_fd_pr__pfet_01v8_lvt w=16.41 l=0.5 nf=1 ad=4.759 as=4.759 pd=33.4 ps=33.4 $ lvt, headroom at ss 1.62 V
-XM39 cmfb vrefshift tail VDD sky130_fd_pr__pfet_01v8_lvt w=16.41 l=0.5 nf=1 ad=4.759 as=4.759 pd=33.4 ps=33.4 $ lvt, headroom at ss 1.62 V
-XM40 foldp foldp VSS VSS sky130_fd_pr__nfet_01v8 w=5.29 l=2 nf=1 ad=1.534 as=1.534 pd=11.16 ps=11.16 $ dummy load, balances the pair
-XM41 cmfb cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=5.29 l=2 nf=1 ad=1.534 as=1.534 pd=11.16 ps=11.16 $ master of the CMFB share
-XM42 sinkp cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=15.87 l=2 nf=3 ad=3.068 as=3.068 pd=22.32 ps=22.32 $ CMFB share of the sink, x3
-XM43 sinkn cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=15.87 l=2 nf=3 ad=3.068 as=3.068 pd=22.32 ps=22.32 $ CMFB share of the sink, x3
+XM37 tail IBIP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=35.37 l=1 nf=3 ad=6.838 as=6.838 pd=48.32 ps=48.32 $ 60 uA tail, the CMFB's range
+XM38 foldp sensecm tail VDD sky130_fd_pr__pfet_01v8_lvt w=10.96 l=0.5 nf=1 ad=3.178 as=3.178 pd=22.5 ps=22.5 $ lvt, headroom at ss 1.62 V, gm/ID 8
+XM39 cmfb vrefshift tail VDD sky130_fd_pr__pfet_01v8_lvt w=10.96 l=0.5 nf=1 ad=3.178 as=3.178 pd=22.5 ps=22.5 $ lvt, headroom at ss 1.62 V, gm/ID 8
+XM40 foldp foldp VSS VSS sky130_fd_pr__nfet_01v8 w=7.93 l=2 nf=1 ad=2.3 as=2.3 pd=16.44 ps=16.44 $ dummy load, balances the pair
+XM41 cmfb cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=7.93 l=2 nf=1 ad=2.3 as=2.3 pd=16.44 ps=16.44 $ master of the CMFB share
+XM42 sinkp cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=23.79 l=2 nf=3 ad=4.599 as=4.599 pd=32.88 ps=32.88 $ CMFB share of the sink, x3, a third of it
+XM43 sinkn cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=23.79 l=2 nf=3 ad=4.599 as=4.599 pd=32.88 ps=32.88 $ CMFB share of the sink, x3, a third of it
 
 * power-down clamps
 XM44 IBIN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp

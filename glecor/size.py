@@ -70,23 +70,27 @@ TARGETS = {
         **{f"xm{switch}": Target(P, 11.5, 0.15, 200e-6, 8) for switch in range(3, 7)},
     },
     "glecor_integ": {
-        **_pair("xm16", "xm17", Target(N, 11, 2, 330e-6, 16)),
+        # The CMFB's share of the sinks is a third of their current, so it covers the mismatch of the
+        # sources, the sinks and the quad between them, and their drift over the corners.
+        **_pair("xm16", "xm17", Target(N, 11, 2, 313e-6, 16)),
         "xm4": Follow("xm16", 3),
         **_pair("xm18", "xm19", Target(N, 14, 0.3, 390e-6, 6)),
         **_pair("xm20", "xm21", Target(N, 13, 0.25, 190e-6, 2)),
-        **_pair("xm22", "xm23", Target(PLVT, 8.5, 1.5, 190e-6, 24)),
+        # Regular PMOS sources, whose threshold matches nearly twice as well as the lvt device's at this
+        # area. Their drains keep the same room, since the cascode replica sets it.
+        **_pair("xm22", "xm23", Target(P, 8.5, 2, 190e-6, 24)),
         "xm6": Follow("xm22", 4),
         **_pair("xm24", "xm25", Target(PLVT, 11.5, 0.5, 190e-6, 20)),
         "xm1": Target(N, 9.5, 1, 20e-6, 1),
         "xm5": Target(N, 9.5, 1, 33e-6, 2),
         **{name: Target(N, 9.5, 1, 10e-6, 1) for name in ("xm13", "xm33", "xm34", "xm35")},
         "xm2": Target(PLVT, 7.5, 1, 20e-6, 1),
-        "xm3": Target(PLVT, 7.5, 1, 64e-6, 4),
+        "xm3": Target(PLVT, 7.5, 1, 60e-6, 4),
         **{name: Target(PLVT, 7.5, 1, 10e-6, 1) for name in ("xm7", "xm10")},
-        "xm37": Target(PLVT, 7.5, 1, 40e-6, 2),
+        "xm37": Follow("xm2", 3),
         **{name: Target(NATIVE, 9.5, 0.9, 10e-6, 1) for name in ("xm30", "xm31", "xm32")},
-        **_pair("xm38", "xm39", Target(PLVT, 10.5, 0.5, 20e-6, 1)),
-        **_pair("xm40", "xm41", Target(N, 8, 2, 20e-6, 1)),
+        **_pair("xm38", "xm39", Target(PLVT, 8, 0.5, 30e-6, 1)),
+        **_pair("xm40", "xm41", Target(N, 8, 2, 30e-6, 1)),
         **_pair("xm42", "xm43", Follow("xm41", 3)),
     },
     "glecor_obuf": {

@@ -409,6 +409,20 @@ def main():
     layout.rect("met1", p_edge - 1.0, p_low, p_edge + 0.23, rail_high.y0 + 0.1)
     layout.rect("met1", n_edge - 0.23, rail_low.y1 - 0.1, n_edge + 1.0, n_high)
 
+    def free_level(net, x0, x1, y, span):
+        """The level nearest y within span at which a met4 run from x0 to x1 keeps the met4 spacing from
+        other nets."""
+        low, high = min(x0, x1), max(x0, x1)
+        for step in range(int((span[1] - span[0]) / 0.05) * 2 + 1):
+            level = kit.snap(y + (step + 1) // 2 * 0.05 * (-1) ** step)
+            if not span[0] <= level <= span[1]:
+                continue
+            if not any(other != net and layer == "met4" and box.x0 < high + 0.3 and low < box.x1 + 0.3
+                       and box.y0 < level + 0.2 + 0.3 and level - 0.2 < box.y1 + 0.3
+                       for other, layer, box in layout.crossings):
+                return level
+        raise kit.LayoutError(f"no free met4 level for {net} near {y:.2f}")
+
     # long resistors in lanes beside the core
     ends = {"xr3": ("vref", "VDD"), "xr1": ("sensecm", "sensep"), "xr2": ("sensecm", "sensen")}
     for lane, (name, nets_at) in enumerate(ends.items()):
@@ -427,6 +441,7 @@ def main():
                 layout.rect("met1", contact.x0, contact.cy, contact.x1, rail_high.y0 + 0.1)
                 continue
             y = kit.snap(contact.y0 + 0.6) if contact == part.ends()[0] else kit.snap(contact.y1 - 0.6)
+            y = free_level(net, contact.cx - 0.35, channel(net).x[net] + 0.2, y, (contact.y0 + 0.3, contact.y1 - 0.3))
             layout.stack("met1", "met4", contact.cx - 0.35, y - 0.2, contact.cx + 0.35, y + 0.2, centred=True)
             layout.horizontal(net, "met4", contact.cx - 0.2, channel(net).land(net, y, "met4") + 0.2, y, 0.4)
 
