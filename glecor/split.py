@@ -1,13 +1,4 @@
-"""The paths' match and offsets over mismatch, split by block.
-
-`python -m glecor.split [--seeds N] [--groups NAME,...]` runs the iq mismatch bench (the same template on
-both paths, zero-input window taken off) on the schematic at tt, with the kit's mismatch switched on in one
-group of devices at a time and every other device nominal. The kit draws each instance's threshold from
-the seed, and MC_MM_SWITCH set inside a subcircuit switches its instances alone, so each group keeps the
-draws the kit gives it. A last group, all, has every leaf's mismatch on. The variance of each figure over
-the seeds is then shared out among the groups, and the sum of the groups' variances is set against the
-variance of all, which shows how far the split is additive.
-"""
+"""The paths' match and offsets over mismatch, split by block (`python -m glecor.split`)."""
 
 import argparse
 import concurrent.futures
@@ -61,6 +52,9 @@ class SplitError(ValueError):
     """Figures that can't be split."""
 
 
+# The kit draws each instance's threshold from the seed, and MC_MM_SWITCH set inside a subcircuit
+# switches its own instances alone, so each group keeps the kit's own draws. The draws of one group
+# are not those of the same seed with every group on, so the split is statistical, not per sample.
 def switched(text, on):
     """A leaf's text with the kit's mismatch off in it, except for the instances named in on (lower case),
     each of which moves into a wrapper of its own that switches it back on. on = None switches it all on."""
