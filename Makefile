@@ -12,7 +12,7 @@ FLOW_NETLIST ?= $(FLOW_RESULT)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps tables size size-check seq logic flow gates seq-yosys layout pictures merged pex crossings offset-breakdown model datasheet typ corr wake sim pytest signoff test clean
+.PHONY: all deps tables size size-check seq logic flow gates seq-yosys layout pictures merged pex crossings offset-breakdown split model datasheet typ corr wake sim pytest signoff test clean
 
 all: deps tables size-check seq layout
 
@@ -95,12 +95,16 @@ build/merged/%.spice: build/gds/%.gds signoff/%.toml glecor/merge.py
 pex: merged seq gates
 	@status=0; for config in $(ANALOG) signoff/glecor.toml; do signoff run $$config || status=1; done; exit $$status
 
-# records outside CI: each block's shortest bench at the crossings, and one sample's offset by term
+# records outside CI: each block's shortest bench at the crossings, one sample's offset by term, and
+# the paths' match and offsets over mismatch split by block
 crossings: merged
 	$(PYTHON) -m glecor.crossings --extracted
 
 offset-breakdown: deps
 	$(PYTHON) -m glecor.offset --seed 1
+
+split: deps
+	$(PYTHON) -m glecor.split --seeds 10
 
 # error model: its block runs at one corner on the extracted core, the I path on the channel and both
 # paths on the macro, then the range profiles and the gain plot, which are committed for tt

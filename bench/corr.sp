@@ -20,8 +20,8 @@ EQUADP quad_p 0 xdut.xquad.sp 0 1
 EQUADN quad_n 0 xdut.xquad.sn 0 1
 VMQUADP quad_pm quad_p 0
 VMQUADN quad_nm quad_n 0
-XQUADP quad_pm quad_g quad_s quad_s sky130_fd_pr__pfet_01v8_lvt w=35.1 l=0.5 nf=10 ad=5.09 as=6.107 pd=38 ps=45.6
-XQUADN quad_nm quad_g quad_s quad_s sky130_fd_pr__pfet_01v8_lvt w=35.1 l=0.5 nf=10 ad=5.09 as=6.107 pd=38 ps=45.6
+XQUADP quad_pm quad_g quad_s quad_s sky130_fd_pr__pfet_01v8_lvt w=31 l=1 nf=10 ad=4.495 as=5.394 pd=33.9 ps=40.68
+XQUADN quad_nm quad_g quad_s quad_s sky130_fd_pr__pfet_01v8_lvt w=31 l=1 nf=10 ad=4.495 as=5.394 pd=33.9 ps=40.68
 
 * A 20 ps step limit reads the gain within 0.1% of a 5 ps one, in a third of the time.
 .tran 5p 40.1n 0 20p

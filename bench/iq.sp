@@ -32,10 +32,10 @@ VMQUADP quad_pm quad_p 0
 VMQUADN quad_nm quad_n 0
 VMQUADQP quadq_pm quadq_p 0
 VMQUADQN quadq_nm quadq_n 0
-XQUADP quad_pm quad_g quad_s quad_s sky130_fd_pr__pfet_01v8_lvt w=35.1 l=0.5 nf=10 ad=5.09 as=6.107 pd=38 ps=45.6
-XQUADN quad_nm quad_g quad_s quad_s sky130_fd_pr__pfet_01v8_lvt w=35.1 l=0.5 nf=10 ad=5.09 as=6.107 pd=38 ps=45.6
-XQUADQP quadq_pm quadq_g quad_s quad_s sky130_fd_pr__pfet_01v8_lvt w=35.1 l=0.5 nf=10 ad=5.09 as=6.107 pd=38 ps=45.6
-XQUADQN quadq_nm quadq_g quad_s quad_s sky130_fd_pr__pfet_01v8_lvt w=35.1 l=0.5 nf=10 ad=5.09 as=6.107 pd=38 ps=45.6
+XQUADP quad_pm quad_g quad_s quad_s sky130_fd_pr__pfet_01v8_lvt w=31 l=1 nf=10 ad=4.495 as=5.394 pd=33.9 ps=40.68
+XQUADN quad_nm quad_g quad_s quad_s sky130_fd_pr__pfet_01v8_lvt w=31 l=1 nf=10 ad=4.495 as=5.394 pd=33.9 ps=40.68
+XQUADQP quadq_pm quadq_g quad_s quad_s sky130_fd_pr__pfet_01v8_lvt w=31 l=1 nf=10 ad=4.495 as=5.394 pd=33.9 ps=40.68
+XQUADQN quadq_nm quadq_g quad_s quad_s sky130_fd_pr__pfet_01v8_lvt w=31 l=1 nf=10 ad=4.495 as=5.394 pd=33.9 ps=40.68
 
 * At 1 GHz the window opens at 10 ns, which reads the same windows as 20 ns within 0.02%, and the step
 * limit is 20 ps, which reads the same gains as the corr bench's 5 ps within 0.05% and the same match

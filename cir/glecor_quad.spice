@@ -9,9 +9,9 @@ XCCN1 XN SN sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, 
 XCCN2 XN SN sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 $ 1 pF unit, two a side, bottom plate on S
 
 * sources
-XM0 IBQ IBQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.51 l=0.5 nf=1 ad=1.018 as=1.018 pd=7.6 ps=7.6 $ diode unit, 20 uA
-XM1 SP IBQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=35.1 l=0.5 nf=10 ad=5.09 as=6.107 pd=38 ps=45.6 $ source, 10 units, 200 uA
-XM2 SN IBQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=35.1 l=0.5 nf=10 ad=5.09 as=6.107 pd=38 ps=45.6 $ source, 10 units, 200 uA
+XM0 IBQ IBQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.1 l=1 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ diode unit, 20 uA
+XM1 SP IBQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=31 l=1 nf=10 ad=4.495 as=5.394 pd=33.9 ps=40.68 $ source, 10 units, 200 uA, L 1 for the ratio over supply
+XM2 SN IBQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=31 l=1 nf=10 ad=4.495 as=5.394 pd=33.9 ps=40.68 $ source, 10 units, 200 uA, L 1 for the ratio over supply
 
 * switches
 XM3 DP LOP SP VDD sky130_fd_pr__pfet_01v8 w=60.24 l=0.15 nf=8 ad=8.735 as=10.92 pd=62.56 ps=78.2 $ switch, gm/ID 11.5 at 200 uA

@@ -65,7 +65,9 @@ TARGETS = {
         **{f"xmp{unit}": Follow("xm7", 1) for unit in range(6)},
     },
     "glecor_quad": {
-        **_pair("xm1", "xm2", Target(PLVT, 6, 0.5, 200e-6, 10)),
+        # The sources' VSD follows VDD - S while the diode sits at its VSG, so they are long enough to
+        # hold the ratio within 4% from 1.62 to 1.98 V, at low gm/ID to keep their drains small on S.
+        **_pair("xm1", "xm2", Target(PLVT, 4.5, 1.0, 200e-6, 10)),
         "xm0": Follow("xm1", 1),
         **{f"xm{switch}": Target(P, 11.5, 0.15, 200e-6, 8) for switch in range(3, 7)},
     },
