@@ -16,7 +16,7 @@ import numpy as np
 from glecor import deck, measure, spice
 from glecor import model_runs as runs
 from glecor.model_profile import PROFILE_DELAYS, PULSE_COUNT, envelope, peak, range_profile
-from glecor.model_terms import (BREAKDOWN_FREQUENCY, Model, ModelError, SignalPath, best_stretch, match,
+from glecor.model_terms import (BREAKDOWN_FREQUENCY, Model, ModelError, Railed, SignalPath, best_stretch, match,
                                 quadrature_error, whole_periods_stretch, wrapped)
 
 AMPLITUDE = runs.AMPLITUDE
@@ -198,7 +198,13 @@ def load_paths(path):
 
 def bench():
     header, netlist, folder = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
-    parameters = runs.fit(header, netlist, folder)
+    try:
+        parameters = runs.fit(header, netlist, folder)
+    except Railed as railed:
+        # Like a window closed at zero, a railed integrator gives a gain of zero and no other figure.
+        print(railed, file=sys.stderr)
+        show({"gain_vv": 0.0, "window_gain_vv": 0.0})
+        return
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
     model = Model(parameters)
     v0, v90 = runs.transistor_windows(header, netlist, folder)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from glecor import deck, measure, offset, spice
-from glecor.model_terms import BLOCKS, BREAKDOWN_FREQUENCY, ModelError, commutation, output_terms
+from glecor.model_terms import BLOCKS, BREAKDOWN_FREQUENCY, ModelError, Railed, commutation, output_terms
 
 WINDOW_START, WINDOW_END = 20e-9, 40e-9
 AMPLITUDE = 0.01
@@ -90,6 +90,9 @@ def small_signal_deck(header, netlist):
 .param tplv=1 drive_p=1 drive_n=0 inject=0 inject_ac=0 share_ac=0
 {STATIC}
 .control
+op
+let o_split = v(xdut.op) - v(xdut.on)
+echo "o_split_v = $&o_split"
 noise v(outp,outn) vinp lin {len(NOISE_FREQUENCIES)} {noise}
 setplot noise1
 wrdata noise.txt inoise_spectrum
@@ -287,10 +290,25 @@ wrdata {name}.txt v(xdut.lop) v(xdut.lon)
 """
 
 
+# Half the O range at ss_cold (0.41 to 1.18 V). A working integrator rests within millivolts of
+# balance with the template held, so a wider split means it has railed.
+RAILED_SPLIT = 0.4
+
+
+def check_integrating(split):
+    """Raise Railed where the O nodes' split at the small-signal runs' operating point shows a railed
+    integrator, whose AC runs then measure no integrator at all."""
+    if not math.isfinite(split):
+        raise ModelError(f"the O nodes' split is not a number: {split!r}")
+    if abs(split) > RAILED_SPLIT:
+        raise Railed(f"the integrator has railed: its O nodes sit {split:+.3f} V apart with the template held")
+
+
 def fit(header, netlist, folder, eta_frequencies=BENCH_FREQUENCIES):
     """Every parameter of the model from block runs in folder."""
     folder = Path(folder)
-    spice.run(small_signal_deck(header, netlist), folder, "small_signal")
+    log = spice.run(small_signal_deck(header, netlist), folder, "small_signal")
+    check_integrating(spice.figures(log, ("o_split_v",))["o_split_v"])
     frequencies, (phase_a,) = read_complex(folder / "drive_a.txt", 1)
     other, (phase_b,) = read_complex(folder / "drive_b.txt", 1)
     if not np.array_equal(frequencies, other):

@@ -32,6 +32,10 @@ class ModelError(ValueError):
     """A parameter or waveform that can't give a figure."""
 
 
+class Railed(ModelError):
+    """An integrator that has railed, so it integrates nothing."""
+
+
 # terms
 
 def transconductance(phase_a, phase_b):

@@ -575,3 +575,17 @@ def test_release_width_refuses_a_flat_or_swapped_ramp():
         runs.release_width(times, steady, steady, 10e-9)
     with pytest.raises(terms.ModelError):
         runs.release_width(times, injected, steady, 10e-9)
+
+
+def test_a_railed_integrator_is_told_apart_from_a_working_one():
+    runs.check_integrating(0.012)
+    runs.check_integrating(-0.012)
+    for split in (0.61, -0.61):
+        with pytest.raises(terms.Railed):
+            runs.check_integrating(split)
+
+
+def test_an_unreadable_split_fails_rather_than_passing_as_working():
+    with pytest.raises(terms.ModelError) as caught:
+        runs.check_integrating(float("nan"))
+    assert not isinstance(caught.value, terms.Railed)
