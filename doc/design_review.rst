@@ -430,3 +430,93 @@ of the CI run of commit c9255cf, in which all six leaves are simulated from thei
        0.5597, phase margin 65.4 degrees), before the R7 and R9 changes above.
      - `make layout` from a clean clone in CI; each leaf's configuration SIGNOFF PASS or OPEN with its
        row listed; the scripts run to 145 (followers) to 499 (integrator) lines
+Review of the quadrature mode
+-----------------------------
+
+The review of the quadrature mode read cir/, bench/, glecor/, signoff/, README and doc/ with a
+clean-clone CI run and operating points of the schematic channel at every corner. Its findings are
+labelled R11 to R15, and two findings of the top level's review, T1 and T5, belong to the bias shared
+by the paths. Status is that of the CI run of commit 9d26bdf, every leaf extracted, unless a row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built, or reason for none
+     - Covered by, and status
+   * - R11
+     - Mirrors copied across lengths (the tail reference at L 3 for tail units at L 0.3, the quad's
+       diode at L 2.35 for sources at L 0.5), so the tail read 2.29 to 2.86 mA against 2.50 mA at tt
+       and flatness, offset and first-window margins fell.
+     - serious
+     - Every reference is one unit of the devices it copies to, drawn at the centre of their row. The
+       paths are matched by joining their lines behind the diodes (below, T1). At L 0.5 the quad
+       still moved -8.6% and +10.3% with the supply (its sources' VSD follows VDD - S), so its sources
+       and diode went to L 1 at gm/ID 4.5.
+     - corr and iq benches print both paths' tail and quad currents at every corner (replicas at the
+       bench, tests in tests/test_post.py): tail within +3.3% and -2.8% of tt, quad within -3.2% and
+       +3.0%, the two modes within 0.41% (README, Bias currents by corner). Margins against the CI run
+       of 8b3f987: flatness -2.36 dB (it was -2.29 there, so 0.07 dB less margin), offset 40.9 mV (44.2),
+       first-window error 0.63% (3.89%)
+   * - R12
+     - The paths' gain match over mismatch missed (-0.88 to +0.75 dB, then -3.85 to +3.19 dB with
+       every leaf extracted), and three attempts changed area without a split of the variance.
+     - serious
+     - `make split` (glecor/split.py) runs the mismatch bench with the kit's mismatch on in one group
+       of devices at a time. On the schematic of commit 8afabec the transconductor gave 85% of the
+       gain ratio's variance and the integrator about 11%; the outlier sample was the Q integrator's
+       CMFB out of range, with every group pushing the same way. The CMFB tail went to 60 uA and was
+       centred, and the integrator's sources to regular PMOS at L 2. Repeated on the schematic of commit
+       059c61e: the transconductor 81%, the rest of the integrator 10.5%, the template drivers 80% of the
+       phase.
+     - iq_match_gain_mismatch at 20 samples, met, -0.125 to +0.144 dB; iq_match_phase_mismatch -1.23
+       to +1.14 deg. The split's table is in the README (Figures in I and Q mode). The transconductor's
+       own devices were not split further
+   * - R13
+     - The offset rows sat at 56.9 mV (30 samples) and 63.2 mV (I path, I and Q mode) against 60 mV,
+       mostly from the integrator's sinks and sources.
+     - moderate
+     - The sources XM22 and XM23 and their master are regular PMOS at L 2 (half the threshold sigma,
+       same VSD from the cascode replica), and the quad's current came back to 200 uA with R11. The
+       split now puts 64 to 77% of each path's offset in the quad and 10 to 21% in the integrator's
+       source copy. The 40 mV aim is not reached at 0 C.
+     - offset, 30 samples at 0 and 85 C, met, +40.9 mV at 0 C and +36.1 mV at 85 C; iq_offset_i and
+       iq_offset_q at 20 samples, met, +55.1 and -47.8 mV
+   * - R14
+     - The iq wake bench reset for 20 ns between windows and the wake bench for 5 ns, so the two
+       modes' first-window rows measured different things.
+     - moderate
+     - The iq wake bench takes the wake bench's timing (four windows after 5 ns resets, the fourth
+       settled). The two modes now differ: at ss_cold a 5 ns reset leaves 7.3 mV of a 240 mV window
+       with both paths awake against 1.2 mV in I mode. A copy of that run without the ten join devices
+       read the same, so the joins are not the cause; the cause is not found.
+     - iq_wake_gain_i and iq_wake_gain_q, met, 3.21% and 3.22% at ss_cold (wake_gain 0.61% there);
+       iq_wake_alignment 2.08 deg
+   * - R15
+     - Sleep current with both paths read 3.31 uA at ff_hot, 79% of it outside the sequencer.
+     - moderate
+     - Split by leaf on a scratch copy of the sleep run at ff_hot: the template drivers 1.14 uA, the
+       transconductors 0.90 uA (lvt PMOS into the REF clamp), the sequencer 0.88 uA, the integrators
+       0.34 uA, the bias 0.05 uA. The shared bias cannot take it under 3 uA, and nothing was changed.
+     - sleep_current, met, 3.34 uA at ff_hot; the split is in the README (Figures in I and Q mode)
+   * - T1
+     - One feed into two diodes would halve every current of both paths in I and Q mode and double
+       the gate capacitance one feed charges at wake-up.
+     - serious
+     - Each path keeps its own feed into its own diode, and a transmission gate (lvt NMOS and PMOS,
+       4/0.15) that ENQ closes joins each I line to its Q line at the bias, carrying only the
+       feeds' difference. With ENQ low the Q leaves' clamps hold their side.
+     - iq rows at every corner, met (gains 19.9 V/V at ss_hot in both paths); tail and quad currents
+       equal in both modes within 0.41%; READY 385.5 ns in both modes at ss_cold
+   * - T5
+     - The integrator's source current is copied inside each leaf (XM5, then XM6 and XM22), about 2%
+       sigma, and sets the pole at D: 0.4 deg sigma between the paths estimated.
+     - moderate
+     - Not resized for the ratio: the split gave the source copy 2.9% of the gain ratio's variance and
+       0.024 deg of phase sigma at commit 8afabec (1.7% and 0.016 deg at 059c61e). Its master and
+       outputs are regular PMOS at L 2 for the offset (R13).
+     - iq_match_phase_mismatch, met, -1.23 to +1.14 deg

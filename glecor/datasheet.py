@@ -549,7 +549,10 @@ model at each corner, and the later reads were not run on the transistors.
 
 In power-down the macro drew {data['sleep']['idd_ua']:.2f} uA at ff_hot with CLK running, of which
 {data['sleep']['seq_ua']:.2f} uA went to the sequencer, simulated as its routed netlist in the kit's
-cells. The offset row is the mean and 3 sigma of 30 fixed-seed mismatch samples at 0 and 85 C.
+cells. The rest is the leaves' leakage, both paths asleep. A split by leaf at ff_hot, run outside the
+sign-off, puts most of it in the template drivers' third inverters and in the transconductors' lvt
+reference PMOS leaking into their clamped REF node, a little in the integrators, and almost none in the
+bias, the quads and the followers. The offset row is the mean and 3 sigma of 30 fixed-seed mismatch samples at 0 and 85 C.
 
 Each leaf is also signed off alone, from its own extraction, with zero DRC errors in Magic and KLayout
 and an LVS match in netgen, and one row of its own.

@@ -32,7 +32,7 @@ datasheet` writes it from the last sign-off run.
 
 ## Results
 
-Every figure in this section comes from the CI run of commit c9255cf (`.ci/run` on a clean clone,
+Every figure in this section comes from the CI run of commit 9d26bdf (`.ci/run` on a clean clone,
 `signoff run` on every configuration in signoff/), at the four corners of the specification: tt
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot
 (1.98 V, 85 C, low R and C). All six leaves are simulated from their extracted layout (Magic's
@@ -47,46 +47,47 @@ INP and INN, which is exact for the I path while ENQ is low.
 
 | Row | Limit | Worst | Corner | Netlist | Status |
 |---|---|---|---|---|---|
-| Correlation gain at 1 GHz, macro with sequencer, typical | at least 15 V/V | 25.4 V/V | tt | extracted core | met |
-| Correlation gain at 1 GHz, macro with sequencer | at least 15 V/V | 19.0 V/V | ss_hot | extracted core | met |
-| Correlation gain at 1 GHz, 10 mV, 20 ns | at least 15 V/V | 19.3 V/V | ss_hot | extracted core | met |
-| Gain at 1 GHz against 100 MHz | within 3 dB | -2.42 dB | ss_hot | extracted core | met |
-| Input at 1 dB compression, 1 GHz | at least 25 mV | 44.1 mV | ff_hot | extracted core | met |
+| Correlation gain at 1 GHz, macro with sequencer, typical | at least 15 V/V | 25.5 V/V | tt | extracted core | met |
+| Correlation gain at 1 GHz, macro with sequencer | at least 15 V/V | 19.2 V/V | ss_hot | extracted core | met |
+| Correlation gain at 1 GHz, 10 mV, 20 ns | at least 15 V/V | 19.6 V/V | ss_hot | extracted core | met |
+| Gain at 1 GHz against 100 MHz | within 3 dB | -2.36 dB | ss_hot | extracted core | met |
+| Input at 1 dB compression, 1 GHz | at least 25 mV | 44.9 mV | ss_cold | extracted core | met |
 | Power-down release to READY | at most 500 ns | 385.5 ns | ss_cold | extracted core | met |
-| First window after READY against settled | at most 5% | 0.45% | ss_cold | extracted core | met |
-| Zero-input output, mean and 3 sigma of 30 samples | within 60 mV | +49.4 mV | tt, 0 C | extracted core | met |
-| Active power | at most 10 mW | 8.98 mW | tt | extracted core | met |
-| Power-down supply current | at most 10 uA | 3.30 uA | ff_hot | extracted core, routed sequencer in kit cells | met |
-| Integrator common-mode loop phase margin | at least 45 deg | 66.2 deg | tt | extracted core | met |
-| Transconductor load loop phase margin | at least 45 deg | 101.7 deg | ss_hot | extracted gm and quad | met |
-| Common modes settled after a supply ramp, from either rail | at most 400 ns | 293.5 ns | ss_hot | extracted core | met |
-| Input-referred noise at 500 MHz (stretch) | at most 4 nV/rtHz | 12.6 nV/rtHz | ss_hot | extracted core | missed |
-| Error model against transistors | within 1 dB | +0.50 dB | ff_hot | model and extracted core | met |
+| First window after READY against settled | at most 5% | 0.63% | ss_hot | extracted core | met |
+| Zero-input output, mean and 3 sigma of 30 samples | within 60 mV | +40.9 mV | tt, 0 C | extracted core | met |
+| Active power | at most 10 mW | 8.91 mW | tt | extracted core | met |
+| Power-down supply current | at most 10 uA | 3.34 uA | ff_hot | extracted core, routed sequencer in kit cells | met |
+| Integrator common-mode loop phase margin | at least 45 deg | 61.9 deg | ff_hot | extracted core | met |
+| Transconductor load loop phase margin | at least 45 deg | 99.5 deg | ss_cold | extracted gm and quad | met |
+| Common modes settled after a supply ramp, from either rail | at most 400 ns | 278.4 ns | ss_hot | extracted core | met |
+| Input-referred noise at 500 MHz (stretch) | at most 4 nV/rtHz | 12.5 nV/rtHz | ss_hot | extracted core | missed |
+| Error model against transistors | within 1 dB | +0.47 dB | ff_hot | model and extracted core | met |
 | Sequencer bench against its reference model | 0 mismatches | 0 | none | RTL | met |
 | Sequencer reset test, unknown outputs | 0 | 0 | none | RTL | met |
 | Sequencer flow, worst setup and hold slack, 5% derate | at least 0 ns | 0.159 ns | fast Liberty | routed sequencer | met |
 | Sequencer flow, routing and DRC violations | 0 | 0 | none | routed sequencer | met |
 
-The channel's configuration ends SIGNOFF OPEN, because one row of our own in I and Q mode is missed
-and stands in signoff/pending (below). Every row of the specification is met, and every planted fault
-is caught. Five of the six leaves end SIGNOFF PASS in their own configurations, and the followers end
+The channel's configuration ends SIGNOFF OPEN, because the stretch noise row is missed and stands in
+signoff/pending (below). Every row of the specification is met, every row of our own in I and Q mode
+is met, and every planted fault is caught. Five of the six leaves end SIGNOFF PASS in their own configurations, and the followers end
 SIGNOFF OPEN with their own slope row listed.
 
 Rows of our own guard the wake-up measurement, the error model and the power-down clamps.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Error model's correlation gain at 1 GHz | at least 15 V/V | 19.5 V/V | ss_hot | met |
-| Common modes settled ahead of the READY time of the counts | at least 0 ns | 86.5 ns | ss_hot | met |
-| Third and fourth windows after READY agree | at most 1% | 0.014% | ss_hot | met |
-| O common mode at READY against its settled value | within 10 mV | 6.2 mV | ff_hot | met |
-| First window after READY against settled, after a supply ramp from VSS | at most 5% | 0.49% | ss_cold | met |
-| First window after READY against settled, after a supply ramp from VDD | at most 5% | 0.50% | ss_hot | met |
+| Error model's correlation gain at 1 GHz | at least 15 V/V | 19.8 V/V | ss_hot | met |
+| Common modes settled ahead of the READY time of the counts | at least 0 ns | 101.6 ns | ss_hot | met |
+| Third and fourth windows after READY agree | at most 1% | 0.018% | ss_cold | met |
+| O common mode at READY against its settled value | within 10 mV | 0.9 mV | ff_hot | met |
+| First window after READY against settled, after a supply ramp from VSS | at most 5% | 0.67% | ss_cold | met |
+| First window after READY against settled, after a supply ramp from VDD | at most 5% | 0.63% | ss_hot | met |
 | Clamped bias lines of both paths against their rails in power-down | within 50 mV | 0.95 mV | ff_hot | met |
 
 The first window after READY follows a long reset, while the fourth, which stands for settled gain,
 follows a reset of only 5 ns, so the row also holds the window-to-window memory of a short reset. It
-read 4.12% at ss_cold in the CI run of commit 630e359. Two things brought it to 0.45%. The reset lines
+read 4.12% at ss_cold in the CI run of commit 630e359. Two things brought it to 0.45% in the CI run of
+commit c9255cf, and it reads 0.63% now. The reset lines
 RSTI and rstb ran in the integrator's bias channels beside the CMFB tail, pcas and vref, and now sit
 between static, driven lines, which took the loss after a 5 ns reset from 2.1% to 0.3% in a scratch channel
 bench outside CI. The rest went with the followers as resized for noise. doc/failures.md (Layout of every leaf)
@@ -99,26 +100,26 @@ glecor_integ.toml and glecor_obuf.toml in the same CI run.
 
 | Leaf | Area | Wiring capacitance | Own row | Limit | Worst | Corner | Verdict |
 |---|---|---|---|---|---|---|---|
-| glecor_bias | 2567 um2 | 424 fF | largest error of a bias line against IREF, both paths, each into its block's diode | at most 3% | 1.33% | ff_hot | PASS |
-| glecor_gm | 9754 um2 | 1234 fF | gm_eff into the quad's drains at 1 GHz | at least 5 mS | 5.97 mS | ss_hot | PASS |
-| glecor_quad | 4183 um2 | 404 fF | commutated current gain at 1 GHz | at least 0.5 | 0.560 | ff_hot | PASS |
+| glecor_bias | 3410 um2 | 522 fF | largest error of a bias line against IREF, both paths, each into its block's diode | at most 3% | 1.20% | ff_hot | PASS |
+| glecor_gm | 9754 um2 | 1194 fF | gm_eff into the quad's drains at 1 GHz | at least 5 mS | 5.95 mS | ss_hot | PASS |
+| glecor_quad | 4021 um2 | 385 fF | commutated current gain at 1 GHz | at least 0.5 | 0.580 | ff_hot | PASS |
 | glecor_tdrv | 657 um2 | 114 fF | LOP and LON crossing level into the switch gates at 1 GHz, fraction of VDD | 0.1 to 0.4 | 0.226 (0.255 at ss_cold) | tt | PASS |
-| glecor_integ | 32178 um2 | 1635 fF | common-mode loop phase margin | at least 45 deg | 66.0 deg | tt | PASS |
+| glecor_integ | 32484 um2 | 1669 fF | common-mode loop phase margin | at least 45 deg | 61.6 deg | ff_hot | PASS |
 | glecor_obuf | 795 um2 | 133 fF | least follower slope into the ADC load over the O range | at least 0.84 | 0.813 | ss_hot | OPEN, missed and listed |
 
 The bias row is held to 3% because the offset row keeps about 5% of margin and the integrator's
 currents set its offset. On 20 fixed mismatch samples of the extracted bias of commit b0033c8 at tt,
-outside CI, the
-ratio of each line's I and Q currents had a sigma of 1.7 to 2.7%: the rows cancel gradients, and the
-random part is that of the L 1 units, which stayed at L 1 for start-up (see Quadrature mode). The
+outside CI, the ratio of each line's I and Q currents had a sigma of 1.7 to 2.7%: the rows cancel
+gradients, and the random part is that of the L 1 units. In I and Q mode that ratio no longer reaches
+the paths, since their lines are joined (see Quadrature mode). The
 template drivers' row keeps the crossing low, since the quad's switch conducts only while its gate is
 below 5 to 6% of VDD, and above 0.1 so that both switches of a pair are never on together. The
 followers' slope is 0.83 at the O common mode and 0.81 at the low end of O's range at ss_hot, from the
 native device's body effect, on the schematic as on the layout.
 
 The corr bench prints the operating points for the review. Just before the first window at ss_cold,
-X sits at 0.88 V, S at 1.06 V, D at 0.35 V and the O common mode at 0.80 V, with 0.167 V across the
-lower tail device and 0.220 V across the integrator's sinks.
+X sits at 0.80 V, S at 1.06 V, D at 0.35 V and the O common mode at 0.84 V, with 0.170 V across the
+lower tail device and 0.218 V across the integrator's sinks.
 
 In the sleep bench the sequencer is the flow's routed netlist in the kit's cells (`make gates`,
 bench/macro_gates.inc), on the macro's own supply and with the same kit buffers on its outputs, while
@@ -131,7 +132,7 @@ still the whole macro's current, both paths included. The figures are from the C
 | tt | 0.74 uA | 0.72 uA | 0.006 mV |
 | ss_cold | 0.62 uA | 0.62 uA | 0.0001 mV |
 | ss_hot | 0.68 uA | 0.64 uA | 0.037 mV |
-| ff_hot | 3.30 uA | 0.88 uA | 0.946 mV |
+| ff_hot | 3.34 uA | 0.88 uA | 0.946 mV |
 
 The sequencer's share follows the supply as the charge of about 4 fF at 100 MHz would, so it is the
 clock toggling the clock gate, which CLK reaches directly. EN, ENQ, READY and RSTI read 0, 0, 0 and
@@ -149,9 +150,8 @@ noise analysis. The datasheet splits it by block and gives the model's estimate 
 output noise. The followers, their sinks and the ADC load's resistors make 80 to 87% of the static
 figure's power, so one attempt at the stretch row went into the followers before they were drawn
 (sinks at gm/ID 8, followers at 120 uA and gm/ID 16), which took it from 11.5 to 17.3 nV/rtHz down to
-8.6 to 12.6 nV/rtHz. Every part of the specification is built. The unmet stretch row, the followers'
-slope row and the missed row of I and Q mode are listed, with their reasons, in signoff/pending, which
-CI prints.
+8.5 to 12.5 nV/rtHz. Every part of the specification is built. The unmet stretch row and the followers'
+slope row are listed, with their reasons, in signoff/pending, which CI prints.
 
 ## Quadrature mode
 
@@ -163,11 +163,16 @@ in cir/glecor_channel.spice). Both transconductors hang on INP and INN, each beh
 capacitors, and RSTI and READY serve both paths, so both windows open and close on the same edges.
 
 The Q path's bias currents come from more branches of the one glecor_bias, each a copy of its I
-branch with a series switch that ENQ closes. We chose this over a second bias fed from one branch of
-the first, because each Q current then differs from its I current by one pair of mirror units rather
-than a chain of two mirrors, and the paths' match depends on that ratio. With ENQ low the switches
-are open, every Q bias line is held by its own block's power-down clamp, and the Q outputs sit at
-their power-down levels.
+branch with a series switch that ENQ closes. Every mirror copies at its outputs' length, so its ratio
+is set by geometry over process and temperature: the transconductor's tail reference (XMT0, with XMT1
+for its PMOS reference) is one tail unit at L 0.3, and the quad's diode (XM0) one source unit at L 0.5.
+The paths' ratio is matched by sharing rather than by area. Behind the lines, a transmission gate that
+ENQ closes joins each I line to its Q line (IBG, IBQ, IBIN, IBIP and IBO), so the two paths' reference
+diodes sit in parallel, each on its own feed. The currents stay as in I mode, the gate carries only the
+difference of the two feeds, and the diodes' and the feeds' mismatch is common to both paths. One feed
+into two diodes would halve every current in I and Q mode. With ENQ low the gates are open, every Q
+bias line is held by its own block's power-down clamp, and the Q outputs sit at their power-down
+levels.
 
 | Pin | Dir | Description |
 |---|---|---|
@@ -177,9 +182,9 @@ their power-down levels.
 
 | Mode | QEN | Paths awake | Power at tt, 1.8 V, 27 C |
 |---|---|---|---|
-| I | low | I | 8.98 mW (typ bench, row active_power) |
-| I and Q | high | I and Q | 17.72 mW (iq bench, row iq_power, limit 18 mW) |
-| Sleep | either | none | 3.30 uA at most, at ff_hot (row sleep_current) |
+| I | low | I | 8.91 mW (typ bench, row active_power) |
+| I and Q | high | I and Q | 17.63 mW (iq bench, row iq_power, limit 18 mW) |
+| Sleep | either | none | 3.34 uA at most, at ff_hot (row sleep_current) |
 
 For a sine echo TPLQ is TPL delayed by a quarter of the echo's period (250 ps at 1 GHz, 2.5 ns at
 100 MHz), so a fixed delay is in quadrature at one frequency only. For a pulse echo TPLQ is the sign
@@ -187,13 +192,29 @@ of the template's Hilbert transform. The quadrature error is phase(I) - phase(Q)
 wrapped to +-180, with each phase taken as atan2(V90, V0) as in the corr bench, so a Q path that lags I
 by exactly a quarter period reads 0 and a swapped TPLQ reads 180.
 
-The paths must match in gain and phase, and the largest random term between them is the devices that
-set each path's currents. The transconductor's tail reference (XMT0 with XMT1, now 7.24/3 um in two
-fingers, 22 um2) and the quad's diode (XM0, 28.08/2.35 um in eight fingers, 66 um2) are sized for
-about 1% sigma of the paths' current ratio, and both blocks were redrawn (below). The bias units that
-feed them stay at L 1, near 2% sigma, because longer ones slowed the start-up past its row
-(doc/failures.md). The long tail reference runs near triode, so it moves the tail current with the corner, by the same
-amount in both paths, and it slowed the wake-up of the O common mode, so CNT_BIAS went from 16 to 24.
+### Bias currents by corner
+
+Each mirror copies at its outputs' length, so the currents follow the corner only through the
+devices' output conductance. The corr bench (I mode) and the iq bench (I and Q mode) print the
+transconductor's tail current and the quad's source current of each path. The extracted leaves keep no
+device names, so each tail sink and each quad source has a copy at the bench, driven by followers of
+its own gate, drain and source voltages and read through a 0 V meter, while the macro's netlist stays
+as delivered. On the schematic at ss_cold the copies read the leaf devices' own currents within 0.003%.
+The quad's sources are at L 1 and gm/ID 4.5, because at L 0.5 their VSD, which follows VDD - S while
+the diode sits at its own VSG, moved their current by -8.6% at ss_cold and +10.3% at ff_hot.
+
+| Corner | Tail, I mode | against tt | Quad, I mode | against tt | Tail I, Q in I and Q mode | Quad I, Q in I and Q mode |
+|---|---|---|---|---|---|---|
+| tt | 2.388 mA | | 397.6 uA | | 2.384, 2.384 mA | 397.6, 397.6 uA |
+| ss_cold | 2.467 mA | +3.3% | 384.7 uA | -3.2% | 2.463, 2.457 mA | 384.7, 384.7 uA |
+| ss_hot | 2.455 mA | +2.8% | 392.6 uA | -1.3% | 2.451, 2.450 mA | 392.6, 392.6 uA |
+| ff_hot | 2.322 mA | -2.8% | 409.4 uA | +3.0% | 2.320, 2.320 mA | 409.3, 409.3 uA |
+
+Both modes draw the same currents within 0.41% (the Q tail at ss_cold), so the joins halve nothing.
+At ss_cold a join of standard-Vt NMOS left 0.5 mV between the tail lines and the Q tail 0.49% low,
+so the joins' NMOS are lvt. The lines settle alike in both modes after EN rises: within 1 mV, IBG
+takes 263 ns and IBO 229 ns at ss_cold, and IBQ, IBIN and IBIP 52 to 74 ns (scratch runs of the iq
+wake deck with QEN high and low, outside CI, on the extraction before the quad's sources went to L 1).
 
 ### Figures in I and Q mode
 
@@ -210,29 +231,29 @@ partial periods at its edges.
 
 | Corner | Gain I, Q | Match, 1 GHz | Match, 100 MHz | Quadrature error, 1 GHz | Quadrature error, 100 MHz (printed) | READY, I and Q | First-window error I, Q |
 |---|---|---|---|---|---|---|---|
-| tt | 26.02, 26.00 V/V | -0.018 dB, +0.024 deg | -0.013 dB, +0.060 deg | -0.090 deg | +4.65 deg | 385.4 ns | 0.077%, 0.077% |
-| ss_cold | 22.84, 22.80 V/V | -0.029 dB, +0.055 deg | -0.021 dB, +0.104 deg | -0.081 deg | +5.90 deg | 385.5 ns | 0.023%, 0.023% |
-| ss_hot | 19.68, 19.67 V/V | -0.016 dB, +0.039 deg | -0.009 dB, +0.081 deg | -0.057 deg | +6.05 deg | 385.5 ns | 0.061%, 0.061% |
-| ff_hot | 27.33, 27.30 V/V | -0.009 dB, +0.012 deg | -0.007 dB, +0.025 deg | +0.107 deg | +3.56 deg | 385.4 ns | 0.106%, 0.105% |
+| tt | 26.14, 26.18 V/V | -0.0008 dB, -0.0002 deg | -0.0005 dB, +0.002 deg | -0.088 deg | +4.81 deg | 385.4 ns | 0.53%, 0.53% |
+| ss_cold | 24.27, 24.30 V/V | -0.0065 dB, +0.015 deg | -0.0037 dB, +0.038 deg | +0.000 deg | +6.39 deg | 385.5 ns | 3.21%, 3.22% |
+| ss_hot | 19.92, 19.94 V/V | -0.0023 dB, +0.002 deg | -0.0014 dB, +0.009 deg | +0.026 deg | +6.36 deg | 385.5 ns | 2.58%, 2.59% |
+| ff_hot | 24.60, 24.60 V/V | -0.0003 dB, -0.001 deg | -0.0002 dB, +0.000 deg | +0.083 deg | +4.11 deg | 385.4 ns | 0.39%, 0.39% |
 
 | Row (own) | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| I path's gain at 1 GHz in quadrature operation | at least 15 V/V | 19.7 V/V | ss_hot | met |
-| Q path's gain at 1 GHz in quadrature operation | at least 15 V/V | 19.7 V/V | ss_hot | met |
-| Paths' gain match, same template, 1 GHz | within 0.2 dB | -0.029 dB | ss_cold | met |
-| Paths' phase match, same template, 1 GHz | within 1 deg | +0.055 deg | ss_cold | met |
-| Paths' gain match, same template, 100 MHz | within 0.2 dB | -0.021 dB | ss_cold | met |
-| Paths' phase match, same template, 100 MHz | within 1 deg | +0.104 deg | ss_cold | met |
-| Quadrature error, TPLQ a quarter period late, 1 GHz | within 2 deg | +0.107 deg | ff_hot | met |
-| Paths' gain match, 10 samples at tt, mean and 3 sigma | within 0.5 dB | -3.85 dB | tt | missed |
-| Paths' phase match, 10 samples at tt, mean and 3 sigma | within 3 deg | -1.95 deg | tt | met |
-| I path's zero-input output, 10 samples at tt, mean and 3 sigma | within 60 mV | +39.0 mV | tt | met |
-| Q path's zero-input output, 10 samples at tt, mean and 3 sigma | within 60 mV | +43.2 mV | tt | met |
+| I path's gain at 1 GHz in quadrature operation | at least 15 V/V | 19.9 V/V | ss_hot | met |
+| Q path's gain at 1 GHz in quadrature operation | at least 15 V/V | 19.9 V/V | ss_hot | met |
+| Paths' gain match, same template, 1 GHz | within 0.2 dB | -0.0065 dB | ss_cold | met |
+| Paths' phase match, same template, 1 GHz | within 1 deg | +0.015 deg | ss_cold | met |
+| Paths' gain match, same template, 100 MHz | within 0.2 dB | -0.0037 dB | ss_cold | met |
+| Paths' phase match, same template, 100 MHz | within 1 deg | +0.038 deg | ss_cold | met |
+| Quadrature error, TPLQ a quarter period late, 1 GHz | within 2 deg | -0.088 deg | tt | met |
+| Paths' gain match, 20 samples at tt, mean and 3 sigma | within 0.5 dB | +0.144 dB | tt | met |
+| Paths' phase match, 20 samples at tt, mean and 3 sigma | within 3 deg | -1.23 deg | tt | met |
+| I path's zero-input output, 20 samples at tt, mean and 3 sigma | within 60 mV | +55.1 mV | tt | met |
+| Q path's zero-input output, 20 samples at tt, mean and 3 sigma | within 60 mV | -47.8 mV | tt | met |
 | Power-down release to READY, I and Q mode | at most 500 ns | 385.5 ns | ss_cold | met |
-| I path's first window after READY against settled, I and Q mode | at most 5% | 0.106% | ff_hot | met |
-| Q path's first window after READY against settled, I and Q mode | at most 5% | 0.105% | ff_hot | met |
-| Echo phase of the iq wake bench against the settled peak | at most 3 deg | 0.29 deg | ss_cold | met |
-| Active power in I and Q mode | at most 18 mW | 17.72 mW | tt | met |
+| I path's first window after READY against settled, I and Q mode | at most 5% | 3.21% | ss_cold | met |
+| Q path's first window after READY against settled, I and Q mode | at most 5% | 3.22% | ss_cold | met |
+| Echo phase of the iq wake bench against the settled peak | at most 3 deg | 2.08 deg | ss_cold | met |
+| Active power in I and Q mode | at most 18 mW | 17.63 mW | tt | met |
 
 The iq wake bench (glecor/iq_wake.py with bench/iq_wake.sp) wakes the whole macro on the sequencer
 with QEN high. A window gives one projection of a path's response, and a second macro taking the echo
@@ -243,18 +264,53 @@ one is the gain ratio to second order in the phase that the first window moves b
 iq_wake_alignment holds the echo within 3 degrees of the settled peak. A copy with two macros, run
 once at tt, read the same first-window errors within 0.001 points.
 
-The mismatch bench (bench/iq_mismatch.sp) runs 10 fixed-seed samples at tt with the same template on
-both paths at 1 GHz and reads the paths' match and each path's zero-input output. The gain match
-misses its limit and stands in signoff/pending: -3.85 to +3.19 dB (mean and 3 sigma) against 0.5 dB.
-Nine samples sit within -0.19 and +0.28 dB. In sample 5 the Q integrator's O common mode rests at
-1.49 V in reset against 0.99 V on the I path, out of its CMFB's hold, and the Q path compresses
-(-3.65 dB). The samples are not those of the CI run of commit 630e359 (which read -0.88 to +0.75 dB),
-since the mismatch draws fall on other devices once every leaf is extracted. Three attempts at the
-gain match through the bias are recorded in doc/failures.md. The phase match (-1.95 to +1.57 degrees
-against 3 degrees) and both paths' zero-input outputs (-38.3 to +39.0 mV and -42.5 to +43.2 mV) are
-met.
+The iq wake bench takes the wake bench's window timing: the first window opens 25 ns after READY and
+four more follow after 5 ns resets, the fourth standing for settled gain and the fifth taking the echo
+90 degrees on. With 20 ns resets, as before, the first-window errors read 0.02 to 0.11%. With the
+wake bench's timing both modes compare alike, and they differ: at ss_cold a 5 ns reset leaves 7.3 mV
+of the previous 240 mV window at the next window's start with both paths awake (11.0 mV against
+3.7 mV after the long reset), against 1.2 mV in I mode, which is the 3.2% against 0.6%. The window's
+end reads the same, so this is memory of the short reset, not a change of gain. Removing the ten join
+devices from a copy of that run's extracted netlist, outside CI, left 11.0 mV, so the joins are not
+the cause. The cause is not found, and the 5% row is met with 1.8 points to spare.
 
-The error model and the datasheet do not describe the Q path yet, and signoff/pending lists both.
+The mismatch bench (bench/iq_mismatch.sp) runs 20 fixed-seed samples at tt with the same template on
+both paths at 1 GHz and reads the paths' match and each path's zero-input output. The gain match reads
+-0.125 to +0.144 dB (mean and 3 sigma) against 0.5 dB, the phase match -1.23 to +1.14 degrees against 3,
+and the zero-input outputs -51.9 to +55.1 mV (I) and -47.8 to +43.8 mV (Q) against 60 mV.
+
+`make split` (glecor/split.py, outside CI) splits the samples' variance by block: it runs the mismatch
+bench with the kit's mismatch switched on in one group of devices at a time and every other device
+nominal. The kit then draws other values for the same seed, so the split is statistical, not per
+sample, and the shares need not add up to one. On the schematic of commit 059c61e at tt, 10 seeds a
+group:
+
+| Group | Gain match | Phase match | Zero-input output, I and Q |
+|---|---|---|---|
+| glecor_gm | 81% | 17% | 0% |
+| glecor_tdrv | 1% | 80% | 0% |
+| glecor_quad | 3% | 2% | 64%, 77% |
+| glecor_bias | 0.5% | 0% | 0% |
+| integrator: diodes, source copy, sink copy, CMFB | 0.5%, 1.7%, 1.9%, 0.3% | under 0.2% | 0%, 21% and 10%, 8% and 8%, 5% and 4% |
+| integrator, the rest | 10.5% | 0.6% | 1% |
+| glecor_obuf | 0% | 0% | 1% |
+| every device (sigma) | 0.056 dB | 0.56 deg | 10.4 mV, 14.6 mV |
+
+Before the integrator was resized one sample of the CI run of commit c9255cf read -3.65 dB, with the
+Q integrator's O resting at 1.49 V in reset. Every device group of that sample pushed the same way
+(less sink current than source and quad current in Q), and the CMFB, which had about 60 uA of share
+range and already carried 80 of 120 uA at ff_hot, ran out of range. Its tail is now 60 uA, centred at
+every corner with about 63 uA of margin a side, and the integrator's sources are regular PMOS at L 2
+(half the threshold sigma). doc/failures.md has each attempt. The transconductor now sets the gain
+match and the template drivers the phase match, both well inside their rows.
+
+The sleep bench's 3.34 uA at ff_hot, both paths asleep, splits by leaf as follows (a scratch copy of
+that bench's run with each leaf of glecor_iq on its own 0 V meter, outside CI, on the extraction
+before the quad's sources went to L 1, 3.31 uA in all): the two template drivers 1.14 uA (their third
+inverters), the two transconductors 0.90 uA (the lvt PMOS XMP1 to XMP5 leaking into the REF clamp),
+the sequencer 0.88 uA, the two integrators 0.34 uA, the bias 0.05 uA, and the quads and followers under
+0.002 uA. The shared bias leaks almost nothing, so it cannot bring the total under 3 uA; standard-Vt
+PMOS in the transconductor's REF branch would take about 0.9 uA off, and is not done.
 
 ## The error model
 
@@ -282,21 +338,22 @@ is scaled by h_D(0)/h_D(f). The model also predicts the echo phase that peaks th
 phases of Y_D and of the steering function, and gives it as the template delay that peaks the
 correlation.
 
-These figures come from the model bench in the CI run of commit c9255cf. The transistor gain and
+These figures come from the model bench in the CI run of commit 9d26bdf. The transistor gain and
 delay are the two 1 GHz windows of the channel on the extracted core that the bench runs itself; every
 other figure is the model's.
 
 | Corner | Model gain | Transistors | Error | Y_D at 1 GHz | h_D(0)/h_D | C_eff | tau | t_reset, t_out | eta | I_os | Noise | Delay, model and transistors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 26.6 V/V | 25.7 V/V | +0.29 dB | 6.54 mS | 1.082 | 3.16 pF | 524 ns | 0.31, 0.63 ns | 0.9999 | -0.036 uA | 8.6 nV/rtHz | 319, 334 ps |
-| ss_cold | 22.7 V/V | 22.4 V/V | +0.11 dB | 6.18 mS | 1.069 | 3.51 pF | 578 ns | 0.13, 0.59 ns | 0.9997 | -0.055 uA | 8.9 nV/rtHz | 213, 228 ps |
-| ss_hot | 19.5 V/V | 19.3 V/V | +0.05 dB | 5.35 mS | 1.080 | 3.55 pF | 632 ns | 0.24, 0.69 ns | 0.9997 | -0.050 uA | 12.6 nV/rtHz | 230, 244 ps |
-| ff_hot | 28.8 V/V | 27.1 V/V | +0.50 dB | 6.34 mS | 1.102 | 2.86 pF | 466 ns | 0.41, 0.71 ns | 0.9999 | -0.021 uA | 9.6 nV/rtHz | 370, 387 ps |
+| tt | 26.8 V/V | 25.9 V/V | +0.30 dB | 6.50 mS | 1.087 | 3.17 pF | 1147 ns | 0.32, 0.64 ns | 0.9999 | -0.043 uA | 8.6 nV/rtHz | 320, 336 ps |
+| ss_cold | 24.3 V/V | 23.9 V/V | +0.15 dB | 6.61 mS | 1.070 | 3.51 pF | 956 ns | 0.19, 0.59 ns | 0.9997 | -0.053 uA | 8.5 nV/rtHz | 208, 223 ps |
+| ss_hot | 19.8 V/V | 19.6 V/V | +0.08 dB | 5.42 mS | 1.082 | 3.55 pF | 1160 ns | 0.32, 0.70 ns | 0.9997 | -0.048 uA | 12.5 nV/rtHz | 227, 242 ps |
+| ff_hot | 25.9 V/V | 24.5 V/V | +0.47 dB | 5.58 mS | 1.106 | 2.85 pF | 1389 ns | 0.37, 0.71 ns | 0.9999 | -0.034 uA | 10.6 nV/rtHz | 375, 390 ps |
 
-The model's flatness (1 GHz against 100 MHz) is -1.28 dB at tt and -2.23 dB at ss_hot, against
--1.73 and -2.42 dB on the transistors in the corr bench. One bench run takes about two minutes at tt.
+The model's flatness (1 GHz against 100 MHz) is -1.35 dB at tt and -2.12 dB at ss_hot, against
+-1.78 and -2.36 dB on the transistors in the corr bench. One bench run takes about three minutes at
+tt, half of it for the Q path (below).
 
-The model reads high by 0.05 to 0.50 dB and its delay is 14 to 17 ps early at every corner. In a metered
+The model reads high by 0.08 to 0.47 dB and its delay is 15 ps early at every corner. In a metered
 copy of the two tt windows, run once by hand on the core of commit 0a9f50f, the transistors' mean current into D was 4.3% above
 (2/pi) |Y_D| eta and 3.7% below it with the share h_D. The rest is the commutation's own dynamics: at
 every edge the gate lines kick the S nodes through the switches' gate capacitance and the switches' gm
@@ -311,10 +368,15 @@ The model bench also splits the noise bench's .noise figure by block at 500 MHz 
 window's output noise: the front end's density (the source's 50 ohm, both transconductors, the quad
 and the integrator) through the window gain over the square root of the window, and the noise of the
 followers and the ADC load at the ADC's capacitors, sampled at both ends of the window. The datasheet
-gives both at every corner. In the CI run above the followers, their sinks and the ADC load's
-resistors make 80 to 87% of the static figure's power, the front end alone gives 3.8 to 4.5 nV/rtHz,
-and one window's output noise is 0.74 to 1.01 mV rms, which is 3.9 to 4.7 nV/rtHz referred back to
-the input.
+gives both at every corner. In the CI run above the followers and the ADC load's resistors make 80%
+of the static figure's power at tt, the front end alone gives 3.7 to 4.5 nV/rtHz, and one window's
+output noise is 0.76 to 0.98 mV rms, which is 3.7 to 4.7 nV/rtHz referred back to the input.
+
+The railed integrator of a planted fault shows a resistor at D rather than a capacitor, so the fit
+cannot give C_eff. The small-signal runs print the split of the O nodes at their operating point, and
+beyond 0.4 V (half the O range at ss_cold) the model reports a gain of zero and no other figure, as
+it does for a window whose start of integration falls outside it. A working integrator rests within
+microvolts of balance there (-1.5 nV at tt), and the template phase fault reads 1.70 V.
 
 `make model` (CORNER=tt by default) fits the model from its own block runs in build/model/CORNER, with
 the template drivers run at eight frequencies from 100 MHz to 1.5 GHz, in about a minute at tt. It then
@@ -330,9 +392,47 @@ sign-off run, with the corr bench's transistor points on the gain curves.
 <img src="doc/range_profile.png" width="380"> <img src="doc/gain_model.png" width="380">
 
 The sign of the third derivative steps three times, at the centre and at sqrt(3) sigma (276 ps) on
-either side, so the profile has a centre lobe where TPL leads the echo by 165 ps (+21.5 mV at tt) and
-two larger lobes of the other sign beside it. The largest is -48.9 mV at -500 ps, which is where the
+either side, so the profile has a centre lobe where TPL leads the echo by 165 ps (+21.3 mV at tt) and
+two larger lobes of the other sign beside it. The largest is -49.4 mV at -500 ps, which is where the
 command reports the peak.
+
+### Both paths
+
+The model's equations (glecor/model_terms.py) are kept apart from the block runs that fit them
+(glecor/model_runs.py) and from the range profiles (glecor/model_profile.py); glecor/model.py holds the
+figures, the comparisons and the commands. For I and Q mode the runs fit both paths on the metered
+macro (glecor_iq with both paths awake): the small-signal sweeps of each path, held windows for each
+path's t_reset and the reset's release time, and both template drivers at 1 GHz and 100 MHz. Each
+path's complex gain then comes from its own Y_D, steering function and window. The match is the Q
+path's gain over the I path's with the same template on both. The quadrature error adds the window
+term: the echo current times the template's sign is integrated from t_reset to the window's end, the
+reset letting go linearly over its release time and the followers taken as a first-order lag of
+t_out, so that I and Q integrate different partial periods at the window's edges.
+
+Known answers in tests/test_model.py: two identical paths give 0 dB and 0 degrees, a path a quarter
+period late gives 90 degrees (and a swapped TPLQ 180), and the tt fit in tests/cases/model matches the
+iq bench's printed 100 MHz figure within 1 degree. Our own rows model_iq_match and model_iq_quadrature
+hold the model's match and quadrature error at 1 GHz within 0.1 dB and 0.5 degrees of the iq windows
+on the transistors, which the model bench runs itself. In the CI run of commit 9d26bdf:
+
+| Corner | Match at 1 GHz, model and transistors | Quadrature error at 1 GHz, model and transistors | Quadrature error at 100 MHz, model and iq bench |
+|---|---|---|---|
+| tt | -0.0007, -0.0008 dB | +0.018, -0.082 deg | +3.93, +4.81 deg |
+| ss_cold | -0.0074, -0.0065 dB | -0.140, +0.000 deg | +4.42, +6.39 deg |
+| ss_hot | -0.0025, -0.0022 dB | -0.068, +0.026 deg | +4.59, +6.36 deg |
+| ff_hot | -0.0003, -0.0003 dB | +0.111, +0.084 deg | +3.70, +4.11 deg |
+
+At 100 MHz no row holds the model, and it reads 0.4 to 2.0 degrees under the transistors, most at the
+slow corners. The model's window term is nearly all of its 100 MHz quadrature error. Reading the ADC
+after a whole number of template periods (the window stretched by 0.98 to 1.23 ns) leaves 0.9 to 1.8
+degrees in the model, and the best read time within one ripple period leaves 0.9 to 1.0 degrees; the
+rest is the followers' lag. These timed reads are the model's and were not run on the transistors.
+
+The range profile of both paths uses TPLQ as the sign of the template's Hilbert transform (taken over
+exactly one 4 ns repetition), and draws the envelope |I + jQ| beside the I profile. With one-bit
+templates the envelope does not peak at the echo: it reads 22.3 mV at the I profile's centre lobe
+(-165 ps) and peaks at 61.1 mV at -600 ps, beside the larger side lobes, where the envelope of a linear
+correlation would peak at the echo's delay.
 
 ## The drawn leaves
 
@@ -359,9 +459,9 @@ Each script then reads as its leaf's floorplan:
 
 | Leaf | Floorplan and matching |
 |---|---|
-| glecor_bias | NMOS mirror units, their cascodes, the small NMOS devices, a channel of enable lines, the small PMOS devices, the PMOS cascodes and the PMOS mirror units, bottom up. Each mirror unit is split into two fingers mirrored about the centre, each line's I and Q units side by side (I Q ... Q I about the reference), dummies at the row ends |
-| glecor_gm | input capacitors as a 2 by 2 cross, then tail, cascode, pair, common-mode load, sense resistors and load, each an ABBA row with dummies. The degeneration resistors are mirror images about the pair, the cascode references XMC0 and XMC1 one ABBA row and the long tail references a 2 by 2 cross of two rows |
-| glecor_quad | the four switches as a 2 by 2 cross with the drains on the diagonals, the two sources an ABBA row around the eight-finger diode, and Cc a 2 by 2 cross |
+| glecor_bias | NMOS mirror units, their cascodes, the small NMOS devices, a channel of enable lines, the small PMOS devices, the PMOS cascodes and the PMOS mirror units, bottom up. Each mirror unit is split into two fingers mirrored about the centre, each line's I and Q units side by side (I Q ... Q I about the reference), dummies at the row ends. The ten join devices stand as five transmission gates in a band over the PMOS units (IBG, IBIN, IBO) and a band under the NMOS units (IBQ, IBIP), each side of a line reaching its gate on met4 from its own port |
+| glecor_gm | input capacitors as a 2 by 2 cross, then tail, cascode, pair, common-mode load, sense resistors and load, each an ABBA row with dummies. The degeneration resistors are mirror images about the pair, and the single reference units XMT0 and XMT1 (XMC0 and XMC1) stand at the centre of the tail (cascode) row among the units they copy to |
+| glecor_quad | the four switches as a 2 by 2 cross with the drains on the diagonals, the two sources an ABBA row around the diode, one source unit at the row's centre, and Cc a 2 by 2 cross |
 | glecor_tdrv | the input split on the centre line, the LOP and LON chains as mirror images outward from it, PMOS above NMOS with a channel of tracks between, and the run gate beneath. LOP and LON leave at the top edge towards the quad |
 | glecor_integ | sink, sink cascode, common-gate cascode and reset rows under the capacitor array, the source cascodes and sources over it, each a common-centroid row with dummies. The eight capacitor units are a checkerboard between two dummy columns and the reset gate sits on the array's centre line. The bias devices stand in two columns at the right edge, with a channel of lines each |
 | glecor_obuf | the sinks as an ABBA row about the IBO diode and the native followers as an ABBA row over them, dummies at the ends, outputs and inputs in mirror-image columns |
@@ -384,20 +484,21 @@ The time of each bench in CI is given under Using it.
 
 Each planted fault is a patch in tests/faults that the sign-off command applies to a copy of the
 project, rebuilding what it touches, and then reruns the row or check that should catch it. The
-figures are from the CI run of commit c9255cf.
+figures are from the CI run of commit 9d26bdf.
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
 | quad_drain | one switch's drain crossed in the quad's layout script | LVS of glecor_quad | port DP lacks a source or drain |
-| template_phase | the switches on SN of the quad on the other template phase, in schematic and layout | corr_gain | 1.14 to 4.21 V/V |
-| template_phase_model | the same patch | model_gain | 0 to 0.0007 V/V |
+| template_phase | the switches on SN of the quad on the other template phase, in schematic and layout | corr_gain | 1.76 to 4.52 V/V |
+| template_phase_model | the same patch | model_gain | 0 V/V at every corner |
 | ready_early | the sequencer's wait counter stops at 2, so READY rises one or two cycles early | logic_bench | 14613 mismatches |
-| tail_clamp | the transconductor's tail mirror without its power-down clamp (XMS1), in schematic and layout | sleep_clamp | 124 to 273 mV |
+| tail_clamp | the transconductor's tail mirror without its power-down clamp (XMS1), in schematic and layout | sleep_clamp | 183 to 321 mV |
 
 The template phase fault is held twice, to the transistors' gain and to the error model's own gain.
 With one switch pair on the other phase, a held template phase puts both sources' current into one
-drain and the integrator rails in the model's held windows. The model then finds no ramp for the
-injected current, closes the window at zero and reports a gain of zero, where it used to stop.
+drain and the integrator rails. The model's small-signal runs see its O nodes 1.70 V apart at tt, a
+railed integrator whose AC run shows a resistor at D, and the model reports a gain of zero where it
+used to stop (see The error model).
 
 The tail clamp fault leaves the tail mirror's gate IBG without its clamp, so it floats up to a few
 hundred millivolts in power-down. The supply current hardly moves, because the tail sits under the
@@ -467,7 +568,7 @@ every port and the logic between them.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Logic bench, mismatches against the model | 0 | 0 of 959500 checks | CI run of commit c9255cf |
+| Logic bench, mismatches against the model | 0 | 0 of 959500 checks | CI run of commit 9d26bdf |
 | Reset test, unknown outputs | 0 | 0 of 13028 samples | same run |
 | Flow, worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.159 ns | same run |
 | Flow, routing and DRC violations | 0 | 0 | same run |
@@ -500,8 +601,8 @@ Run the whole macro at typical, waking from power-down and correlating two windo
 netlists as the sign-off: the merged extraction of every leaf, joined by the estimated wires of
 cir/glecor_channel.spice. Each prints a line naming those netlists before the run, and `signoff` names
 any schematic it used (the kit's standard cells) in its last line. On the clean clone of commit
-c9255cf, after its CI run, `make typ` printed 25.41 V/V and 8.98 mW, `make corr` 25.73 V/V and
--1.73 dB of flatness, and `make wake` READY at 385.4 ns with a first-window error of 0.17%, the same
+9d26bdf, after its CI run, `make typ` printed 25.53 V/V and 8.91 mW, `make corr` 25.86 V/V and
+-1.78 dB of flatness, and `make wake` READY at 385.4 ns with a first-window error of 0.21%, the same
 figures as the sign-off at tt in the Results above.
 
 Run the tests, the sizing check and the whole sign-off, and write the datasheet from it:
@@ -510,43 +611,41 @@ Run the tests, the sizing check and the whole sign-off, and write the datasheet 
 
 CI runs exactly this through `.ci/run`. It must stay under 30 minutes on 8 cores and finish within
 120 minutes on a 2-core machine, so the whole run is kept under about 180 CPU minutes. The CI run of
-commit c9255cf (`.ci/run` on a clean clone with an empty HOME) took 901 s of wall time on 8 cores and
-78 CPU minutes (user and system time of `time bash .ci/run`). Of that wall time the channel's
-configuration took 668 s (its spec check 506 s and its planted faults 161 s), the six leaves'
-own configurations 3 to 28 s each and 56 s together, and `make all` with pytest, the flow, the merged
-extraction and the datasheet's model fit the rest. The benches below add up to 61 minutes, so a
-2-core machine should need about 40 minutes; that was not run. Earlier CI runs of the same benches
-took 1676 s and 2142 s (commits 630e359 and 8bdbaa1, with three leaves extracted), and a second run
-after this one, on commit 842b5b4 (a change of names in one layout script, same GDS), gave the same
-values.csv in 1123 s and 99 CPU minutes, with the channel's configuration at 835 s and the leaves' at
-6 to 33 s. The run time varies from run to run with the machine's load.
+commit 9d26bdf (`.ci/run` on a clean clone with an empty HOME) took 1061 s of wall time on 8 cores and
+90 CPU minutes (user and system time of `time bash .ci/run`). Of that wall time the channel's
+configuration took 752 s (its spec check 631 s and its planted faults 120 s), the six leaves' own
+configurations 3 to 24 s each and 51 s together, and `make all` with pytest, the flow, the merged
+extraction and the datasheet's model fit the rest. The benches below add up to 77 minutes, so a 2-core
+machine should need about 50 minutes; that was not run. The CI run of commit 059c61e, the same circuit
+without the model's railed-integrator check, gave the same values.csv in 1219 s and 100 CPU minutes
+while a split run of two ngspice processes shared the machine, and failed on the template phase fault
+of the error model (doc/failures.md). The run time varies from run to run with the machine's load.
 
-| Configuration | Time in the CI run of commit c9255cf |
+| Configuration | Time in the CI run of commit 9d26bdf |
 |---|---|
-| signoff/glecor.toml | 668 s |
-| signoff/glecor_bias.toml | 4 s |
+| signoff/glecor.toml | 752 s |
+| signoff/glecor_bias.toml | 5 s |
 | signoff/glecor_gm.toml | 8 s |
-| signoff/glecor_integ.toml | 8 s |
+| signoff/glecor_integ.toml | 7 s |
 | signoff/glecor_obuf.toml | 3 s |
-| signoff/glecor_quad.toml | 28 s (with its planted fault) |
-| signoff/glecor_tdrv.toml | 5 s |
+| signoff/glecor_quad.toml | 24 s (with its planted fault) |
+| signoff/glecor_tdrv.toml | 4 s |
 
 | Bench | Runs | Time of all runs | Longest run |
 |---|---|---|---|
-| wake | 4 | 8.4 min | 2.2 min |
-| ramp_vdd | 4 | 7.5 min | 2.0 min |
-| ramp_vss | 4 | 7.2 min | 1.9 min |
-| offset | 60 | 6.3 min | 0.1 min |
-| model | 4 | 5.2 min | 1.3 min |
-| sleep | 4 | 5.1 min | 1.4 min |
-| iq_wake | 4 | 4.3 min | 1.1 min |
-| iq | 4 | 4.1 min | 1.1 min |
-| iq_mismatch | 10 | 3.6 min | 0.4 min |
-| compress | 4 | 3.4 min | 0.9 min |
-| typ | 4 | 2.4 min | 0.6 min |
+| model | 4 | 10.9 min | 2.8 min |
+| wake | 4 | 10.7 min | 2.9 min |
+| ramp_vdd | 4 | 8.0 min | 2.2 min |
+| iq_mismatch | 20 | 7.7 min | 0.4 min |
+| offset | 60 | 7.6 min | 0.2 min |
+| ramp_vss | 4 | 7.5 min | 2.0 min |
+| iq_wake | 4 | 5.0 min | 1.3 min |
+| compress | 4 | 4.4 min | 1.1 min |
+| iq | 4 | 4.3 min | 1.2 min |
+| sleep | 4 | 4.1 min | 1.1 min |
+| typ | 4 | 3.2 min | 0.9 min |
+| corr | 4 | 1.9 min | 0.5 min |
 | startup | 4 | 1.4 min | 0.4 min |
-| corr | 4 | 1.2 min | 0.3 min |
-| flow | 1 | 1.0 min | 1.0 min |
 
 The times are the spans of each run's files in the CI run's build/signoff/glecor/spec, with eight runs
 sharing the eight cores, so they are wall times under load. The macro benches step at 100 ps at most
@@ -568,8 +667,9 @@ default the stock flow's 6_final.v under build/flow) into the subcircuit glecor_
 build/seq, which the sleep bench includes, and `make seq-yosys` writes a Yosys netlist that can stand
 in for it (`make gates FLOW_NETLIST=build/seq_yosys/glecor_seq.v`). `make layout` draws the six leaves,
 `make merged` extracts them, and `make pex` runs the sign-off command on the six leaves and on
-the channel. Two records run outside CI: `make crossings` writes doc/crossings.md, and `make
-offset-breakdown` splits one mismatch sample's offset by term (the split is in doc/design_review.rst).
+the channel. Three records run outside CI: `make crossings` writes doc/crossings.md, `make
+offset-breakdown` splits one mismatch sample's offset by term (the split is in doc/design_review.rst),
+and `make split` splits the paths' match and offsets over mismatch by block (see Quadrature mode).
 
 ## Layout of the project
 

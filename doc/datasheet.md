@@ -7,10 +7,12 @@ macro on SKY130 for 1.62 to 1.98 V and 0 to 85 C. The echo from the LNA is conve
 degenerated NMOS transconductor, multiplied by the sign of a pulse template in a folded PMOS switch
 quad that is fed through MIM capacitors, and integrated on 2.1 pF a side over a 20 ns window. Native
 source followers drive the ADC. A small sequencer wakes the channel from power-down and raises READY
-once it has settled. The macro draws 8.98 mW at 1.8 V and 27 C.
+once it has settled. A second path of the same blocks, Q, correlates the same echo with a second
+template, TPLQ, when QEN is high, so that one window gives the in-phase and the quadrature output.
+The macro draws 8.91 mW at 1.8 V and 27 C with the Q path asleep.
 
 Every figure here comes from one sign-off run (`signoff run` on each configuration in signoff/) of
-commit c9255cf, which ended glecor OPEN, glecor_bias PASS, glecor_gm PASS, glecor_quad PASS, glecor_tdrv PASS, glecor_integ PASS, glecor_obuf OPEN.
+commit 9d26bdf, which ended glecor PASS, glecor_bias PASS, glecor_gm PASS, glecor_quad PASS, glecor_tdrv PASS, glecor_integ PASS, glecor_obuf OPEN.
 All six leaves (the bias, the transconductor, the quad, the template drivers, the integrator and the
 followers) are simulated from their extracted layout, which this datasheet calls the extracted core,
 joined by estimated loads on the wires between them.
@@ -24,14 +26,17 @@ and routed netlist.
 | VDD, VSS | supply | 1.62 to 1.98 V | supply and ground |
 | INP, INN | input | AC-coupled inside | echo from the LNA, differential, each side driven from 50 ohm |
 | TPL | input | CMOS, 50 ps edges | template sign, high for the positive half of the template |
+| TPLQ | input | CMOS, 50 ps edges | the Q path's template sign, driven like TPL |
 | IREF | input | 20 uA into the pin | bias reference, turned off by the platform in sleep |
 | PD | input | CMOS | power-down, high to sleep, asynchronous |
 | CLK | input | CMOS, 100 MHz | sequencer clock, may keep running in sleep |
 | RSTW | input | CMOS | window reset, high holds the integrator in reset |
 | CNT_BIAS[4:0] | input | CMOS, static | bias settling count, in CLK cycles |
 | CNT_CM[4:0] | input | CMOS, static | common-mode settling count, in CLK cycles |
+| QEN | input | CMOS, static | mode, high for I and Q, low for I alone; sampled on the edge that raises EN, ignored while awake |
 | READY | output | CMOS, kit buf_2 | high once the channel has settled |
 | OUTP, OUTN | output | analog | integrated output for the ADC, which loads each with 100 ohm and 1 pF |
+| OUTQP, OUTQN | output | analog | the Q path's integrated output, into the same ADC load |
 
 ## Operating conditions
 
@@ -55,16 +60,27 @@ the echo's current at the quad.
 
 | Corner | Peak delay, transistors | Peak delay, model | Range profile peak, model |
 |---|---|---|---|
-| tt | 334 ps | 319 ps | -48.9 mV at -500 ps |
-| ss_cold | 228 ps | 213 ps | -41.6 mV at -610 ps |
-| ss_hot | 244 ps | 230 ps | -36.7 mV at -595 ps |
-| ff_hot | 387 ps | 370 ps | -53.3 mV at -445 ps |
+| tt | 336 ps | 320 ps | -49.4 mV at -500 ps |
+| ss_cold | 223 ps | 208 ps | -44.5 mV at -610 ps |
+| ss_hot | 242 ps | 227 ps | -37.3 mV at -600 ps |
+| ff_hot | 390 ps | 375 ps | -48.0 mV at -445 ps |
 
 The delays come from the model bench at each corner. The transistors' figure is the phase of two
 1 GHz windows on the extracted core, 90 degrees apart, and the model's comes from its own phases. The
 range profile is a model figure for five echoes in one window, 4 ns apart, each a first-derivative
 Gaussian pulse of 10 mV peak centred on 1 GHz, against the sign of a third-derivative Gaussian
-template with the same repetition. Its largest lobe is given, and the whole profile is plotted below.
+template with the same repetition. Its largest lobe is given, and the whole profile is plotted below
+beside the envelope |I + jQ| of both paths, with TPLQ the sign of the Hilbert transform of the
+template. The triangles mark each envelope's peak. With one-bit templates the envelope does not peak
+at the echo's delay through the channel, where the I profile has its centre lobe. It dips there and
+peaks on either side of it, as the table below gives.
+
+| Corner | Envelope peak, model | Envelope at the I profile's centre lobe, model |
+|---|---|---|
+| tt | 61.1 mV at -600 ps | 22.3 mV at -165 ps |
+| ss_cold | 55.4 mV at -710 ps | 26.9 mV at 1500 ps |
+| ss_hot | 46.8 mV at -695 ps | 20.8 mV at 1500 ps |
+| ff_hot | 58.9 mV at -540 ps | 21.8 mV at -105 ps |
 
 ## Wake-up
 
@@ -81,54 +97,123 @@ stops its flops. After PD falls, the events follow the rising edges of CLK.
 
 With CNT_BIAS = 24 and CNT_CM = 12, READY rose 385.4 ns after PD fell at tt, with CLK at 100 MHz.
 
+## Modes
+
+| Mode | QEN | PD | Paths awake | Outputs | Supply current |
+|---|---|---|---|---|---|
+| I | low | low | I | OUTP, OUTN; OUTQP and OUTQN at their power-down levels | 4.95 mA at tt (typ bench) |
+| I and Q | high | low | I and Q | all four | 9.80 mA at tt (iq bench) |
+| Sleep | either | high | none | power-down levels | 3.34 uA at ff_hot (sleep bench) |
+
+QEN is sampled on the CLK edge that raises EN after PD falls, and it is ignored while the macro is
+awake, so the mode changes only through power-down. RSTI and READY serve both paths, so both windows
+open and close on the same edges, and the wake-up counts above hold in both modes. In I mode the Q
+path's bias branches are switched off and clamped as in sleep.
+
+### TPLQ timing
+
+TPLQ has the level and edges of TPL and drives its own template drivers. For a sine echo TPLQ is TPL
+delayed by a quarter of the echo's period (250 ps at 1 GHz, 2.5 ns at 100 MHz), so a fixed delay is
+in quadrature at one frequency only. For a pulse echo TPLQ is the sign of the Hilbert transform of the
+template. The Q path then reads the quadrature projection, and the magnitude |I + jQ| and the echo's
+phase atan2(Q, I) come from one window. The quadrature error is phase(I) - phase(Q) - 90 degrees,
+wrapped to +-180, with each phase taken from two windows with the echo 90 degrees apart, so a Q path
+that lags I by exactly a quarter period reads 0 and a swapped TPLQ reads 180. Each window's zero-input
+output is taken off first, since a path's offset alone would move its phase by degrees.
+
+### Figures in I and Q mode
+
+The iq bench runs the macro with both paths awake, one 20 ns window per run, first with the same
+template on TPL and TPLQ (the paths' match, the Q path's complex gain over the I path's) and then with
+TPLQ a quarter period late (the quadrature error). Its figures below come from the extracted core in
+the sign-off run named above. The 100 MHz quadrature error is printed by the bench and held by no row.
+The last column is the error model's prediction from its own block runs at the same corner, and the
+model bench holds it within 0.1 dB and 0.5 degrees of its own run of the 1 GHz windows.
+
+| Corner | Gain I, Q | Match, 1 GHz | Match, 100 MHz | Quadrature error, 1 GHz | Quadrature error, 100 MHz | Model: match, quadrature error at 1 GHz and 100 MHz |
+|---|---|---|---|---|---|---|
+| tt | 26.14, 26.18 V/V | -0.001 dB, -0.000 deg | -0.001 dB, +0.002 deg | -0.09 deg | +4.80 deg | -0.001 dB, +0.02 and +3.93 deg |
+| ss_cold | 24.27, 24.30 V/V | -0.007 dB, +0.015 deg | -0.004 dB, +0.038 deg | -0.00 deg | +6.39 deg | -0.007 dB, -0.14 and +4.42 deg |
+| ss_hot | 19.92, 19.94 V/V | -0.002 dB, +0.002 deg | -0.001 dB, +0.009 deg | +0.03 deg | +6.36 deg | -0.002 dB, -0.07 and +4.59 deg |
+| ff_hot | 24.60, 24.60 V/V | -0.000 dB, -0.001 deg | -0.000 dB, +0.000 deg | +0.08 deg | +4.11 deg | -0.000 dB, +0.11 and +3.70 deg |
+
+### Window timing at low frequencies
+
+A window integrates from t_reset after RSTI falls (the reset switch opening), and its output reaches
+OUTP - OUTN through the followers about t_out later. So over a 20 ns window each path integrates
+20 ns - t_reset - t_out, which is not a whole number of template periods. The product of the echo and
+the template's sign carries a ripple at twice the echo frequency, and the partial period at the window's
+edges keeps some of it. Since TPLQ is a quarter period late, the Q path's ripple is in antiphase with
+the I path's, so I and Q move apart. At 1 GHz the window holds about 19 periods and the term is a few
+tenths of a degree, but at 100 MHz it holds fewer than two and the term is several degrees. It is the
+same in every window with the same timing, and the paths' match, taken with one template on both,
+carries none of it.
+
+The platform removes most of the term by timing the ADC's sample. Reading OUTP - OUTN after the 20 ns
+window plus the time that makes 20 ns - t_reset - t_out up to whole periods brings the model's 100 MHz
+error down to the column below, and the best read delay within one ripple period brings it lower still.
+The rest is the followers' lag, which ends the window more softly than the reset starts it. RSTI
+follows RSTW through the sequencer's logic, so a sample timed from RSTW adds that delay to t_reset.
+A longer window shrinks the term in proportion to its number of periods. These are figures of the
+model at each corner, and the later reads were not run on the transistors.
+
+| Corner | Peak delay I, Q | t_reset, t_out | Window term, 100 MHz | Read after whole periods | Best read delay |
+|---|---|---|---|---|---|
+| tt | 320, 320 ps | 0.48, 0.64 ns | +3.93 deg | 1.12 ns later, +1.46 deg | 0.78 ns later, +0.98 deg |
+| ss_cold | 207, 207 ps | 0.39, 0.59 ns | +4.46 deg | 0.98 ns later, +0.94 deg | 0.85 ns later, +0.86 deg |
+| ss_hot | 227, 227 ps | 0.54, 0.70 ns | +4.60 deg | 1.23 ns later, +1.36 deg | 0.90 ns later, +0.96 deg |
+| ff_hot | 375, 375 ps | 0.51, 0.71 ns | +3.70 deg | 1.22 ns later, +1.76 deg | 0.75 ns later, +1.01 deg |
+
 ## Performance
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| Whole channel with its sequencer, correlation gain at 1 GHz, typical | at least 15 V/V | 25.4 | V/V | tt | extracted core, sequencer RTL in d_cosim | met |
-| Whole channel with its sequencer, correlation gain at 1 GHz | at least 15 V/V | 19.0 | V/V | ss_hot | extracted core, sequencer RTL in d_cosim | met |
-| Correlation gain, 1 GHz, 10 mV peak differential, 20 ns window | at least 15 V/V | 19.3 | V/V | ss_hot | extracted core | met |
-| Correlation gain at 1 GHz relative to 100 MHz | within 3 dB | -2.42 | dB | ss_hot | extracted core | met |
-| Input at 1 dB compression of the integrated output, 1 GHz, 20 ns windows, peak differential | at least 25 mV | 44.1 | mV | ff_hot | extracted core | met |
+| Whole channel with its sequencer, correlation gain at 1 GHz, typical | at least 15 V/V | 25.5 | V/V | tt | extracted core, sequencer RTL in d_cosim | met |
+| Whole channel with its sequencer, correlation gain at 1 GHz | at least 15 V/V | 19.2 | V/V | ss_hot | extracted core, sequencer RTL in d_cosim | met |
+| Correlation gain, 1 GHz, 10 mV peak differential, 20 ns window | at least 15 V/V | 19.6 | V/V | ss_hot | extracted core | met |
+| Correlation gain at 1 GHz relative to 100 MHz | within 3 dB | -2.36 | dB | ss_hot | extracted core | met |
+| Input at 1 dB compression of the integrated output, 1 GHz, 20 ns windows, peak differential | at least 25 mV | 44.9 | mV | ss_cold | extracted core | met |
 | Power-down release to READY | at most 500 ns | 386 | ns | ss_cold | extracted core, sequencer RTL in d_cosim | met |
-| Gain in the first window after READY, error against settled | at most 5 % | 0.453 | % | ss_cold | extracted core, sequencer RTL in d_cosim | met |
-| Zero-input differential output after a 20 ns window, untrimmed, mean and 3 sigma | within 60 mV | 49.4 | mV | tt temp=0, 3sigma of 30 samples | extracted core | met |
-| Active power, 1.8 V, 27 C | at most 10 mW | 8.98 | mW | tt | extracted core, sequencer RTL in d_cosim | met |
-| Power-down supply current, reference current gated off | at most 10 uA | 3.30 | uA | ff_hot | extracted core and the synthesised sequencer as kit cells | met |
-| Input-referred noise at 500 MHz, .noise estimate with the switches held static | at most 4 nV/rtHz | 12.6 | nV/rtHz | ss_hot | extracted core | missed (stretch, gates nothing) |
-| Phase margin of the integrator common-mode loop | at least 45 deg | 66.2 | deg | tt | extracted core | met |
-| Phase margin of the transconductor's self-biased load, common-mode loop | at least 45 deg | 102 | deg | ss_hot | extracted transconductor and quad | met |
-| Supply ramp under power-down, then release, from every node at VSS and at VDD: time until the transconductor and integrator common modes stay within 10 mV of final | at most 400 ns | 294 | ns | ss_hot | extracted core | met |
-| Error model against the transistors, correlation gain at 1 GHz | within 1 dB | 0.500 | dB | ff_hot | model, with the extracted core's transistors for comparison | met |
+| Gain in the first window after READY, error against settled | at most 5 % | 0.630 | % | ss_hot | extracted core, sequencer RTL in d_cosim | met |
+| Zero-input differential output after a 20 ns window, untrimmed, mean and 3 sigma | within 60 mV | 40.9 | mV | tt temp=0, 3sigma of 30 samples | extracted core | met |
+| Active power, 1.8 V, 27 C | at most 10 mW | 8.91 | mW | tt | extracted core, sequencer RTL in d_cosim | met |
+| Power-down supply current, reference current gated off | at most 10 uA | 3.34 | uA | ff_hot | extracted core and the synthesised sequencer as kit cells | met |
+| Input-referred noise at 500 MHz, .noise estimate with the switches held static | at most 4 nV/rtHz | 12.5 | nV/rtHz | ss_hot | extracted core | missed (stretch, gates nothing) |
+| Phase margin of the integrator common-mode loop | at least 45 deg | 61.9 | deg | ff_hot | extracted core | met |
+| Phase margin of the transconductor's self-biased load, common-mode loop | at least 45 deg | 99.5 | deg | ss_cold | extracted transconductor and quad | met |
+| Supply ramp under power-down, then release, from every node at VSS and at VDD: time until the transconductor and integrator common modes stay within 10 mV of final | at most 400 ns | 278 | ns | ss_hot | extracted core | met |
+| Error model against the transistors, correlation gain at 1 GHz | within 1 dB | 0.473 | dB | ff_hot | model, with the extracted core's transistors for comparison | met |
 | Self-checking sequencer bench around the reference model, mismatches | at most 0 | 0 |  | none | RTL in Icarus | met |
 | Sequencer reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | none | RTL in Icarus | met |
 | Sequencer after the stock OpenROAD flow, worst setup and hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.159 | ns | slow and fast Liberty | routed sequencer | met |
 | Sequencer after the stock OpenROAD flow, routing violations | at most 0 | 0 |  | none | routed sequencer | met |
-| Common modes settled before the READY time that the wake-up counts give, from either rail | at least 0 ns | 86.5 | ns | ss_hot | extracted core | met |
-| The third and fourth windows after READY agree, so the fourth stands for settled gain | at most 1 % | 0.0138 | % | ss_hot | extracted core, sequencer RTL in d_cosim | met |
-| Integrator output common mode at READY against its settled value in reset | within 10 mV | 6.23 | mV | ff_hot | extracted core, sequencer RTL in d_cosim | met |
-| Gain in the first window after READY against settled, after a supply ramp under power-down from every node at VSS | at most 5 % | 0.485 | % | ss_cold | extracted core | met |
-| Gain in the first window after READY against settled, after a supply ramp under power-down from every node at VDD | at most 5 % | 0.501 | % | ss_hot | extracted core | met |
+| Common modes settled before the READY time that the wake-up counts give, from either rail | at least 0 ns | 102 | ns | ss_hot | extracted core | met |
+| The third and fourth windows after READY agree, so the fourth stands for settled gain | at most 1 % | 0.0178 | % | ss_cold | extracted core, sequencer RTL in d_cosim | met |
+| Integrator output common mode at READY against its settled value in reset | within 10 mV | -0.880 | mV | ff_hot | extracted core, sequencer RTL in d_cosim | met |
+| Gain in the first window after READY against settled, after a supply ramp under power-down from every node at VSS | at most 5 % | 0.668 | % | ss_cold | extracted core | met |
+| Gain in the first window after READY against settled, after a supply ramp under power-down from every node at VDD | at most 5 % | 0.633 | % | ss_hot | extracted core | met |
 | Every bias line that a power-down clamp holds, both paths, against its rail in power-down | at most 50 mV | 0.946 | mV | ff_hot | extracted core and the synthesised sequencer as kit cells | met |
-| The error model's correlation gain at 1 GHz, from the block simulations, against the specification's 15 V/V | at least 15 V/V | 19.5 | V/V | ss_hot | model, with the extracted core's transistors for comparison | met |
-| I and Q mode, I path's correlation gain at 1 GHz, 10 mV peak differential, 20 ns window, TPLQ a quarter period late | at least 15 V/V | 19.7 | V/V | ss_hot | extracted core | met |
-| I and Q mode, Q path's correlation gain at 1 GHz, 10 mV peak differential, 20 ns window, TPLQ a quarter period late | at least 15 V/V | 19.7 | V/V | ss_hot | extracted core | met |
-| Q path's gain over the I path's at 1 GHz, same template on TPL and TPLQ, zero-input window taken off | within 0.2 dB | -0.0288 | dB | ss_cold | extracted core | met |
-| Q path's phase less the I path's at 1 GHz, same template on TPL and TPLQ, zero-input window taken off | within 1 deg | 0.0551 | deg | ss_cold | extracted core | met |
-| Q path's gain over the I path's at 100 MHz, same template on TPL and TPLQ, zero-input window taken off | within 0.2 dB | -0.0205 | dB | ss_cold | extracted core | met |
-| Q path's phase less the I path's at 100 MHz, same template on TPL and TPLQ, zero-input window taken off | within 1 deg | 0.104 | deg | ss_cold | extracted core | met |
-| Quadrature error phase(I) - phase(Q) - 90 degrees at 1 GHz, TPLQ a quarter period late, zero-input windows taken off | within 2 deg | 0.107 | deg | ff_hot | extracted core | met |
-| Q path's gain over the I path's at 1 GHz, same template on both, zero-input window taken off, mean and 3 sigma | within 0.5 dB | -3.85 | dB | tt, 3sigma of 10 samples | extracted core | missed |
-| Q path's phase less the I path's at 1 GHz, same template on both, zero-input window taken off, mean and 3 sigma | within 3 deg | -1.95 | deg | tt, 3sigma of 10 samples | extracted core | met |
-| I and Q mode, I path's zero-input differential output after a 20 ns window at 1 GHz, mean and 3 sigma | within 60 mV | 39.0 | mV | tt, 3sigma of 10 samples | extracted core | met |
-| I and Q mode, Q path's zero-input differential output after a 20 ns window at 1 GHz, mean and 3 sigma | within 60 mV | 43.2 | mV | tt, 3sigma of 10 samples | extracted core | met |
+| The error model's correlation gain at 1 GHz, from the block simulations, against the specification's 15 V/V | at least 15 V/V | 19.8 | V/V | ss_hot | model, with the extracted core's transistors for comparison | met |
+| The error model's gain match of the paths at 1 GHz, same template on both, less the iq windows' on the transistors | within 0.1 dB | -0.0008 | dB | ss_cold | model, with the extracted core's transistors for comparison | met |
+| The error model's quadrature error at 1 GHz with its window term, less the iq windows' on the transistors | within 0.5 deg | -0.140 | deg | ss_cold | model, with the extracted core's transistors for comparison | met |
+| I and Q mode, I path's correlation gain at 1 GHz, 10 mV peak differential, 20 ns window, TPLQ a quarter period late | at least 15 V/V | 19.9 | V/V | ss_hot | extracted core | met |
+| I and Q mode, Q path's correlation gain at 1 GHz, 10 mV peak differential, 20 ns window, TPLQ a quarter period late | at least 15 V/V | 19.9 | V/V | ss_hot | extracted core | met |
+| Q path's gain over the I path's at 1 GHz, same template on TPL and TPLQ, zero-input window taken off | within 0.2 dB | -0.0065 | dB | ss_cold | extracted core | met |
+| Q path's phase less the I path's at 1 GHz, same template on TPL and TPLQ, zero-input window taken off | within 1 deg | 0.0146 | deg | ss_cold | extracted core | met |
+| Q path's gain over the I path's at 100 MHz, same template on TPL and TPLQ, zero-input window taken off | within 0.2 dB | -0.0037 | dB | ss_cold | extracted core | met |
+| Q path's phase less the I path's at 100 MHz, same template on TPL and TPLQ, zero-input window taken off | within 1 deg | 0.0380 | deg | ss_cold | extracted core | met |
+| Quadrature error phase(I) - phase(Q) - 90 degrees at 1 GHz, TPLQ a quarter period late, zero-input windows taken off | within 2 deg | -0.0882 | deg | tt | extracted core | met |
+| Q path's gain over the I path's at 1 GHz, same template on both, zero-input window taken off, mean and 3 sigma | within 0.5 dB | 0.144 | dB | tt, 3sigma of 20 samples | extracted core | met |
+| Q path's phase less the I path's at 1 GHz, same template on both, zero-input window taken off, mean and 3 sigma | within 3 deg | -1.23 | deg | tt, 3sigma of 20 samples | extracted core | met |
+| I and Q mode, I path's zero-input differential output after a 20 ns window at 1 GHz, mean and 3 sigma | within 60 mV | 55.1 | mV | tt, 3sigma of 20 samples | extracted core | met |
+| I and Q mode, Q path's zero-input differential output after a 20 ns window at 1 GHz, mean and 3 sigma | within 60 mV | -47.8 | mV | tt, 3sigma of 20 samples | extracted core | met |
 | I and Q mode, power-down release to READY | at most 500 ns | 386 | ns | ss_cold | extracted core | met |
-| I and Q mode, I path's gain in the first window after READY, error against settled | at most 5 % | 0.106 | % | ff_hot | extracted core | met |
-| I and Q mode, Q path's gain in the first window after READY, error against settled | at most 5 % | 0.105 | % | ff_hot | extracted core | met |
-| Echo phase of the iq wake bench against each path's settled peak, near which one window gives the first-window gain error | at most 3 deg | 0.287 | deg | ss_cold | extracted core | met |
-| I and Q mode, active power at 1 GHz, 1.8 V, 27 C | at most 18 mW | 17.7 | mW | tt | extracted core | met |
+| I and Q mode, I path's gain in the first window after READY, error against settled | at most 5 % | 3.21 | % | ss_cold | extracted core | met |
+| I and Q mode, Q path's gain in the first window after READY, error against settled | at most 5 % | 3.22 | % | ss_cold | extracted core | met |
+| Echo phase of the iq wake bench against each path's settled peak, near which one window gives the first-window gain error | at most 3 deg | 2.08 | deg | ss_cold | extracted core | met |
+| I and Q mode, active power at 1 GHz, 1.8 V, 27 C | at most 18 mW | 17.6 | mW | tt | extracted core | met |
 
-In power-down the macro drew 3.30 uA at ff_hot with CLK running, of which
+In power-down the macro drew 3.34 uA at ff_hot with CLK running, of which
 0.88 uA went to the sequencer, simulated as its routed netlist in the kit's
 cells. The offset row is the mean and 3 sigma of 30 fixed-seed mismatch samples at 0 and 85 C.
 
@@ -137,11 +222,11 @@ and an LVS match in netgen, and one row of its own.
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| Largest error of a bias line against IREF, both paths, each into its block's diode, the drawn bias alone; within the offset row's 5% margin | at most 3 % | 1.33 | % | ff_hot | extracted glecor_bias | met |
-| Transconductance at 1 GHz into the quad's drains, the drawn transconductor alone | at least 5 mS | 5.97 | mS | ss_hot | extracted glecor_gm | met |
-| Commutated current gain at 1 GHz, drains against X, template from its drivers, the drawn quad alone | at least 0.5 | 0.560 |  | ff_hot | extracted glecor_quad | met |
+| Largest error of a bias line against IREF, both paths, each into its block's diode, the drawn bias alone; within the offset row's 5% margin | at most 3 % | 1.20 | % | ff_hot | extracted glecor_bias | met |
+| Transconductance at 1 GHz into the quad's drains, the drawn transconductor alone | at least 5 mS | 5.95 | mS | ss_hot | extracted glecor_gm | met |
+| Commutated current gain at 1 GHz, drains against X, template from its drivers, the drawn quad alone | at least 0.5 | 0.580 |  | ff_hot | extracted glecor_quad | met |
 | LOP and LON crossing level into the quad's switch gates at 1 GHz, higher edge, fraction of VDD, the drawn drivers alone, kept low so one switch of a pair takes over as the other lets go | 0.1 to 0.4 | 0.226 |  | tt | extracted glecor_tdrv | met |
-| Phase margin of the integrator's common-mode loop, the drawn integrator alone | at least 45 deg | 66.0 | deg | tt | extracted glecor_integ | met |
+| Phase margin of the integrator's common-mode loop, the drawn integrator alone | at least 45 deg | 61.6 | deg | ff_hot | extracted glecor_integ | met |
 | Follower slope OUTP - OUTN over OP - ON into the ADC load, least of O at its common mode and at both ends of its range, the drawn followers alone; the channel's gain budget takes 0.84 | at least 0.84 V/V | 0.813 | V/V | ss_hot | extracted glecor_obuf | missed |
 
 ## Noise
@@ -162,26 +247,30 @@ figure.
 
 | Corner | .noise figure | Source | Transconductor | Q transconductor, asleep | Quad | Integrator | Bias and drivers | Followers | ADC load | Front end | One window, model | Window, input-referred |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 8.6 | 1.29 | 2.79 | 0.11 | 0.71 | 2.21 | 0.00 | 7.06 | 3.15 | 3.85 | 0.86 mV | 3.9 |
-| ss_cold | 8.9 | 1.23 | 2.70 | 0.10 | 0.69 | 2.21 | 0.00 | 7.36 | 3.26 | 3.77 | 0.74 mV | 3.9 |
-| ss_hot | 12.6 | 1.41 | 3.22 | 0.12 | 0.84 | 2.71 | 0.00 | 10.63 | 4.91 | 4.51 | 0.79 mV | 4.7 |
-| ff_hot | 9.6 | 1.41 | 3.05 | 0.13 | 0.78 | 2.41 | 0.00 | 7.86 | 3.56 | 4.21 | 1.01 mV | 4.3 |
+| tt | 8.6 | 1.29 | 2.80 | 0.11 | 0.65 | 2.22 | 0.00 | 7.05 | 3.15 | 3.86 | 0.87 mV | 3.9 |
+| ss_cold | 8.5 | 1.23 | 2.66 | 0.10 | 0.60 | 2.11 | 0.00 | 7.03 | 3.10 | 3.66 | 0.76 mV | 3.7 |
+| ss_hot | 12.5 | 1.41 | 3.25 | 0.12 | 0.78 | 2.70 | 0.00 | 10.62 | 4.88 | 4.52 | 0.80 mV | 4.7 |
+| ff_hot | 10.6 | 1.41 | 3.16 | 0.13 | 0.80 | 2.73 | 0.00 | 8.70 | 3.97 | 4.48 | 0.98 mV | 4.6 |
 
 ## Error model
 
-The model gives the correlation gain as (2/pi) |Y_D h_D(0) / h_D(f)| (T_w / C_eff) eta L(T_w). Y_D
+The model gives each path's correlation gain as (2/pi) |Y_D h_D(0) / h_D(f)| (T_w / C_eff) eta L(T_w). Y_D
 is the current that the quad delivers into the integrator per volt of echo, h_D the share of it that
 passes the drain node, C_eff the integrator's capacitance seen at the output, eta the commutation loss
 of the template's finite edges and L the integrator's leakage. T_w is the 20 ns window less the
 reset's release and the followers' delay. The parameters come from block simulations at the same
-corner in the model bench, which also runs the two 1 GHz windows on the transistors.
+corner in the model bench, which also runs the two 1 GHz windows on the transistors. The table is
+the I path on the channel. For I and Q mode the bench fits both paths again on the macro, and predicts
+each path's phase from the phases of Y_D and of its steering function, and the window term by
+integrating the echo current times the template's sign from t_reset to the end of the window through
+a first-order lag of t_out.
 
 | Corner | Model gain | Transistor gain | Model error | Model flatness | C_eff | tau | Offset current | Input noise, 500 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | 26.6 V/V | 25.7 V/V | +0.29 dB | -1.28 dB | 3.16 pF | 524 ns | -0.04 uA | 8.6 nV/rtHz |
-| ss_cold | 22.7 V/V | 22.4 V/V | +0.11 dB | -1.78 dB | 3.51 pF | 578 ns | -0.05 uA | 8.9 nV/rtHz |
-| ss_hot | 19.5 V/V | 19.3 V/V | +0.05 dB | -2.23 dB | 3.55 pF | 632 ns | -0.05 uA | 12.6 nV/rtHz |
-| ff_hot | 28.8 V/V | 27.1 V/V | +0.50 dB | -0.91 dB | 2.86 pF | 466 ns | -0.02 uA | 9.6 nV/rtHz |
+| tt | 26.8 V/V | 25.9 V/V | +0.30 dB | -1.35 dB | 3.17 pF | 1147 ns | -0.04 uA | 8.6 nV/rtHz |
+| ss_cold | 24.3 V/V | 23.9 V/V | +0.15 dB | -1.51 dB | 3.51 pF | 956 ns | -0.05 uA | 8.5 nV/rtHz |
+| ss_hot | 19.8 V/V | 19.6 V/V | +0.08 dB | -2.12 dB | 3.55 pF | 1160 ns | -0.05 uA | 12.5 nV/rtHz |
+| ff_hot | 25.9 V/V | 24.5 V/V | +0.47 dB | -1.00 dB | 2.85 pF | 1389 ns | -0.03 uA | 10.6 nV/rtHz |
 
 ![Correlation gain against frequency](datasheet_gain.png)
 
@@ -208,7 +297,4 @@ The transconductor, the quad and the integrator, from left to right (`make pictu
 These are the open items of the sign-off at this commit.
 
 - noise_stretch: the stretch row reads 8.6 to 12.6 nV/rtHz (worst ss_hot) against 4 nV/rtHz, a .noise estimate with the switches static on the extracted core; one attempt was made with the followers' layout (doc/failures.md): sinks at gm/ID 8 and followers at 120 uA and gm/ID 16 took it from 11.5 to 17.3 nV/rtHz down to these figures within the power budgets; the ADC load's resistors alone give about 1.4 nV/rtHz at the output against a gain near 0.31 at 500 MHz, and the front end alone gives 3.8 to 4.5 nV/rtHz, so the row stays out of reach of the followers
-- model_quadrature: the error model predicts the I path only; its block runs, its match and quadrature-error prediction with the window term (from t_reset and t_out), and the |I + jQ| range profile for the Q path are not built
-- datasheet_quadrature: the datasheet does not describe the Q path yet (modes, TPLQ timing, the iq figures and how window timing removes the window term at low frequencies); the README's quadrature section stands in until then
 - glecor_obuf:spec:obuf_slope: the followers' least slope into the ADC load over the O range reads 0.8125 (ss_hot, O at the low end of its range; 0.833 at the common mode) against 0.84, on the extracted followers and on the schematic alike; the native follower's body effect (gmb/gm 0.14 to 0.17) and its output conductance set it, and the old sizing read the same, so no attempt at the row has been made yet
-- glecor:spec:iq_match_gain_mismatch: the paths' gain match over 10 mismatch samples at tt reads -3.85 to +3.19 dB (mean and 3 sigma) against 0.5 dB; nine samples sit within -0.19 to +0.28 dB, and in sample 5 the Q integrator's O common mode rests at 1.49 V in reset against 0.99 V on the I path, with its CMFB sense node at 1.14 V against 0.71 V, so the Q path compresses (-3.65 dB); the sample set changed when every leaf came to be simulated from its extraction, and the earlier set read -0.88 to +0.75 dB; three attempts on the bias are recorded in doc/failures.md (long tail reference and quad diode as built; whole bias families long, -0.31 to +0.26 dB but start-up 417 ns at ss_cold against 400; long copies on the tail and quad lines only, -0.65 to +0.49 dB with start-up from VDD failing to solve); the integrator's current sources and its CMFB range against mismatch are not yet sized

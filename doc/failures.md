@@ -218,6 +218,29 @@ These were met while building the error model, on the extracted core.
   the fault the model bench then gave 0 V/V at ff_hot and 1e-13 V/V at tt (schematic, `signoff sim
   ... model --schematic` on a patched copy), and the fault is held to model_gain as well as corr_gain.
 
+- **Window term with the followers as a pure delay.** The model read -0.75 degrees of quadrature error
+  at 1 GHz against -0.09 on the transistors at tt, since a pure delay keeps the whole 2 GHz ripple at
+  the window's end. The followers are now a first-order lag of t_out.
+- **Window term with a hard start at t_reset.** The quadrature error still missed its 0.5 degree row at
+  ss_hot (+0.59) and ff_hot (-0.58), because the reset lets go over 0.47 to 1.03 ns and averages out
+  the 2 GHz ripple at the start. The release time is now measured from the held windows (the 10 to 90%
+  rise of the injected ramp's slope) and the start is spread linearly over it, which left gaps of 0.003
+  to 0.05 degrees. A release shape from the slope's moments, and one from a switch-shunt model, held
+  1 GHz within 0.1 degree but moved the 100 MHz prediction 1 to 1.8 degrees away, so neither was kept.
+- **Hilbert transform over 16.001 ns.** The profile's time grid was not a whole number of pulse
+  repetitions. The transform is now taken over exactly one 4 ns repetition and interpolated
+  periodically.
+- **The model bench stopped under the template phase fault again.** After the integrator and the quad
+  were resized, the railed integrator of the fault showed 2.5 mS and -0.68 pF at D in the load run, and
+  the fit of C_eff stopped the bench before the held windows could close it at zero, so CI failed the
+  fault (CI run of commit 059c61e). The small-signal runs now print the O nodes' split at their
+  operating point (1.70 V under the fault, -1.5 nV healthy at tt), and beyond 0.4 V the model reports a
+  gain of zero. Under the fault the model bench then gave 0 V/V at tt (`signoff sim ... model` on a
+  patched copy).
+- **The envelope does not peak at the echo's delay.** With one-bit templates on both paths, |I + jQ|
+  dips at the echo's delay and peaks on either side of it, where the architecture's plan expected the
+  envelope of a linear correlation. The model draws it as it is and prints the delay of its peak.
+
 ## Quadrature mode
 
 - **Long bias mirror units pushed start-up past READY.** For the paths' current ratio the bias units
@@ -232,11 +255,60 @@ These were met while building the error model, on the extracted core.
   to +0.26 dB, but start-up then took 417 ns at ss_cold against 400 and failed to solve from VDD at
   ss_hot; only the copies that feed each path's tail and quad sources long (fitted to 20 uA at tt)
   gave -0.65 to +0.49 dB, and start-up from VDD failed to solve at ss_hot and ff_hot. The bias units
-  stay at L 1 and the row is listed in signoff/pending. The same sample is the outlier each time, and
+  stayed at L 1 and the row was listed, until the joined lines and the centred CMFB met it (Bias shared by the paths). The same sample is the outlier each time, and
   it moved most when the integrator's and followers' bias copies grew too, so those lines matter.
+- **Back-to-back windows in I and Q mode.** With the iq wake bench on the wake bench's timing, the
+  first window read 3.2% above the settled one at ss_cold, against 0.6% in I mode. The window's end is
+  the same, and the settled window starts 7.3 mV higher after its 5 ns reset, against 1.2 mV in I mode.
+  A copy of that run without the paths' ten join devices read the same 11.0 mV at the settled window's
+  start, so the joins are not the cause. The cause is not found, and the row is met.
 - **The long tail reference slowed the O common mode at wake.** With XMT0 at L 3 in the Sooch loop the
   wake bench read the O common mode 21 to 28 mV off its settled value at READY at ss_hot, against
   10 mV. CNT_BIAS went from 16 to 24, which moves READY from about 316 to 396 ns after PD falls.
+
+## Bias shared by the paths
+
+- **Long references cost margin at the corners.** The transconductor's tail reference at L 3 against
+  tail units at L 0.3, and the quad's diode at L 2.35 against sources at L 0.5, made the ratios follow
+  the threshold difference between the lengths: 2.29 mA of tail at ss_cold and 2.86 mA at ff_hot
+  against 2.50 mA at tt, and 12% more quad current at tt and 0 C. Every reference is now one unit of
+  the devices it copies to, and the paths are matched by joining their lines when ENQ is high.
+- **The quad's ratio moved with the supply at L 0.5.** With the diode at the sources' length, the
+  quad current still read -8.6% at ss_cold and +10.3% at ff_hot against tt (extracted, corr bench),
+  because the sources' VSD follows VDD - S while the diode sits at its own VSG. At L 1 and gm/ID 4.5
+  it reads -3.2% and +3.0%, and the sources' drains are a little smaller than before. Flatness at
+  ss_hot went from -2.31 to -2.36 dB with the lower current.
+- **Standard-Vt NMOS in the joins.** At ss_cold the IBG join left 0.5 mV between the lines and the Q
+  tail read 0.49% low. The joins' NMOS are lvt, which halved it.
+- **Bench replicas on the bench's supply.** The first iq runs with the current replicas read 19.14 mW,
+  since the copies drew 0.83 mA from the supply that the power meter reads. Their supply is now a
+  follower of VDD.
+- **Meters read with from and to.** The project's figure reader takes only "name = value" lines, and
+  a meas line with from and to prints more. The decks now echo each meter.
+- **Transconductor LVS, TR and TB open.** The met3 risers ended exactly at their met2 pieces' edges and
+  rounding left the vias off. The risers now run 0.1 um past the pieces. The tail clamp fault's first
+  rebase failed LVS the same way and its riser now starts 1 um below the capacitors' top.
+- **Bias DRC at the joins.** The upper band's PMOS wells sat 1.2 um from the units' well (nwell.2a,
+  1.27 um), the far VDD rail's stack sat near a dummy's met1 (met1.2), and the join landings' via pads
+  were 0.25 um from the next met3 level (met3.2). The gap is now 1.7 um, the rail's stack moved to a
+  tab off the ring, and the pads are 0.37 um on levels 0.36 um apart.
+- **One mismatch sample out of the CMFB's range.** In the sample at -3.65 dB the Q integrator's O sat at
+  1.49 V in reset. Setting that sample's threshold draws one device group at a time on nominal models
+  showed every group pushing the same way (less sink current than source and quad current in Q): the
+  IBIPQ feed +71 mV, the Q integrator's diodes +48 mV, the shared reference +34 mV, the source copy +27
+  mV and the sink copy +21 mV. The CMFB had about 60 uA of share range and already carried 80 of 120 uA
+  at ff_hot, so the share saturated and O rose until the sources left saturation. The CMFB tail went
+  to 60 uA (three units of the IBIP diode), the sinks to 313 uA and XM3 to 60 uA, which centres the
+  share at every corner with about 63 uA of margin a side.
+- **Regular-Vt PMOS for the whole IBIP family.** For matching, XM2, XM3, XM7, XM10 and XM37 were tried
+  as regular PMOS. The IBIP pin fell to 0.54 V at tt and 0.32 V at ss_cold, below the bias sink's
+  0.45 V. Only the sources XM22 and XM23 and their master XM6 are regular PMOS (L 2), whose cascode
+  replica sets their VSD.
+- **CMFB tail at 66 uA.** The layout pairs XM37 with the IBIP diode at one finger width, so the tail
+  became a whole three-finger copy of it (60 uA). With XM3 at 56 uA the share sat at 102 uA, O was 78
+  mV high at tt and XM38 carried 13.8 uA at ff_hot; XM3 at 60 uA centred it.
+- **Integrator met4 clash.** The shorter rows put sensep onto rstb, and the first fix used 0.14 um
+  spacing (m4.2 wants 0.3 um). A free met4 level is now found for the resistor taps.
 
 ## Planted faults
 
