@@ -474,8 +474,10 @@ another run.
        059c61e: the transconductor 81%, the rest of the integrator 10.5%, the template drivers 80% of the
        phase.
      - iq_match_gain_mismatch at 20 samples, met, -0.125 to +0.144 dB; iq_match_phase_mismatch -1.23
-       to +1.14 deg. The split's table is in the README (Figures in I and Q mode). The transconductor's
-       own devices were not split further
+       to +1.14 deg. The split's table is in the README (Figures in I and Q mode). Within the
+       transconductor (same schematic, 10 seeds a group) the reference group (XMT0, XMC0, XMT1, XMC1,
+       XMP0) gives 58% of its share, the tail 29% and the pair 13%; how much of the reference group is
+       the shared XMT0 and how much each path's own VBP reference was not split
    * - R13
      - The offset rows sat at 56.9 mV (30 samples) and 63.2 mV (I path, I and Q mode) against 60 mV,
        mostly from the integrator's sinks and sources.

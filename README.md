@@ -302,7 +302,11 @@ Q integrator's O resting at 1.49 V in reset. Every device group of that sample p
 range and already carried 80 of 120 uA at ff_hot, ran out of range. Its tail is now 60 uA, centred at
 every corner with about 63 uA of margin a side, and the integrator's sources are regular PMOS at L 2
 (half the threshold sigma). doc/failures.md has each attempt. The transconductor now sets the gain
-match and the template drivers the phase match, both well inside their rows.
+match and the template drivers the phase match, both well inside their rows. Within the transconductor
+(`python -m glecor.split --groups gm_tail_reference,gm_gate_reference,gm_pair,gm_tail,gm_load`, same
+schematic and seeds) the reference devices XMT0, XMC0, XMT1, XMC1 and XMP0 give 58% of its share, the
+tail units 29% and the pair 13%. XMT0 sits on the joined IBG line, while XMT1 and XMP0 set each path's
+own load reference VBP, and that group was not split further.
 
 The sleep bench's 3.34 uA at ff_hot, both paths asleep, splits by leaf as follows (a scratch copy of
 that bench's run with each leaf of glecor_iq on its own 0 V meter, outside CI, on the extraction

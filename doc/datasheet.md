@@ -12,7 +12,7 @@ template, TPLQ, when QEN is high, so that one window gives the in-phase and the 
 The macro draws 8.91 mW at 1.8 V and 27 C with the Q path asleep.
 
 Every figure here comes from one sign-off run (`signoff run` on each configuration in signoff/) of
-commit 9d26bdf, which ended glecor PASS, glecor_bias PASS, glecor_gm PASS, glecor_quad PASS, glecor_tdrv PASS, glecor_integ PASS, glecor_obuf OPEN.
+commit 7a6e7b0, which ended glecor PASS, glecor_bias PASS, glecor_gm PASS, glecor_quad PASS, glecor_tdrv PASS, glecor_integ PASS, glecor_obuf OPEN.
 All six leaves (the bias, the transconductor, the quad, the template drivers, the integrator and the
 followers) are simulated from their extracted layout, which this datasheet calls the extracted core,
 joined by estimated loads on the wires between them.
@@ -215,7 +215,10 @@ model at each corner, and the later reads were not run on the transistors.
 
 In power-down the macro drew 3.34 uA at ff_hot with CLK running, of which
 0.88 uA went to the sequencer, simulated as its routed netlist in the kit's
-cells. The offset row is the mean and 3 sigma of 30 fixed-seed mismatch samples at 0 and 85 C.
+cells. The rest is the leaves' leakage, both paths asleep. A split by leaf at ff_hot, run outside the
+sign-off, puts most of it in the template drivers' third inverters and in the transconductors' lvt
+reference PMOS leaking into their clamped REF node, a little in the integrators, and almost none in the
+bias, the quads and the followers. The offset row is the mean and 3 sigma of 30 fixed-seed mismatch samples at 0 and 85 C.
 
 Each leaf is also signed off alone, from its own extraction, with zero DRC errors in Magic and KLayout
 and an LVS match in netgen, and one row of its own.
