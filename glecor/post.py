@@ -82,12 +82,7 @@ def iq(values):
     found["quad_error_deg"] = measure.quadrature_error_deg(quadrature["i"], quadrature["q"])
     low = _paths(values, "quad", "lo")
     found["quad_error_100m_deg"] = measure.quadrature_error_deg(low["i"], low["q"])
-    # The iq bench prints every meter or none. A log with some of them is refused.
-    meters = _meters(("", "q"))
-    present = [name for name in meters if name in values]
-    if present and len(present) < len(meters):
-        raise spice.SimulationError(f"the iq log holds {len(present)} of the {len(meters)} current meters")
-    return found | (_currents(values, ("", "q")) if present else {})
+    return found | _currents(values, ("", "q"))
 
 
 def iq_mismatch(values):
@@ -106,7 +101,7 @@ NEEDS = {
     typ: ("amp_v", "v0", "v90"),
     wake: ("amp_v", "v0_w1", "v90_w1", "v0_w3", "v90_w3", "v0_w4", "v90_w4"),
     sleep: ("supply_v", *(f"low_{line}" for line in HELD_LOW), *(f"high_{line}" for line in HELD_HIGH)),
-    iq: ("amp_v",) + _windows(("match", "quad"), ("hi", "lo")),
+    iq: ("amp_v",) + _windows(("match", "quad"), ("hi", "lo")) + _meters(("", "q")),
     iq_mismatch: _windows(("match",), ("hi",)),
 }
 BENCHES = {function.__name__: function for function in NEEDS}

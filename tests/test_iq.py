@@ -120,6 +120,9 @@ def iq_log(overrides=None, offset_i=0.0, offset_q=0.0):
                 for phase in (0, 90):
                     values[f"{path}_{setting}_{phase}_{band}"] = window(
                         phase, path_template_delay * scale, gain, path_delay * scale, offset)
+    # tail and quad meters of both paths, as the bench prints them
+    values |= {f"{branch}{path}_{half}_a": current for branch, current in (("tail", 1.2e-3), ("quad", 200e-6))
+               for path in ("", "q") for half in "pn"}
     values |= overrides or {}
     return "\n".join(f"{name} = {value!r}" for name, value in values.items())
 

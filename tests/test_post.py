@@ -109,8 +109,9 @@ def test_iq_currents_each_path():
     assert found["quad_q_ua"] == pytest.approx(370.0)
 
 
-def test_iq_currents_all_or_none():
-    assert "tail_ma" not in post.figures("iq", iq_windows())
+def test_iq_currents_every_meter_needed():
+    with pytest.raises(spice.SimulationError):
+        post.figures("iq", iq_windows())
     partial = "\n".join(line for line in iq_meters().split("\n") if not line.startswith("quadq_n_a"))
     with pytest.raises(spice.SimulationError):
         post.figures("iq", iq_windows() + "\n" + partial)
