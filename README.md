@@ -203,6 +203,8 @@ as delivered. On the schematic at ss_cold the copies read the leaf devices' own 
 The quad's sources are at L 1 and gm/ID 4.5, because at L 0.5 their VSD, which follows VDD - S while
 the diode sits at its own VSG, moved their current by -8.6% at ss_cold and +10.3% at ff_hot.
 
+The table comes from the CI run of commit 9d26bdf, every leaf extracted.
+
 | Corner | Tail, I mode | against tt | Quad, I mode | against tt | Tail I, Q in I and Q mode | Quad I, Q in I and Q mode |
 |---|---|---|---|---|---|---|
 | tt | 2.388 mA | | 397.6 uA | | 2.384, 2.384 mA | 397.6, 397.6 uA |
@@ -228,6 +230,8 @@ same template on both, which has no window term. The quadrature error is held at
 window holds 20 periods, and printed at 100 MHz, where the window is not a whole number of template
 periods once the reset's release and the followers' delay come off it, so I and Q integrate different
 partial periods at its edges.
+
+These figures come from the CI run of commit 9d26bdf, every leaf extracted.
 
 | Corner | Gain I, Q | Match, 1 GHz | Match, 100 MHz | Quadrature error, 1 GHz | Quadrature error, 100 MHz (printed) | READY, I and Q | First-window error I, Q |
 |---|---|---|---|---|---|---|---|
