@@ -39,6 +39,16 @@ SOURCES = {
 NO_CORNER = {"logic_bench": "none", "logic_reset": "none", "flow_slack": "slow and fast Liberty",
              "flow_violations": "none"}
 CORE = "extracted core"
+# conditions of a row's figure that the row's own text leaves out: the wake benches open their first
+# window after READY with the template drivers already switching, and the corr bench reads one echo phase
+CONDITIONS = {
+    "wake_gain": "first window 24 ns after READY",
+    "wake_after_ramp_vss": "first window 24 ns after READY",
+    "wake_after_ramp_vdd": "first window 24 ns after READY",
+    "iq_wake_gain_i": "first window 25 ns after READY",
+    "iq_wake_gain_q": "first window 25 ns after READY",
+    "corr_flatness": "at one echo phase against the window",
+}
 GENERATOR = "python -m glecor.datasheet"
 
 
@@ -185,13 +195,26 @@ def performance(configs, run):
     return lines
 
 
+def row_text(row):
+    """A row's text as the specification gives it, with the conditions of its figure after a comma."""
+    return ", ".join(filter(None, (row["about"], CONDITIONS.get(row["name"]))))
+
+
+def check_conditions(lines):
+    """The performance lines, once every row that CONDITIONS names is among them."""
+    unknown = set(CONDITIONS) - {row["name"] for row, *_ in lines}
+    if unknown:
+        raise DatasheetError(f"conditions are given for rows that no configuration holds: {', '.join(sorted(unknown))}")
+    return lines
+
+
 def performance_table(lines):
     text = ["| Row | Limit | Worst | Unit | Corner | Source | Status |", "|---|---|---|---|---|---|---|"]
     for row, where, value, source in lines:
         if value is None:
-            text.append(f"| {row['about']} | {limit_text(row)} | | | | | {source} |")
+            text.append(f"| {row_text(row)} | {limit_text(row)} | | | | | {source} |")
             continue
-        text.append(f"| {row['about']} | {limit_text(row)} | {number(value)} | {row.get('unit', '')} | {where} "
+        text.append(f"| {row_text(row)} | {limit_text(row)} | {number(value)} | {row.get('unit', '')} | {where} "
                     f"| {source} | {status(row, value)} |")
     return "\n".join(text)
 
@@ -232,7 +255,7 @@ PINS = """| Pin | Direction | Level | Function |
 | CNT_CM[4:0] | input | CMOS, static | common-mode settling count, in CLK cycles |
 | QEN | input | CMOS, static | mode, high for I and Q, low for I alone; sampled on the edge that raises EN, ignored while awake |
 | READY | output | CMOS, kit buf_2 | high once the channel has settled |
-| OUTP, OUTN | output | analog | integrated output for the ADC, which loads each with 100 ohm and 1 pF |
+| OUTP, OUTN | output | analog | integrated output for the ADC, which loads each with 100 ohm in series with 1 pF to VSS |
 | OUTQP, OUTQN | output | analog | the Q path's integrated output, into the same ADC load |"""
 
 WAKE = """| Event | Rising CLK edge after PD falls | Outputs |
@@ -293,7 +316,7 @@ NOISE_NAMES = ("noise_source_nv", "noise_gm_nv", "noise_gmq_nv", "noise_quad_nv"
 def collect(run, configs):
     run = Path(run)
     data = {"revision": revision(run.parent.parent), "verdicts": {Path(config).stem: verdict(run, Path(config).stem) for config in configs}}
-    data["rows"] = performance(configs, run)
+    data["rows"] = check_conditions(performance(configs, run))
     data["values"] = values(run / "glecor/spec/values.csv")
     data["model"] = {corner: log_figures(command_log(run, "model", corner), MODEL_NAMES + NOISE_NAMES + IQ_MODEL_NAMES)
                      for corner in CORNERS}
@@ -489,6 +512,8 @@ stops its flops. After PD falls, the events follow the rising edges of CLK.
 {WAKE}
 
 With CNT_BIAS = {counts[0]} and CNT_CM = {counts[1]}, READY rose {ready:.1f} ns after PD fell at tt, with CLK at 100 MHz.
+The template drivers start switching at READY, so the first-window figures hold for a window that
+opens about 24 ns after READY. A window that opens as READY rises reads a lower gain, and was not run.
 
 ## Modes
 
@@ -532,6 +557,8 @@ the I path's, so I and Q move apart. At 1 GHz the window holds about 19 periods 
 tenths of a degree, but at 100 MHz it holds fewer than two and the term is several degrees. It is the
 same in every window with the same timing, and the paths' match, taken with one template on both,
 carries none of it.
+The same term moves each path's 100 MHz gain with the echo's phase against the window, so the
+flatness figure holds at the corr bench's phase alone.
 
 The platform removes most of the term by timing the ADC's sample. Reading OUTP - OUTN after the 20 ns
 window plus the time that makes 20 ns - t_reset - t_out up to whole periods brings the model's 100 MHz

@@ -31,6 +31,25 @@ def test_worst_in_both_orders(row, low, high, expected):
     assert first[1] == second[1] == expected
 
 
+def test_row_text_adds_the_conditions_of_its_figure():
+    wake = {"name": "wake_gain", "about": "Gain in the first window after READY", "max": 5}
+    flatness = dict(FLATNESS, about="Gain at 1 GHz relative to 100 MHz")
+    assert datasheet.row_text(wake) == "Gain in the first window after READY, first window 24 ns after READY"
+    assert datasheet.row_text(flatness).endswith("100 MHz, at one echo phase against the window")
+    assert datasheet.row_text(dict(GAIN, about="Gain")) == "Gain"
+    table = datasheet.performance_table([(wake, "ss_hot", 0.63, "extracted core"),
+                                         (dict(GAIN, about="Gain"), None, None, "not measured")])
+    assert "| Gain in the first window after READY, first window 24 ns after READY | at most 5 | 0.630 |" in table
+    assert "| Gain | at least 15 | | | | | not measured |" in table
+
+
+def test_conditions_need_their_rows():
+    lines = [({"name": name, "about": name}, "tt", 1.0, "") for name in datasheet.CONDITIONS]
+    assert datasheet.check_conditions(lines) == lines
+    with pytest.raises(datasheet.DatasheetError, match="corr_flatness"):
+        datasheet.check_conditions([line for line in lines if line[0]["name"] != "corr_flatness"])
+
+
 def test_status_and_limits():
     assert datasheet.status(GAIN, 14.9) == "missed"
     assert datasheet.status(GAIN, 15.0) == "met"

@@ -3,11 +3,12 @@
 glecor is the correlating back end of one antenna channel of a multistatic UWB radar for breast
 imaging, built as a hard macro on SKY130 for 1.62 to 1.98 V and 0 to 85 C. It converts the amplified
 echo to current, multiplies it by the sign of a pulse template in a folded PMOS switch quad, and
-integrates the product on MIM capacitors over a 20 ns window. Native source followers hand the
-result to the platform's ADC. A SystemVerilog sequencer wakes the channel from power-down and raises
-READY once the bias and the common modes have settled. A second signal path on the same leaves
-correlates the echo with a quadrature template, so that one scan gives the echo's magnitude and phase
-(see Quadrature mode below).
+integrates the product on MIM capacitors over a 20 ns window. Native source followers hand the result
+to the platform's ADC, which loads each output with 100 ohm in series with 1 pF to VSS. A
+SystemVerilog sequencer wakes the channel from power-down and raises READY once the bias and the
+common modes have settled. A second signal path on the same leaves correlates the echo with a
+quadrature template, so that one scan gives the echo's magnitude and phase (see Quadrature mode
+below).
 
 The quad is folded. The transconductor and the switches meet only through 2 pF cap_mim_m3_1
 decoupling capacitors, so the transconductor runs at the 2.4 mA that gain wants while the switches
@@ -50,10 +51,10 @@ INP and INN, which is exact for the I path while ENQ is low.
 | Correlation gain at 1 GHz, macro with sequencer, typical | at least 15 V/V | 25.5 V/V | tt | extracted core | met |
 | Correlation gain at 1 GHz, macro with sequencer | at least 15 V/V | 19.2 V/V | ss_hot | extracted core | met |
 | Correlation gain at 1 GHz, 10 mV, 20 ns | at least 15 V/V | 19.6 V/V | ss_hot | extracted core | met |
-| Gain at 1 GHz against 100 MHz | within 3 dB | -2.36 dB | ss_hot | extracted core | met |
+| Gain at 1 GHz against 100 MHz, at one echo phase against the window | within 3 dB | -2.36 dB | ss_hot | extracted core | met |
 | Input at 1 dB compression, 1 GHz | at least 25 mV | 44.9 mV | ss_cold | extracted core | met |
 | Power-down release to READY | at most 500 ns | 385.5 ns | ss_cold | extracted core | met |
-| First window after READY against settled | at most 5% | 0.63% | ss_hot | extracted core | met |
+| First window after READY against settled, first window 24 ns after READY | at most 5% | 0.63% | ss_hot | extracted core | met |
 | Zero-input output, mean and 3 sigma of 30 samples | within 60 mV | +40.9 mV | tt, 0 C | extracted core | met |
 | Active power | at most 10 mW | 8.91 mW | tt | extracted core | met |
 | Power-down supply current | at most 10 uA | 3.34 uA | ff_hot | extracted core, routed sequencer in kit cells | met |
@@ -80,8 +81,8 @@ Rows of our own guard the wake-up measurement, the error model and the power-dow
 | Common modes settled ahead of the READY time of the counts | at least 0 ns | 101.6 ns | ss_hot | met |
 | Third and fourth windows after READY agree | at most 1% | 0.018% | ss_cold | met |
 | O common mode at READY against its settled value | within 10 mV | 0.9 mV | ff_hot | met |
-| First window after READY against settled, after a supply ramp from VSS | at most 5% | 0.67% | ss_cold | met |
-| First window after READY against settled, after a supply ramp from VDD | at most 5% | 0.63% | ss_hot | met |
+| First window after READY against settled, after a supply ramp from VSS, first window 24 ns after READY | at most 5% | 0.67% | ss_cold | met |
+| First window after READY against settled, after a supply ramp from VDD, first window 24 ns after READY | at most 5% | 0.63% | ss_hot | met |
 | Clamped bias lines of both paths against their rails in power-down | within 50 mV | 0.95 mV | ff_hot | met |
 
 The first window after READY follows a long reset, while the fourth, which stands for settled gain,
@@ -233,7 +234,7 @@ partial periods at its edges.
 
 These figures come from the CI run of commit 9d26bdf, every leaf extracted.
 
-| Corner | Gain I, Q | Match, 1 GHz | Match, 100 MHz | Quadrature error, 1 GHz | Quadrature error, 100 MHz (printed) | READY, I and Q | First-window error I, Q |
+| Corner | Gain I, Q | Match, 1 GHz | Match, 100 MHz | Quadrature error, 1 GHz | Quadrature error, 100 MHz (printed) | READY, I and Q | First-window error I, Q, first window 25 ns after READY |
 |---|---|---|---|---|---|---|---|
 | tt | 26.14, 26.18 V/V | -0.0008 dB, -0.0002 deg | -0.0005 dB, +0.002 deg | -0.088 deg | +4.81 deg | 385.4 ns | 0.53%, 0.53% |
 | ss_cold | 24.27, 24.30 V/V | -0.0065 dB, +0.015 deg | -0.0037 dB, +0.038 deg | +0.000 deg | +6.39 deg | 385.5 ns | 3.21%, 3.22% |
@@ -254,8 +255,8 @@ These figures come from the CI run of commit 9d26bdf, every leaf extracted.
 | I path's zero-input output, 20 samples at tt, mean and 3 sigma | within 60 mV | +55.1 mV | tt | met |
 | Q path's zero-input output, 20 samples at tt, mean and 3 sigma | within 60 mV | -47.8 mV | tt | met |
 | Power-down release to READY, I and Q mode | at most 500 ns | 385.5 ns | ss_cold | met |
-| I path's first window after READY against settled, I and Q mode | at most 5% | 3.21% | ss_cold | met |
-| Q path's first window after READY against settled, I and Q mode | at most 5% | 3.22% | ss_cold | met |
+| I path's first window after READY against settled, I and Q mode, first window 25 ns after READY | at most 5% | 3.21% | ss_cold | met |
+| Q path's first window after READY against settled, I and Q mode, first window 25 ns after READY | at most 5% | 3.22% | ss_cold | met |
 | Echo phase of the iq wake bench against the settled peak | at most 3 deg | 2.08 deg | ss_cold | met |
 | Active power in I and Q mode | at most 18 mW | 17.63 mW | tt | met |
 
@@ -610,8 +611,8 @@ netlists as the sign-off: the merged extraction of every leaf, joined by the est
 cir/glecor_channel.spice. Each prints a line naming those netlists before the run, and `signoff` names
 any schematic it used (the kit's standard cells) in its last line. On the clean clone of commit
 9d26bdf, after its CI run, `make typ` printed 25.53 V/V and 8.91 mW, `make corr` 25.86 V/V and
--1.78 dB of flatness, and `make wake` READY at 385.4 ns with a first-window error of 0.21%, the same
-figures as the sign-off at tt in the Results above.
+-1.78 dB of flatness, and `make wake` READY at 385.4 ns with a first-window error of 0.21% (first
+window 24 ns after READY), the same figures as the sign-off at tt in the Results above.
 
 Run the tests, the sizing check and the whole sign-off, and write the datasheet from it:
 

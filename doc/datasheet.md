@@ -35,7 +35,7 @@ and routed netlist.
 | CNT_CM[4:0] | input | CMOS, static | common-mode settling count, in CLK cycles |
 | QEN | input | CMOS, static | mode, high for I and Q, low for I alone; sampled on the edge that raises EN, ignored while awake |
 | READY | output | CMOS, kit buf_2 | high once the channel has settled |
-| OUTP, OUTN | output | analog | integrated output for the ADC, which loads each with 100 ohm and 1 pF |
+| OUTP, OUTN | output | analog | integrated output for the ADC, which loads each with 100 ohm in series with 1 pF to VSS |
 | OUTQP, OUTQN | output | analog | the Q path's integrated output, into the same ADC load |
 
 ## Operating conditions
@@ -96,6 +96,8 @@ stops its flops. After PD falls, the events follow the rising edges of CLK.
 | ready | 3 + max(CNT_BIAS, 1) + max(CNT_CM, 1) | READY high, the template drivers follow TPL, RSTI follows RSTW |
 
 With CNT_BIAS = 24 and CNT_CM = 12, READY rose 385.4 ns after PD fell at tt, with CLK at 100 MHz.
+The template drivers start switching at READY, so the first-window figures hold for a window that
+opens about 24 ns after READY. A window that opens as READY rises reads a lower gain, and was not run.
 
 ## Modes
 
@@ -148,6 +150,8 @@ the I path's, so I and Q move apart. At 1 GHz the window holds about 19 periods 
 tenths of a degree, but at 100 MHz it holds fewer than two and the term is several degrees. It is the
 same in every window with the same timing, and the paths' match, taken with one template on both,
 carries none of it.
+The same term moves each path's 100 MHz gain with the echo's phase against the window, so the
+flatness figure holds at the corr bench's phase alone.
 
 The platform removes most of the term by timing the ADC's sample. Reading OUTP - OUTN after the 20 ns
 window plus the time that makes 20 ns - t_reset - t_out up to whole periods brings the model's 100 MHz
@@ -171,10 +175,10 @@ model at each corner, and the later reads were not run on the transistors.
 | Whole channel with its sequencer, correlation gain at 1 GHz, typical | at least 15 V/V | 25.5 | V/V | tt | extracted core, sequencer RTL in d_cosim | met |
 | Whole channel with its sequencer, correlation gain at 1 GHz | at least 15 V/V | 19.2 | V/V | ss_hot | extracted core, sequencer RTL in d_cosim | met |
 | Correlation gain, 1 GHz, 10 mV peak differential, 20 ns window | at least 15 V/V | 19.6 | V/V | ss_hot | extracted core | met |
-| Correlation gain at 1 GHz relative to 100 MHz | within 3 dB | -2.36 | dB | ss_hot | extracted core | met |
+| Correlation gain at 1 GHz relative to 100 MHz, at one echo phase against the window | within 3 dB | -2.36 | dB | ss_hot | extracted core | met |
 | Input at 1 dB compression of the integrated output, 1 GHz, 20 ns windows, peak differential | at least 25 mV | 44.9 | mV | ss_cold | extracted core | met |
 | Power-down release to READY | at most 500 ns | 386 | ns | ss_cold | extracted core, sequencer RTL in d_cosim | met |
-| Gain in the first window after READY, error against settled | at most 5 % | 0.630 | % | ss_hot | extracted core, sequencer RTL in d_cosim | met |
+| Gain in the first window after READY, error against settled, first window 24 ns after READY | at most 5 % | 0.630 | % | ss_hot | extracted core, sequencer RTL in d_cosim | met |
 | Zero-input differential output after a 20 ns window, untrimmed, mean and 3 sigma | within 60 mV | 40.9 | mV | tt temp=0, 3sigma of 30 samples | extracted core | met |
 | Active power, 1.8 V, 27 C | at most 10 mW | 8.91 | mW | tt | extracted core, sequencer RTL in d_cosim | met |
 | Power-down supply current, reference current gated off | at most 10 uA | 3.34 | uA | ff_hot | extracted core and the synthesised sequencer as kit cells | met |
@@ -190,8 +194,8 @@ model at each corner, and the later reads were not run on the transistors.
 | Common modes settled before the READY time that the wake-up counts give, from either rail | at least 0 ns | 102 | ns | ss_hot | extracted core | met |
 | The third and fourth windows after READY agree, so the fourth stands for settled gain | at most 1 % | 0.0178 | % | ss_cold | extracted core, sequencer RTL in d_cosim | met |
 | Integrator output common mode at READY against its settled value in reset | within 10 mV | -0.880 | mV | ff_hot | extracted core, sequencer RTL in d_cosim | met |
-| Gain in the first window after READY against settled, after a supply ramp under power-down from every node at VSS | at most 5 % | 0.668 | % | ss_cold | extracted core | met |
-| Gain in the first window after READY against settled, after a supply ramp under power-down from every node at VDD | at most 5 % | 0.633 | % | ss_hot | extracted core | met |
+| Gain in the first window after READY against settled, after a supply ramp under power-down from every node at VSS, first window 24 ns after READY | at most 5 % | 0.668 | % | ss_cold | extracted core | met |
+| Gain in the first window after READY against settled, after a supply ramp under power-down from every node at VDD, first window 24 ns after READY | at most 5 % | 0.633 | % | ss_hot | extracted core | met |
 | Every bias line that a power-down clamp holds, both paths, against its rail in power-down | at most 50 mV | 0.946 | mV | ff_hot | extracted core and the synthesised sequencer as kit cells | met |
 | The error model's correlation gain at 1 GHz, from the block simulations, against the specification's 15 V/V | at least 15 V/V | 19.8 | V/V | ss_hot | model, with the extracted core's transistors for comparison | met |
 | The error model's gain match of the paths at 1 GHz, same template on both, less the iq windows' on the transistors | within 0.1 dB | -0.0008 | dB | ss_cold | model, with the extracted core's transistors for comparison | met |
@@ -208,8 +212,8 @@ model at each corner, and the later reads were not run on the transistors.
 | I and Q mode, I path's zero-input differential output after a 20 ns window at 1 GHz, mean and 3 sigma | within 60 mV | 55.1 | mV | tt, 3sigma of 20 samples | extracted core | met |
 | I and Q mode, Q path's zero-input differential output after a 20 ns window at 1 GHz, mean and 3 sigma | within 60 mV | -47.8 | mV | tt, 3sigma of 20 samples | extracted core | met |
 | I and Q mode, power-down release to READY | at most 500 ns | 386 | ns | ss_cold | extracted core | met |
-| I and Q mode, I path's gain in the first window after READY, error against settled | at most 5 % | 3.21 | % | ss_cold | extracted core | met |
-| I and Q mode, Q path's gain in the first window after READY, error against settled | at most 5 % | 3.22 | % | ss_cold | extracted core | met |
+| I and Q mode, I path's gain in the first window after READY, error against settled, first window 25 ns after READY | at most 5 % | 3.21 | % | ss_cold | extracted core | met |
+| I and Q mode, Q path's gain in the first window after READY, error against settled, first window 25 ns after READY | at most 5 % | 3.22 | % | ss_cold | extracted core | met |
 | Echo phase of the iq wake bench against each path's settled peak, near which one window gives the first-window gain error | at most 3 deg | 2.08 | deg | ss_cold | extracted core | met |
 | I and Q mode, active power at 1 GHz, 1.8 V, 27 C | at most 18 mW | 17.6 | mW | tt | extracted core | met |
 
