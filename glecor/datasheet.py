@@ -41,14 +41,11 @@ NO_CORNER = {"logic_bench": "none", "logic_reset": "none", "flow_slack": "slow a
 CORE = "extracted core"
 # conditions of a row's figure that the row's own text leaves out: the wake benches open their first
 # window after READY with the template drivers already switching, and the corr bench reads one echo phase
-CONDITIONS = {
-    "wake_gain": "first window 24 ns after READY",
-    "wake_after_ramp_vss": "first window 24 ns after READY",
-    "wake_after_ramp_vdd": "first window 24 ns after READY",
-    "iq_wake_gain_i": "first window 25 ns after READY",
-    "iq_wake_gain_q": "first window 25 ns after READY",
-    "corr_flatness": "at one echo phase against the window",
-}
+WAKE_WINDOW = "first window 24 ns after READY"
+IQ_WAKE_WINDOW = "first window 25 ns after READY"
+CONDITIONS = {"wake_gain": WAKE_WINDOW, "wake_after_ramp_vss": WAKE_WINDOW, "wake_after_ramp_vdd": WAKE_WINDOW,
+              "iq_wake_gain_i": IQ_WAKE_WINDOW, "iq_wake_gain_q": IQ_WAKE_WINDOW,
+              "corr_flatness": "at one echo phase against the window"}
 GENERATOR = "python -m glecor.datasheet"
 
 
